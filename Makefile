@@ -1,0 +1,53 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+TT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LEAVES := bootstrap_switch cdac_array dac_driver preamp strongarm_latch bias_gen
+NETLISTS := $(LEAVES:%=build/netlists/%.spice) build/netlists/sar_logic.spice
+
+.PHONY: all netlists test search check-generated signoff typical clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# leaf schematics
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# the array is typed out from the arrangement that the search chose
+xschem/cdac_array.sch: analysis/cdac_arrangement.json scripts/cdac_schematic.py
+	$(PYTHON) scripts/cdac_schematic.py $< $@
+
+search:
+	$(PYTHON) -m analysis.search
+
+# logic
+build/synth/tt.lib: $(TT_LIBERTY)
+	@mkdir -p $(@D)
+	cp $< $@
+
+build/synth/sar_logic.json: rtl/sar_logic.sv synth/sar_logic.ys build/synth/tt.lib
+	TMPDIR=/tmp TERM=xterm yosys -q -l build/synth/yosys.log synth/sar_logic.ys
+
+build/netlists/sar_logic.spice: build/synth/sar_logic.json scripts/logic_netlist.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/logic_netlist.py $< $(KIT_CELLS) sar_logic $@
+
+# the arrangement and the array's schematic must be what their generators give
+check-generated: search xschem/cdac_array.sch
+	git diff --exit-code -- analysis/cdac_arrangement.json xschem/cdac_array.sch
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+typical: netlists
+	signoff sim signoff/adc.toml dc --corner tt
+
+signoff: netlists
+	signoff run signoff/adc.toml
+
+clean:
+	rm -rf build

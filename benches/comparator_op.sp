@@ -1,0 +1,99 @@
+comparator operating point, preamplifier gain and settling
+.include ../build/netlists/preamp.spice
+.include ../build/netlists/strongarm_latch.spice
+.include ../spice/comparator.spice
+
+.param lsb = 3.125m
+.param cm = 0.8
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* bias current until the bias generator replaces it
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply bias_out 10u
+rbias_out bias_supply bias_out 20meg
+rbias bias_out ibias 1k
+cbias ibias vss 50f
+
+* top plates, stepped by 0.8 V differential at 20 ns to -0.5 LSB
+vinp inp_src vss pwl(0 {cm+0.4} 20n {cm+0.4} 21n {cm-lsb/4}) ac 0.5
+vinn inn_src vss pwl(0 {cm-0.4} 20n {cm-0.4} 21n {cm+lsb/4}) ac -0.5
+rinp inp_src inp 100
+rinn inn_src inn 100
+ctop_p inp vss 0.75p
+ctop_n inn vss 0.75p
+
+vclk clk_src vss 0
+rclk clk_src clk 50
+vsample sample_src vss 0
+rsample sample_src sample 50
+vpd pd_src vss 0
+rpd pd_src pd 50
+
+xcomp inp inn ibias clk sample pd outp outn vdd vss comparator
+xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__inv_1
+xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__inv_1
+
+.option klu
+.control
+set num_threads=1
+
+* headroom at 0.8 V input common mode
+alter vinp pwl = [ 0 0.8 1 0.8 ]
+alter vinn pwl = [ 0 0.8 1 0.8 ]
+op
+let supply = v(vdd)
+set supply_s = "$&supply"
+let headroom = vector(8)
+let headroom[0] = @m.xcomp.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcomp.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let headroom[1] = @m.xcomp.xpre.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcomp.xpre.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let headroom[2] = abs(@m.xcomp.xpre.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcomp.xpre.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom[3] = abs(@m.xcomp.xpre.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcomp.xpre.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom[4] = abs(@m.xcomp.xpre.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcomp.xpre.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom[5] = abs(@m.xcomp.xpre.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcomp.xpre.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom[6] = @m.xcomp.xpre.xm7.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xpre.xm7.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom[7] = @m.xcomp.xpre.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xpre.xm8.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom_v = vecmin(headroom)
+let tail_ua = @m.xcomp.xpre.xm7.msky130_fd_pr__nfet_01v8[id] * 1e6
+let ibias_v = v(ibias)
+let output_cm_v = v(xcomp.mid_p)
+let input_cap_ff = @m.xcomp.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] * 1e15
+print headroom_v tail_ua ibias_v output_cm_v input_cap_ff
+
+* small-signal gain
+ac dec 10 1k 10g
+let gain_ac = mag(v(xcomp.mid_p) - v(xcomp.mid_n))
+let preamp_gain = gain_ac[0]
+set gain_s = "$&preamp_gain"
+meas ac bandwidth_hz when gain_ac = 'preamp_gain/sqrt(2)'
+print preamp_gain bandwidth_hz
+
+* settling after the dac step, to 0.25 LSB at the input
+alter vinp pwl = [ 0 1.2 20n 1.2 21n 0.79921875 ]
+alter vinn pwl = [ 0 0.4 20n 0.4 21n 0.80078125 ]
+save v(xcomp.mid_p) v(xcomp.mid_n)
+tran 20p 200n
+let diff = v(xcomp.mid_p) - v(xcomp.mid_n)
+let settled_output_v = diff[length(diff) - 1]
+let tolerance = $gain_s * 0.78125e-3
+let unsettled = time * (abs(diff - settled_output_v) gt tolerance)
+let settle_ns = (vecmax(unsettled) - 20n) * 1e9
+print settled_output_v settle_ns
+
+* equalizer with the input 0.8 V apart
+alter vsample dc = $supply_s
+op
+let equalized_mv = (v(xcomp.mid_p) - v(xcomp.mid_n)) * 1e3
+print equalized_mv
+
+* power-down current, from a transient
+alter vsample dc = 0
+alter vpd dc = $supply_s
+save vsupply#branch
+tran 100p 400n
+meas tran powerdown_avg avg vsupply#branch from=300n to=400n
+let powerdown_na = -powerdown_avg * 1e9
+print powerdown_na
+.endc
+.end

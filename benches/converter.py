@@ -1,0 +1,184 @@
+"""Whole-converter transients for the command benches dc and wake.
+
+Each run writes an ngspice deck in $SIGNOFF_DIR from the corner's header, the
+cells' netlist and the hand-written levels, and reads the figures back through
+the strict record reader. Any ngspice error or failed measure stops the bench.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from analysis.records import RecordError, parse_record  # noqa: E402
+
+PERIOD = 62.5e-9
+EDGE = 1e-9
+BITS = 10
+CYCLES_PER_CONVERSION = 16
+LEVELS = [ROOT / "spice/comparator.spice", ROOT / "spice/sar_adc.spice"]
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"no such vector|unable to open|too (few|many) parameters|failed!", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vref = float(os.environ["SIGNOFF_VREF"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def without_includes(path):
+    """A deck or level with its .include lines taken out, since the netlist brings the cells."""
+    return "\n".join(line for line in path.read_text().split("\n")
+                     if not re.match(r"\s*\.include\b", line, re.I) and line.strip().lower() != ".end")
+
+
+def simulate(corner, name, body, names):
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    levels = "\n".join(without_includes(path) for path in LEVELS)
+    deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
+                    f"{levels}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=corner.folder)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or (found := ERROR.search(done.stdout + done.stderr)):
+        problem = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {name} ({problem}); see {log}")
+    lines = [line for line in done.stdout.split("\n") if re.match(rf"\s*({'|'.join(names)})\s*=", line)]
+    try:
+        return parse_record("\n".join(lines), expected=names, source=str(log))
+    except RecordError as error:
+        raise BenchError(str(error)) from None
+
+
+def full_scale(corner):
+    """Differential full scale from the top-plate step of every bit, with the array's real loads."""
+    body = without_includes(ROOT / "benches/cdac_dnl.sp").split("\n", 1)[1]
+    names = [f"w{bit}" for bit in range(BITS)]
+    weights = simulate(corner, "full_scale", body, names)
+    swing = sum(weights.values())
+    return swing / 2 * 2 ** BITS / (2 ** BITS - 1), [weights[f"w{bit}"] for bit in range(BITS)]
+
+
+def pwl(points, scale=1.0):
+    """A PWL source text from (time, level) steps, each step taking EDGE."""
+    text, level = [], None
+    for time, value in points:
+        if level is None:
+            text.append(f"0 {value * scale:.6g}")
+        elif value != level:
+            text += [f"{time:.6g} {level * scale:.6g}", f"{time + EDGE:.6g} {value * scale:.6g}"]
+        level = value
+    return "pwl(" + " ".join(text) + ")"
+
+
+def clock(end, stops=()):
+    """Rising edges at whole periods; no edge inside a stop (start, end)."""
+    points, cycle = [(0.0, 0)], 1
+    while cycle * PERIOD < end:
+        rise = cycle * PERIOD
+        if not any(start <= rise < stop for start, stop in stops):
+            points += [(rise, 1), (rise + PERIOD / 2, 0)]
+        cycle += 1
+    return points
+
+
+def converter_deck(corner, end, inputs, starts, clock_points, reset=1 * PERIOD, power_down=((0.0, 0),),
+                   supply_ramp=None, reads=()):
+    """The macro with every pin driven through a real source impedance.
+
+    inputs is a list of (time, differential volts); starts the rising edges at
+    which start is seen; reads the times at which data is read.
+    """
+    vdd = corner.vdd
+    start_points = [(0.0, 0)]
+    for edge in starts:
+        start_points += [(edge - PERIOD / 4, 1), (edge + PERIOD / 4, 0)]
+    positive = [(time, 0.8 + value / 2) for time, value in inputs]
+    negative = [(time, 0.8 - value / 2) for time, value in inputs]
+    if supply_ramp:
+        supplies = [f"vdda vdda 0 pwl(0 0 {supply_ramp:.6g} {vdd})", f"vddd vddd 0 pwl(0 0 {supply_ramp:.6g} {vdd})",
+                    f"vref_src vref_src 0 pwl(0 0 {supply_ramp:.6g} {corner.vref})"]
+        analysis = f".tran 0.5n {end:.6g} 0 2n uic"
+    else:
+        supplies = [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", f"vref_src vref_src 0 {corner.vref}"]
+        analysis = f".tran 0.5n {end:.6g} 0 2n"
+    measures = [f"meas tran r{index}b{bit} find v(d{bit}) at={time:.6g}"
+                for index, time in enumerate(reads) for bit in range(BITS)]
+    data = " ".join(f"d{bit}" for bit in range(BITS - 1, -1, -1))
+    loads = "\n".join(f"cload{bit} d{bit} 0 5f" for bit in range(BITS))
+    return f"""
+* supplies and reference
+{chr(10).join(supplies)}
+rref vref_src vref 20
+
+* input through 100 ohm a side
+vinp_src vinp_src 0 {pwl(positive)}
+vinn_src vinn_src 0 {pwl(negative)}
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
+
+* clock and controls through 50 ohm
+vclk clk_src 0 {pwl(clock_points, vdd)}
+rclk clk_src clk 50
+vstart start_src 0 {pwl(start_points, vdd)}
+rstart start_src start 50
+vrst rst_src 0 {pwl([(0.0, 0), (reset, 1)], vdd)}
+rrst rst_src rst_n 50
+vpd pd_src 0 {pwl(list(power_down), vdd)}
+rpd pd_src pd 50
+
+xadc vinp vinn vref vdda 0 vddd 0 clk start rst_n pd {data} done sar_adc
+{loads}
+cdone done 0 5f
+
+.option klu
+{analysis}
+.save {" ".join(f"v(d{bit})" for bit in range(BITS))} v(done)
+
+.control
+run
+{chr(10).join(measures)}
+.endc
+"""
+
+
+def codes_at(corner, name, deck, reads, extra=()):
+    """The codes read at each time, and the values of the extra measures."""
+    names = [f"r{index}b{bit}" for index in range(len(reads)) for bit in range(BITS)]
+    levels = simulate(corner, name, deck, names + list(extra))
+    codes = []
+    for index in range(len(reads)):
+        code = 0
+        for bit in range(BITS):
+            level = levels[f"r{index}b{bit}"]
+            if 0.2 * corner.vdd < level < 0.8 * corner.vdd:
+                raise BenchError(f"data bit {bit} of read {index} sits at {level:.3f} V, neither 0 nor 1")
+            code |= (level > corner.vdd / 2) << bit
+        codes.append(code)
+    return codes, {key: levels[key] for key in extra}
+
+
+def conversion_edges(first, count):
+    """Rising edges that start conversions back to back from edge first."""
+    return [(first + CYCLES_PER_CONVERSION * index) * PERIOD for index in range(count)]
+
+
+def read_time(start_edge):
+    """Half a cycle after the edge that loads data."""
+    return start_edge + (CYCLES_PER_CONVERSION - 1 + 0.5) * PERIOD

@@ -1,0 +1,56 @@
+"""wake: the first conversions after a supply ramp and after a power-down entered mid-conversion."""
+
+import sys
+
+from converter import BenchError, Corner, PERIOD, clock, codes_at, converter_deck, full_scale, read_time
+
+RAMP = 1e-6
+RESET_RELEASE = 1.2e-6
+PD_RELEASE = 2e-6
+FRACTION = 0.4
+LSB_COUNT = 1024
+
+
+def main():
+    corner = Corner()
+    scale, _ = full_scale(corner)
+    volts = FRACTION * scale
+    expected = round(volts / (2 * scale / LSB_COUNT)) + LSB_COUNT // 2
+
+    # from the supply ramp: pd falls at 2 us, the first start 1 us later, then two settled conversions
+    first = [edge * PERIOD for edge in (48, 64, 80)]
+
+    # a conversion cut short: pd rises during tracking and the clock stops, both come back later
+    aborted = 96 * PERIOD
+    pd_rise = aborted + 2.5 * PERIOD
+    clock_stop = (pd_rise + PERIOD / 2, 126 * PERIOD - PERIOD / 4)
+    pd_fall = 7e-6
+    restart = 128 * PERIOD
+
+    starts = first + [aborted, restart]
+    reads = [read_time(edge) for edge in first + [restart]]
+    end = reads[-1] + PERIOD
+    power_down = [(0.0, 1), (PD_RELEASE, 0), (pd_rise, 1), (pd_fall, 0)]
+    deck = converter_deck(corner, end, [(0.0, volts)], starts, clock(end, [clock_stop]), reset=RESET_RELEASE,
+                          power_down=power_down, supply_ramp=RAMP, reads=reads)
+    deck = deck.replace(".endc", f"meas tran done_while_aborted max v(done) from={aborted:.6g} to={restart:.6g}\n.endc")
+    codes, extra = codes_at(corner, "wake", deck, reads, ["done_while_aborted"])
+    stray = extra["done_while_aborted"]
+
+    settled = codes[2]
+    print(f"full_scale_v = {scale:.6g}")
+    print(f"expected_code = {expected}")
+    for name, code in zip(("wake_code", "settled_code_1", "settled_code_2", "abort_code"), codes):
+        print(f"{name} = {code}")
+    print(f"wake_error_lsb = {max(abs(codes[0] - settled), abs(codes[3] - settled))}")
+    print(f"settled_error_lsb = {abs(settled - expected)}")
+    print(f"settled_spread_lsb = {abs(codes[1] - codes[2])}")
+    print(f"aborted_done = {int(stray > corner.vdd / 2)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,101 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p0 lab=inp}
+C {ipin.sym} -400 40 0 0 {name=p1 lab=inn}
+C {opin.sym} -400 80 0 0 {name=p2 lab=outp}
+C {opin.sym} -400 120 0 0 {name=p3 lab=outn}
+C {iopin.sym} -400 160 0 0 {name=p4 lab=ibias}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=sample}
+C {ipin.sym} -400 240 0 0 {name=p6 lab=pd}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 320 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.18 W=24 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=outn}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {input pair, wide for weak inversion: its low vgs leaves the tail 80 mV of headroom at ss_cold} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=0.18 W=24 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l5 lab=inn}
+C {lab_pin.sym} 20 170 0 1 {name=l6 lab=outp}
+C {lab_pin.sym} 20 230 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
+T {input pair, matches M1} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M3 L=0.5 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 400 0 0 {name=l9 lab=outp}
+C {lab_pin.sym} 20 430 0 1 {name=l10 lab=outp}
+C {lab_pin.sym} 20 370 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vdd}
+T {diode load, sets the output common mode} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M4 L=0.5 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l13 lab=outn}
+C {lab_pin.sym} 20 630 0 1 {name=l14 lab=outn}
+C {lab_pin.sym} 20 570 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l16 lab=vdd}
+T {diode load, matches M3} 60 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=l17 lab=outn}
+C {lab_pin.sym} 20 830 0 1 {name=l18 lab=outp}
+C {lab_pin.sym} 20 770 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 20 800 0 1 {name=l20 lab=vdd}
+T {cross-coupled load at 2/3 of the diode width: loop gain 0.67 stays below 1 at every corner, gain five times that of the diodes alone} 60 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 0 0 0 {name=l21 lab=outp}
+C {lab_pin.sym} 520 30 0 1 {name=l22 lab=outn}
+C {lab_pin.sym} 520 -30 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 520 0 0 1 {name=l24 lab=vdd}
+T {cross-coupled load, matches M5} 560 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M7 L=1 W=60 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 200 0 0 {name=l25 lab=ibias}
+C {lab_pin.sym} 520 170 0 1 {name=l26 lab=tail}
+C {lab_pin.sym} 520 230 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 520 200 0 1 {name=l28 lab=vss}
+T {tail, four times M8 for 40 uA, wide for a low vdsat} 560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M8 L=1 W=15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 400 0 0 {name=l29 lab=ibias}
+C {lab_pin.sym} 520 370 0 1 {name=l30 lab=ibias}
+C {lab_pin.sym} 520 430 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 520 400 0 1 {name=l32 lab=vss}
+T {diode for the 10 uA from the bias generator} 560 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 600 0 0 {name=l33 lab=pd}
+C {lab_pin.sym} 520 570 0 1 {name=l34 lab=ibias}
+C {lab_pin.sym} 520 630 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 520 600 0 1 {name=l36 lab=vss}
+T {power-down: pulls the mirror gate to vss} 560 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 800 0 0 {name=M10 L=0.15 W=6 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 800 0 0 {name=l37 lab=sample}
+C {lab_pin.sym} 520 770 0 1 {name=l38 lab=outp}
+C {lab_pin.sym} 520 830 0 1 {name=l39 lab=outn}
+C {lab_pin.sym} 520 800 0 1 {name=l40 lab=vss}
+T {equalizer, on while the top plates track} 560 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M11 L=0.35 W=6 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 0 0 0 {name=l41 lab=sample_b}
+C {lab_pin.sym} 1020 30 0 1 {name=l42 lab=outp}
+C {lab_pin.sym} 1020 -30 0 1 {name=l43 lab=outn}
+C {lab_pin.sym} 1020 0 0 1 {name=l44 lab=vdd}
+T {equalizer, pmos half for the high common mode} 1060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 200 0 0 {name=l45 lab=sample}
+C {lab_pin.sym} 1020 170 0 1 {name=l46 lab=sample_b}
+C {lab_pin.sym} 1020 230 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1020 200 0 1 {name=l48 lab=vss}
+T {sample inverter} 1060 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 400 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 980 400 0 0 {name=l49 lab=sample}
+C {lab_pin.sym} 1020 430 0 1 {name=l50 lab=sample_b}
+C {lab_pin.sym} 1020 370 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1020 400 0 1 {name=l52 lab=vdd}
+T {sample inverter, hvt against leakage} 1060 380 0 0 0.2 0.2 {}
+C {capa.sym} 1000 600 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 570 0 0 {name=l53 lab=outp}
+C {lab_pin.sym} 1000 630 0 0 {name=l54 lab=vss}
+T {wire load to the latch, 5 fF estimated} 1060 580 0 0 0.2 0.2 {}
+C {capa.sym} 1000 800 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 770 0 0 {name=l55 lab=outn}
+C {lab_pin.sym} 1000 830 0 0 {name=l56 lab=vss}
+T {wire load to the latch, 5 fF estimated} 1060 780 0 0 0.2 0.2 {}
