@@ -5,7 +5,7 @@ TT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 LEAVES := bootstrap_switch cdac_array dac_driver preamp strongarm_latch bias_gen
 NETLISTS := $(LEAVES:%=build/netlists/%.spice) build/netlists/sar_logic.spice
 
-.PHONY: all netlists test search check-generated signoff typical clean
+.PHONY: all netlists test search check-generated signoff typical check clean
 
 all: netlists
 
@@ -48,6 +48,14 @@ typical: netlists
 
 signoff: netlists
 	signoff run signoff/adc.toml
+
+# what CI runs on every landing
+check: netlists
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory check-generated
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/adc.toml; status=$$?; echo "pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

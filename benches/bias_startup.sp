@@ -9,7 +9,7 @@ xrelease ibias_a pd vdd_a 0 bias_gen
 vsense_a ibias_a load_a 0
 xload_a load_a load_a 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* supply ramp from zero with pd low
+* supply ramp from zero with pd low, settling timed from the start of the ramp
 vdd_b vdd_b 0 pwl 0 0 0.2u {vdd}
 vpd_b pd_low 0 0
 rpd_b pd_low pd_b 100
@@ -17,16 +17,28 @@ xramp ibias_b pd_b vdd_b 0 bias_gen
 vsense_b ibias_b load_b 0
 xload_b load_b load_b 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* slow supply ramp over 5 us with pd low
+vdd_c vdd_c 0 pwl 0 0 5u {vdd}
+vpd_c pd_low_c 0 0
+rpd_c pd_low_c pd_c 100
+xslow ibias_c pd_c vdd_c 0 bias_gen
+vsense_c ibias_c load_c 0
+xload_c load_c load_c 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gear integration: the trapezoidal rule leaves a false 3 % tail of about 1 us on the diode load after the pd edge at ff_hot
 .option klu method=gear
-.save i(vsense_a) i(vsense_b) i(vdd_a) v(load_a) v(load_b)
-.tran 2n 6u
+.save i(vsense_a) i(vsense_b) i(vsense_c) i(vdd_a) v(vdd_a) v(load_a)
+.tran 2n 8u
 
 .control
 run
-meas tran final_a avg i(vsense_a) from=5.5u to=6u
-meas tran final_b avg i(vsense_b) from=5.5u to=6u
+meas tran final_a avg i(vsense_a) from=7.5u to=8u
+meas tran final_b avg i(vsense_b) from=7.5u to=8u
+meas tran final_c avg i(vsense_c) from=7.5u to=8u
 meas tran pd_current avg i(vdd_a) from=0.5u to=0.95u
-meas tran load_v find v(load_a) at=6u
+meas tran load_v find v(load_a) at=7.9u
+meas tran supply_current avg i(vdd_a) from=7.5u to=8u
+meas tran supply find v(vdd_a) at=7.9u
 let error_a = abs(i(vsense_a) / final_a - 1)
 let error_b = abs(i(vsense_b) / final_b - 1)
 meas tran last_a when error_a=0.01 cross=last
@@ -36,8 +48,11 @@ let ramp_settle_us = last_b * 1e6
 let settle_us = max(release_settle_us, ramp_settle_us)
 let ibias_ua = final_a * 1e6
 let ibias_ramp_ua = final_b * 1e6
+let ibias_slow_ramp_ua = final_c * 1e6
 let pd_current_ua = -pd_current * 1e6
 let load_node_v = load_v
-print release_settle_us ramp_settle_us settle_us ibias_ua ibias_ramp_ua pd_current_ua load_node_v
+let core_power_uw = (-supply_current - final_a) * supply * 1e6
+let total_power_uw = -supply_current * supply * 1e6
+print release_settle_us ramp_settle_us settle_us ibias_ua ibias_ramp_ua ibias_slow_ramp_ua pd_current_ua load_node_v core_power_uw total_power_uw
 .endc
 .end

@@ -68,7 +68,7 @@ def simulate(corner, name, body, names):
 
 def full_scale(corner):
     """Differential full scale from the top-plate step of every bit, with the array's real loads."""
-    body = without_includes(ROOT / "benches/cdac_dnl.sp").split("\n", 1)[1]
+    body = without_includes(ROOT / "benches/full_scale.sp").split("\n", 1)[1]
     names = [f"w{bit}" for bit in range(BITS)]
     weights = simulate(corner, "full_scale", body, names)
     swing = sum(weights.values())

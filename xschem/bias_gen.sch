@@ -8,7 +8,7 @@ C {opin.sym} -400 -400 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -400 -350 0 0 {name=p2 lab=pd}
 C {iopin.sym} -400 -300 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -250 0 0 {name=p4 lab=vss}
-T {beta multiplier in weak inversion, 8:1 and res_high_po, about 10 uA a branch} -400 -560 0 0 0.3 0.3 {}
+T {beta multiplier in weak inversion, 8:1 and res_high_po, 9.5 uA a branch} -400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=1 W=10 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l5 lab=ng}
 C {lab_pin.sym} 20 170 0 1 {name=l6 lab=ng}
@@ -21,11 +21,11 @@ C {lab_pin.sym} 620 170 0 1 {name=l10 lab=pg}
 C {lab_pin.sym} 620 230 0 1 {name=l11 lab=sr}
 C {lab_pin.sym} 620 200 0 1 {name=l12 lab=vss}
 T {eight units, nVt ln8 across R1} 680 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=R1 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=R1 W=0.35 L=8.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 370 0 1 {name=l13 lab=sr}
 C {lab_pin.sym} 600 430 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l15 lab=vss}
-T {sets 10 uA at tt} 680 380 0 0 0.3 0.3 {}
+T {sets 9.5 uA a branch at tt} 680 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M3 L=2 W=8 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l16 lab=pg}
 C {lab_pin.sym} 20 -70 0 1 {name=l17 lab=ng}
@@ -38,12 +38,12 @@ C {lab_pin.sym} 620 -70 0 1 {name=l21 lab=pg}
 C {lab_pin.sym} 620 -130 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 620 -100 0 1 {name=l23 lab=vdd}
 T {matches M3} 680 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=M5 L=2 W=8 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=M5 L=2 W=8.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -100 0 0 {name=l24 lab=pg}
 C {lab_pin.sym} 1220 -70 0 1 {name=l25 lab=ibias}
 C {lab_pin.sym} 1220 -130 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 1220 -100 0 1 {name=l27 lab=vdd}
-T {1:1 copy to the preamp mirror} 1280 -120 0 0 0.3 0.3 {}
+T {1.06 copy, 10 uA out of 9.5 uA a branch} 1280 -120 0 0 0.3 0.3 {}
 C {capa.sym} 1200 100 0 0 {name=C1 m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1200 70 0 1 {name=l28 lab=ibias}
 C {lab_pin.sym} 1200 130 0 1 {name=l29 lab=vss}
