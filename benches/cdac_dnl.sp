@@ -1,12 +1,15 @@
-* cdac_dnl: charge of every bit into the top plates held at the common mode
+* cdac_dnl: bit weights of the array alone, driven by its own drivers
 .include ../build/netlists/cdac_array.spice
 .include ../build/netlists/dac_driver.spice
 
 * every decision of a conversion is taken with both top plates at the common
-* mode, so the weights are the charges that each bit moves into top plates held
-* there; the sources below are the instrument, not part of the converter
-vhold_p top_p 0 0.8
-vhold_n top_n 0 0.8
+* mode, where the voltage-dependent capacitance of the switches and the
+* preamplifier holds a fixed charge, so it is left out and the top plates carry
+* only the array's own linear capacitance; 1 Tohm sets their level for the
+* operating point and droops them by less than 1 uV over the run
+vcm cm 0 0.8
+rhold_p cm top_p 1T
+rhold_n cm top_n 1T
 
 vref_src vref_src 0 {vref}
 rref vref_src vref 20
@@ -57,43 +60,45 @@ xarray top_p top_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 b
 xdriver_p dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 dac_driver
 xdriver_n dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 dac_driver
 
-.option klu
+* 1 Tohm from every node gives the floating section nodes of the array an operating point
+.option klu rshunt=1e12
 .tran 0.5n 1.2u 0 2n
-.save i(vhold_p) i(vhold_n)
+.save v(top_p) v(top_n)
 
 .control
 run
-meas tran qp9 integ i(vhold_p) from=398n to=436n
-meas tran qn9 integ i(vhold_n) from=398n to=436n
-meas tran qp8 integ i(vhold_p) from=478n to=516n
-meas tran qn8 integ i(vhold_n) from=478n to=516n
-meas tran qp7 integ i(vhold_p) from=558n to=596n
-meas tran qn7 integ i(vhold_n) from=558n to=596n
-meas tran qp6 integ i(vhold_p) from=638n to=676n
-meas tran qn6 integ i(vhold_n) from=638n to=676n
-meas tran qp5 integ i(vhold_p) from=718n to=756n
-meas tran qn5 integ i(vhold_n) from=718n to=756n
-meas tran qp4 integ i(vhold_p) from=798n to=836n
-meas tran qn4 integ i(vhold_n) from=798n to=836n
-meas tran qp3 integ i(vhold_p) from=878n to=916n
-meas tran qn3 integ i(vhold_n) from=878n to=916n
-meas tran qp2 integ i(vhold_p) from=958n to=996n
-meas tran qn2 integ i(vhold_n) from=958n to=996n
-meas tran qp1 integ i(vhold_p) from=1038n to=1076n
-meas tran qn1 integ i(vhold_n) from=1038n to=1076n
-meas tran qp0 integ i(vhold_p) from=1118n to=1156n
-meas tran qn0 integ i(vhold_n) from=1118n to=1156n
-* weights in fC
-let w9 = (abs(qp9) + abs(qn9)) * 1e15
-let w8 = (abs(qp8) + abs(qn8)) * 1e15
-let w7 = (abs(qp7) + abs(qn7)) * 1e15
-let w6 = (abs(qp6) + abs(qn6)) * 1e15
-let w5 = (abs(qp5) + abs(qn5)) * 1e15
-let w4 = (abs(qp4) + abs(qn4)) * 1e15
-let w3 = (abs(qp3) + abs(qn3)) * 1e15
-let w2 = (abs(qp2) + abs(qn2)) * 1e15
-let w1 = (abs(qp1) + abs(qn1)) * 1e15
-let w0 = (abs(qp0) + abs(qn0)) * 1e15
+let top_diff = v(top_p) - v(top_n)
+meas tran before9 find top_diff at=398n
+meas tran after9 find top_diff at=436n
+meas tran before8 find top_diff at=478n
+meas tran after8 find top_diff at=516n
+meas tran before7 find top_diff at=558n
+meas tran after7 find top_diff at=596n
+meas tran before6 find top_diff at=638n
+meas tran after6 find top_diff at=676n
+meas tran before5 find top_diff at=718n
+meas tran after5 find top_diff at=756n
+meas tran before4 find top_diff at=798n
+meas tran after4 find top_diff at=836n
+meas tran before3 find top_diff at=878n
+meas tran after3 find top_diff at=916n
+meas tran before2 find top_diff at=958n
+meas tran after2 find top_diff at=996n
+meas tran before1 find top_diff at=1038n
+meas tran after1 find top_diff at=1076n
+meas tran before0 find top_diff at=1118n
+meas tran after0 find top_diff at=1156n
+* weights in mV
+let w9 = abs(after9 - before9) * 1e3
+let w8 = abs(after8 - before8) * 1e3
+let w7 = abs(after7 - before7) * 1e3
+let w6 = abs(after6 - before6) * 1e3
+let w5 = abs(after5 - before5) * 1e3
+let w4 = abs(after4 - before4) * 1e3
+let w3 = abs(after3 - before3) * 1e3
+let w2 = abs(after2 - before2) * 1e3
+let w1 = abs(after1 - before1) * 1e3
+let w0 = abs(after0 - before0) * 1e3
 echo "w9 = $&w9"
 echo "w8 = $&w8"
 echo "w7 = $&w7"

@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +39,7 @@ class Corner:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.minutes = {}
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
@@ -54,12 +56,16 @@ def simulate(corner, name, body, names):
     levels = "\n".join(without_includes(path) for path in LEVELS)
     deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
                     f"{levels}\n{body}\n.end\n")
+    began = time.monotonic()
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=corner.folder)
     log.write_text(done.stdout + done.stderr)
+    corner.minutes[name] = (time.monotonic() - began) / 60
     if done.returncode != 0 or (found := ERROR.search(done.stdout + done.stderr)):
         problem = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed in {name} ({problem}); see {log}")
-    lines = [line for line in done.stdout.split("\n") if re.match(rf"\s*({'|'.join(names)})\s*=", line)]
+    # a max or find measure appends the time at which it was taken
+    lines = [re.sub(r"\s+at\s*=.*$", "", line) for line in done.stdout.split("\n")
+             if re.match(rf"\s*({'|'.join(names)})\s*=", line)]
     try:
         return parse_record("\n".join(lines), expected=names, source=str(log))
     except RecordError as error:
@@ -114,10 +120,10 @@ def converter_deck(corner, end, inputs, starts, clock_points, reset=1 * PERIOD, 
     if supply_ramp:
         supplies = [f"vdda vdda 0 pwl(0 0 {supply_ramp:.6g} {vdd})", f"vddd vddd 0 pwl(0 0 {supply_ramp:.6g} {vdd})",
                     f"vref_src vref_src 0 pwl(0 0 {supply_ramp:.6g} {corner.vref})"]
-        analysis = f".tran 0.5n {end:.6g} 0 2n uic"
+        analysis = f".tran 0.5n {end:.6g} 0 0.5n uic"
     else:
         supplies = [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", f"vref_src vref_src 0 {corner.vref}"]
-        analysis = f".tran 0.5n {end:.6g} 0 2n"
+        analysis = f".tran 0.5n {end:.6g} 0 0.5n"
     measures = [f"meas tran r{index}b{bit} find v(d{bit}) at={time:.6g}"
                 for index, time in enumerate(reads) for bit in range(BITS)]
     data = " ".join(f"d{bit}" for bit in range(BITS - 1, -1, -1))
@@ -147,7 +153,11 @@ xadc vinp vinn vref vdda 0 vddd 0 clk start rst_n pd {data} done sar_adc
 {loads}
 cdone done 0 5f
 
-.option klu
+* 1 Tohm from every node gives the floating section nodes of the array an operating
+* point. Steps of at most 0.5 ns, gear integration and a tight truncation-error
+* tolerance, because with looser settings ngspice crossed the latch's regeneration
+* in one step and decided against 0.85 V at its inputs
+.option klu rshunt=1e12 method=gear trtol=1
 {analysis}
 .save {" ".join(f"v(d{bit})" for bit in range(BITS))} v(done)
 

@@ -32,8 +32,9 @@ def main():
     for index, (value, code) in enumerate(zip(volts, codes)):
         print(f"input{index}_v = {value:.6g}")
         print(f"code{index} = {code}")
-    print(f"line_error_lsb = {fit.worst:.6g}")
+    print(f"line_error_lsb = {fit.worst_lsb:.6g}")
     print(f"line_slope = {fit.slope:.6g}")
+    print(f"deck_minutes = {corner.minutes['dc']:.3g}")
 
 
 if __name__ == "__main__":

@@ -79,7 +79,8 @@ xcomparator top_p top_n ibias latch_clk sample pd cmp_p cmp_n vdda 0 comparator
 ccmp_p cmp_p 0 2f
 ccmp_n cmp_n 0 2f
 
-.option klu
+* 1 Tohm from every node gives the floating section nodes of the array an operating point
+.option klu rshunt=1e12 method=gear
 .tran 0.5n 1.2u 0 2n
 .save v(top_p) v(top_n)
 

@@ -34,8 +34,9 @@ cload1 d1 0 5f
 cload0 d0 0 5f
 cdone done 0 5f
 
-.option klu
-.tran 0.5n 2u 0 2n
+* 1 Tohm from every node gives the floating section nodes of the array an operating point
+.option klu rshunt=1e12 method=gear trtol=1
+.tran 0.5n 2u 0 0.5n
 .save i(vdda) i(vref_src)
 
 .meas tran ianalog avg i(vdda) from=1u to=2u

@@ -33,7 +33,7 @@ def main():
     power_down = [(0.0, 1), (PD_RELEASE, 0), (pd_rise, 1), (pd_fall, 0)]
     deck = converter_deck(corner, end, [(0.0, volts)], starts, clock(end, [clock_stop]), reset=RESET_RELEASE,
                           power_down=power_down, supply_ramp=RAMP, reads=reads)
-    deck = deck.replace(".endc", f"meas tran done_while_aborted max v(done) from={aborted:.6g} to={restart:.6g}\n.endc")
+    deck = deck.replace(".endc", f"meas tran done_while_aborted max v(done) from={aborted + PERIOD / 2:.6g} to={restart:.6g}\n.endc")
     codes, extra = codes_at(corner, "wake", deck, reads, ["done_while_aborted"])
     stray = extra["done_while_aborted"]
 
@@ -46,6 +46,7 @@ def main():
     print(f"settled_error_lsb = {abs(settled - expected)}")
     print(f"settled_spread_lsb = {abs(codes[1] - codes[2])}")
     print(f"aborted_done = {int(stray > corner.vdd / 2)}")
+    print(f"deck_minutes = {corner.minutes['wake']:.3g}")
 
 
 if __name__ == "__main__":

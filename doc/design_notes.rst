@@ -44,6 +44,73 @@ Bit weights read from top-plate steps
    the DNL limit. The top plates moved by up to 0.75 V, and the voltage-dependent
    capacitance of the switch junctions and the preamplifier's gates made large
    steps larger. Every decision of a conversion is taken with both top plates at
-   the common mode, where that capacitance holds a fixed charge, so the deck now
-   reads the charge that each bit moves into top plates held at 0.8 V. The step
-   method stays in the full_scale deck, where the large-signal gain is wanted.
+   the common mode, where that capacitance holds a fixed charge, so it does not
+   enter the decision thresholds. The deck now drives the array alone, whose top
+   plates carry only linear capacitance. The step method with the real loads
+   stays in the full_scale deck, where the large-signal gain is wanted.
+
+Weights read as charge
+   A second cdac_dnl deck held the top plates with sources at 0.8 V and
+   integrated their current. The integral of the current spikes carried errors
+   near 1 % on the small bits, larger than the mismatch being measured, and gave
+   |DNL| up to 0.68 LSB. The linear top plates of the present deck are read as
+   voltages, which ngspice resolves far better.
+
+Floating section nodes
+   The section nodes of the array connect only to capacitors, so the operating
+   point was singular and ngspice fell back to a transient operating point. The
+   first whole-converter run then took over 25 minutes and was stopped. The decks
+   now set rshunt to 1 Tohm, which gives every node a DC path. The leakage that it
+   adds is under 2 pA, or a few microvolts over a conversion.
+
+Latch decided the wrong way in the whole converter
+   The first whole-converter run at tt gave codes that had nothing to do with
+   the inputs. The latch decided against 0.9 V at its inputs in every other bit
+   cycle, although the same latch decided correctly alone with a 0.1 ns step
+   limit. With a 2 ns step limit ngspice crossed the whole regeneration in one
+   0.5 ns step after the latch clock edge. Gear integration alone cured the
+   first conversions but not a later one at mid scale (0.73 V against the
+   decision), and a 0.5 ns step limit with gear still decided against 0.85 V
+   in another conversion, where one 0.16 ns step crossed the regeneration. A
+   0.25 ns limit alone also failed. A 0.5 ns limit with gear and trtol = 1 gave
+   the same codes as a 0.1 ns limit and as reltol = 1e-4, so the
+   whole-converter decks use it, at about three times the first run time.
+
+Sampling switch and bias generator
+----------------------------------
+
+Power-down leakage of the bias generator
+   A short pfet_01v8 in the pd inverter leaked 37 nA at ff_hot, for 44 nA in
+   all against the 50 nA budget. It was lengthened to 1 um, which brings the
+   total to 7 nA.
+
+False current tail after power-down release
+   At ff_hot the output current showed a 3 % tail lasting about 1 us, which read
+   as 1.99 us of settling. It came from the trapezoidal integration on the diode
+   load and disappears with a resistor load or with gear integration, which the
+   block decks now use.
+
+Bias generator over its power budget
+   The core drew 37.7 uW at tt against 36 uW. Each branch was cut to 9.5 uA with
+   a longer resistor, and the output device widened by 1.06 so that about 10 uA
+   still leaves the ibias pin.
+
+Bias current spread
+   A sizing in stronger inversion gave a ratio of 2.1 between ff_hot and
+   ss_cold. Weak-inversion units (10 um, 8:1) bring it to 1.8, inside the 7 to
+   14 uA band.
+
+Bootstrap capacitor well
+   With the PMOS wells tied to the capacitor's top plate, the well sat 0.24 V
+   below vdd in hold after the power-up ramp. The well is now switched, to vdd
+   in hold and to the capacitor top while tracking.
+
+Bootstrap gate discharge
+   A floating node under the discharge device would have left that device with
+   vin + Vth across it while tracking. The node is now driven to vdd while
+   tracking.
+
+Bus pins of the driver
+   A single pin labelled in[9:0] netlisted as comma-joined names, which ngspice
+   took as one node, and the matrix was singular. The driver now has ten
+   separate pins a bus, written in port order.
