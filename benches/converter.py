@@ -172,16 +172,21 @@ def codes_at(corner, name, deck, reads, extra=()):
     """The codes read at each time, and the values of the extra measures."""
     names = [f"r{index}b{bit}" for index in range(len(reads)) for bit in range(BITS)]
     levels = simulate(corner, name, deck, names + list(extra))
+    return codes_from_levels(levels, len(reads), corner.vdd), {key: levels[key] for key in extra}
+
+
+def codes_from_levels(levels, count, vdd):
+    """Codes from the measured level of every data bit; a level between 20 and 80 % of vdd is an error."""
     codes = []
-    for index in range(len(reads)):
+    for index in range(count):
         code = 0
         for bit in range(BITS):
             level = levels[f"r{index}b{bit}"]
-            if 0.2 * corner.vdd < level < 0.8 * corner.vdd:
+            if 0.2 * vdd < level < 0.8 * vdd:
                 raise BenchError(f"data bit {bit} of read {index} sits at {level:.3f} V, neither 0 nor 1")
-            code |= (level > corner.vdd / 2) << bit
+            code |= (level > vdd / 2) << bit
         codes.append(code)
-    return codes, {key: levels[key] for key in extra}
+    return codes
 
 
 def conversion_edges(first, count):

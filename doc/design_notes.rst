@@ -110,6 +110,19 @@ Bootstrap gate discharge
    vin + Vth across it while tracking. The node is now driven to vdd while
    tracking.
 
+Forward-biased junction of the bootstrap recharge device
+   While tracking an input near 0 V, charge sharing with the boosted gate leaves
+   the bootstrap capacitor's top 50 to 80 mV below vdd, so the vdd-side
+   diffusion of the recharge pfet is forward-biased by that much. Three
+   attempts are recorded, with the least reverse bias over tt, ss_cold and
+   ff_hot. With the well on the capacitor top, -0.24 V. With a switched well
+   and a 0.4 pF capacitor, -0.056 to -0.106 V. With a smaller switch and gate
+   load (the present design), -0.048 to -0.083 V. An NMOS recharge device with
+   a clock doubler would take that diffusion out of the well, but it is only
+   boosted while sample toggles, so after a supply ramp the capacitor would
+   charge to vdd - Vth, which is the power-up fault that idle hold removes. The
+   row bootstrap_junction stays unmet with its best figure.
+
 Bus pins of the driver
    A single pin labelled in[9:0] netlisted as comma-joined names, which ngspice
    took as one node, and the matrix was singular. The driver now has ten
