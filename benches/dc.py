@@ -1,4 +1,9 @@
-"""dc: eight DC inputs from 5 to 95 % of the measured full scale, converted back to back."""
+"""dc: eight DC inputs from 5 to 95 % of the measured full scale, converted back to back.
+
+The conversion deck took 13.7 minutes at ss_cold on one ngspice thread, with three
+other benches on the machine (signoff sim ... dc --corner ss_cold, 2026-12-24); it
+prints its own time as deck_minutes.
+"""
 
 import sys
 

@@ -1,4 +1,9 @@
-"""wake: the first conversions after a supply ramp and after a power-down entered mid-conversion."""
+"""wake: the first conversions after a supply ramp and after a power-down entered mid-conversion.
+
+The conversion deck took 10.8 minutes at ss_cold on one ngspice thread, with three
+other benches on the machine (signoff sim ... wake --corner ss_cold, 2026-12-24); it
+prints its own time as deck_minutes.
+"""
 
 import sys
 
