@@ -26,7 +26,62 @@ analog block is off, and a conversion in progress is abandoned without `done`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one CI run: `.ci/run` on a clean clone of main on
+2026-12-24 (`make check`, 8 cores, wall time 852 s, verdict `SIGNOFF OPEN`:
+everything that failed is on the pending list). All are from the schematic
+netlists; nothing is drawn or extracted yet. Corners: tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is judged
+only there.
+
+Rows of the specification:
+
+| Row | Run | tt | ss_cold | ff_hot | Limit | Status |
+|---|---|---|---|---|---|---|
+| dnl_yield | `cdac_dnl`, 40 mismatch samples | 1.00 | | | at least 0.95 | met on the schematic; the row asks for the extracted array (pending) |
+| comparator_noise | `comparator_noise` | 0.202 mV | 0.154 mV | 0.291 mV | at most 0.6 mV (stretch 0.4) | met, stretch met |
+| dc_typical | `dc` | 0.583 LSB | | | at most 1 LSB | met |
+| dc_linearity | `dc` | 0.583 LSB | 0.583 LSB | 0.679 LSB | at most 2 LSB | met |
+| wake | `wake` | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
+| bias_startup | `bias_startup` | 0.217 us | 0.231 us | 0.211 us | at most 1 us | met |
+| powerdown_current | `powerdown` | | | 0.306 uA | at most 2 uA | met |
+| active_power | `power` | 0.133 mW | | | at most 0.8 mW | met |
+| logic_power | `power` | 0.0144 mW | | | reported | reported |
+| logic_reset | `logic_reset` (Icarus) | 0 unknown outputs | | | at most 0 | met |
+| sndr, model_agreement | model | | | | at least 57 dB (stretch 59 dB); at most 1 LSB | not built (pending) |
+| logic_bench, logic_bench_checked | cocotb bench | | | | | not built (pending) |
+| flow_route, flow_setup, flow_hold | OpenROAD flow | | | | | not built (pending) |
+
+The project's own rows:
+
+| Row | Run | tt | ss_cold | ff_hot | Limit | Status |
+|---|---|---|---|---|---|---|
+| full_scale_v (printed) | `dc`, `wake` | 1.495 V | 1.506 V | 1.479 V | 1.52 V floor of the Cp budget | under the budget's floor (pending `full_scale_budget`) |
+| dc_slope | `dc` | 0.988 | 0.988 | 0.987 | 0.9 to 1.1 | met |
+| wake_settled | `wake` | 3 LSB | 3 LSB | 3 LSB | at most 4 LSB | met |
+| wake_no_stale_done | `wake` | 0 | 0 | 0 | at most 0 | met |
+| power_converting | `power` | 2.00 | | | at least 1.9 | met |
+| preamp_headroom | `comparator_op` | | 0.082 V | 0.153 V | at least 0.05 V | met |
+| preamp_gain | `comparator_op` | 9.13 | 9.87 | 7.87 | at least 5 | met |
+| preamp_settle | `comparator_op` | 5.77 ns | 6.01 ns | 5.33 ns | at most 25 ns | met |
+| latch_delay | `latch_delay` | | 1.03 ns | | at most 20 ns | met |
+| latch_decision | `latch_delay` | 1 | 1 | 1 | at least 1 | met |
+| bias_current (and after a fast and a slow supply ramp) | `bias_startup` | 10.2 uA | 7.55 uA | 13.6 uA | 7 to 14 uA | met |
+| bias_release | `bias_startup` | 0.050 us | 0.060 us | 0.044 us | at most 0.5 us | met |
+| bias_powerdown | `bias_startup` | | | 0.0072 uA | at most 0.05 uA | met |
+| bias_power | `bias_startup` | 35.5 uW | | | at most 36 uW | met |
+| bootstrap_ron | `bootstrap_ron` | 266 ohm | 295 ohm | 277 ohm | at most 500 ohm | met |
+| bootstrap_settling | `bootstrap` | < 0.001 mV | < 0.001 mV | < 0.001 mV | at most 0.39 mV | met |
+| bootstrap_droop | `bootstrap` | 0.001 mV | 0.001 mV | 0.064 mV | at most 0.39 mV | met |
+| bootstrap_stress | `bootstrap` | 0 V | 0 V | 0 V | at least 0 V | met |
+| bootstrap_stress_peak | `bootstrap` | -0.894 V | -0.948 V | -0.784 V | at least 0 V (stretch) | missed (pending) |
+| bootstrap_junction | `bootstrap` | -0.060 V | -0.048 V | -0.083 V | at least 0 V | missed after three recorded attempts (pending) |
+| driver_settling | `dac_driver` | 2.77 ns | 4.13 ns | 2.04 ns | at most 20 ns | met |
+
+Time of each whole-converter deck at ss_cold, one ngspice thread each: `dc`
+13.8 minutes and `wake` 11.2 minutes (their `deck_minutes` in the CI run above,
+six decks sharing the machine); `power` 5.8 minutes and `powerdown` 1.5 minutes
+(`signoff sim signoff/adc.toml power --corner ss_cold`, and the same for
+`powerdown`, 2026-12-24, four benches sharing the machine).
 
 ## Ports
 
