@@ -1,6 +1,6 @@
 * power: whole converter at 1 MS/s, analog and logic supplies apart
-* took 5.8 minutes at ss_cold on one thread, three other benches on the machine
-* (signoff sim ... power --corner ss_cold, 2026-12-24)
+* the whole command signoff sim ... power --corner ss_cold took 5.8 minutes on one
+* thread, with three other benches on the machine (2026-12-24)
 .include ../spice/sar_adc.spice
 
 vdda vdda 0 {vdd}

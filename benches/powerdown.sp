@@ -1,6 +1,6 @@
 * powerdown: analog supply and reference current with pd high
-* took 1.5 minutes at ss_cold on one thread, three other benches on the machine
-* (signoff sim ... powerdown --corner ss_cold, 2026-12-24)
+* the whole command signoff sim ... powerdown --corner ss_cold took 1.5 minutes on
+* one thread, with three other benches on the machine (2026-12-24)
 .include ../spice/sar_adc.spice
 
 vdda vdda 0 {vdd}

@@ -38,7 +38,11 @@ def main():
     power_down = [(0.0, 1), (PD_RELEASE, 0), (pd_rise, 1), (pd_fall, 0)]
     deck = converter_deck(corner, end, [(0.0, volts)], starts, clock(end, [clock_stop]), reset=RESET_RELEASE,
                           power_down=power_down, supply_ramp=RAMP, reads=reads)
-    deck = deck.replace(".endc", f"meas tran done_while_aborted max v(done) from={aborted + PERIOD / 2:.6g} to={restart:.6g}\n.endc")
+    # done of the cut conversion, if it went on, would come about 13 cycles after the clock restarts, so the
+    # window runs from after the last settled done to half a cycle before the restarted conversion's own done
+    done_window = (aborted + PERIOD / 2, restart + 14.5 * PERIOD)
+    deck = deck.replace(".endc", f"meas tran done_while_aborted max v(done) from={done_window[0]:.6g} "
+                        f"to={done_window[1]:.6g}\n.endc")
     codes, extra = codes_at(corner, "wake", deck, reads, ["done_while_aborted"])
     stray = extra["done_while_aborted"]
 

@@ -53,7 +53,7 @@ Weights read as charge
    A second cdac_dnl deck held the top plates with sources at 0.8 V and
    integrated their current. The integral of the current spikes carried errors
    near 1 % on the small bits, larger than the mismatch being measured, and gave
-   |DNL| up to 0.68 LSB. The linear top plates of the present deck are read as
+   ``|DNL|`` up to 0.68 LSB. The linear top plates of the present deck are read as
    voltages, which ngspice resolves far better.
 
 Floating section nodes
@@ -75,6 +75,18 @@ Latch decided the wrong way in the whole converter
    0.25 ns limit alone also failed. A 0.5 ns limit with gear and trtol = 1 gave
    the same codes as a 0.1 ns limit and as reltol = 1e-4, so the
    whole-converter decks use it, at about three times the first run time.
+
+Window of the stale-done count in the wake bench
+   The first window for done pulses of the cut conversion opened at the edge
+   of the cut start, where the done pulse of the conversion before it falls,
+   and counted that pulse. It now opens half a cycle later. It also closed at
+   the restart, while a cut conversion that went on after the clock came back
+   would raise done about 13 cycles later, so the count could not see the
+   fault that it is there for. It now closes half a cycle before the done of
+   the restarted conversion. With this window, a copy of the logic
+   without the asynchronous power-down reset gives ``aborted_done = 1`` at tt
+   while the wake row stays at 0 LSB (``signoff sim signoff/adc.toml wake
+   --corner tt`` on that copy, 2026-12-24); the logic as committed gives 0.
 
 Sampling switch and bias generator
 ----------------------------------

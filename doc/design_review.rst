@@ -88,7 +88,7 @@ Second review
      - pd raised during tracking with the clock stopped is never seen by a logic that runs only from clk, so the switch stays on, the bootstrap capacitor drains, and after release the stale conversion finishes with done.
      - serious
      - pd resets the state registers asynchronously, keeps ``data`` and gives no ``done`` for the cut conversion.
-     - ``wake`` raises pd during tracking, stops the clock, releases pd and converts 1 us later. The row ``wake`` takes the worse of the two wake cases, the own row ``wake_no_stale_done`` counts done pulses in between. Passes: no done pulse and a wake error of 0 LSB at all three corners.
+     - ``wake`` raises pd during tracking, stops the clock, releases pd and converts 1 us later. The row ``wake`` takes the worse of the two wake cases, the own row ``wake_no_stale_done`` counts done pulses from the cut start to half a cycle before the restarted conversion's done. Passes: no done pulse and a wake error of 0 LSB at all three corners.
    * - 12
      - A bias generator stuck at zero current passes ``bias_startup`` at once, and a dead converter passes ``wake`` and the DC rows with constant codes.
      - serious

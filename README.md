@@ -80,8 +80,8 @@ The project's own rows:
 Time of each whole-converter deck at ss_cold, one ngspice thread each: `dc`
 13.8 minutes and `wake` 11.2 minutes (their `deck_minutes` in the CI run above,
 six decks sharing the machine); `power` 5.8 minutes and `powerdown` 1.5 minutes
-(`signoff sim signoff/adc.toml power --corner ss_cold`, and the same for
-`powerdown`, 2026-12-24, four benches sharing the machine).
+(the whole command `signoff sim signoff/adc.toml power --corner ss_cold`, and the
+same for `powerdown`, 2026-12-24, four benches sharing the machine).
 
 ## Ports
 
