@@ -4,7 +4,9 @@
 built as a hard macro in SKY130 for an SoC that powers it down between bursts. Its
 capacitive DAC is a multisection array (MS-CDAC): a 4-bit first section of 8, 4,
 2 and 1 units, joined by bridge capacitors to three 2-bit sections (arrangement
-4-2-2-2). The arrangement was chosen by a search over the kit's MIM mismatch and
+4-2-2-2). The arrangement was chosen by a search over the kit's MIM mismatch
+(`make search`, which prints its table of candidates and writes the choice and
+the compared arrays to `analysis/cdac_arrangement.json`) and
 holds 29.1 units (1.55 pF) a side, against 35.2 units for a 6-bit C-2C tail, 64
 units for a split array and 1024 units for a single binary section of the same
 53 fF unit.
@@ -26,7 +28,7 @@ analog block is off, and a conversion in progress is abandoned without `done`.
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of main on
+Every figure in the two tables below comes from one CI run: `.ci/run` on a clean clone of main on
 2026-12-24 (`make check`, 8 cores, wall time 852 s, verdict `SIGNOFF OPEN`:
 everything that failed is on the pending list). All are from the schematic
 netlists; nothing is drawn or extracted yet. Corners: tt (1.8 V, 27 C), ss_cold
