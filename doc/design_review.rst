@@ -5,7 +5,7 @@ The plan was reviewed before design work; that review worked concrete cases
 from the kit's models and Liberty, without simulation. A second review of the
 plan and the specification followed, also without simulation. Every finding is listed
 below with the fix that went into the design and the run that covers it. The
-status column gives the result of that run in the CI run of 2026-12-24 (a
+status column gives the result of that run in the CI run of commit bb66070 on 2026-12-24 (a
 clean clone, ``make check``), whose figures the project overview gives under
 Results. A run that is not built yet says so.
 
@@ -40,7 +40,7 @@ First review
      - Whole-converter decks with the logic on transistors take 6 to 15 minutes each, and a planted fault on ``dc_linearity`` would add 45 minutes.
      - serious
      - Circuit faults aim at short benches. The time of each whole-converter deck at ss_cold is recorded.
-     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 852 s; at ss_cold ``dc`` took 13.8 minutes and ``wake`` 11.2 minutes, and both benches print their ``deck_minutes``. No planted fault is built yet.
+     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run of commit bb66070 on 2026-12-24 took 970 s; at ss_cold ``dc`` took 15.7 minutes and ``wake`` 11.6 minutes, and both benches print their ``deck_minutes``. No planted fault is built yet.
    * - 5
      - A ``start`` seen while tracking either cut tracking short or was dropped.
      - minor

@@ -28,8 +28,8 @@ analog block is off, and a conversion in progress is abandoned without `done`.
 
 ## Results
 
-Every figure in the two tables below comes from one CI run: `.ci/run` on a clean clone of main on
-2026-12-24 (`make check`, 8 cores, wall time 852 s, verdict `SIGNOFF OPEN`:
+Every figure in the two tables below comes from one CI run: `.ci/run` on a clean clone of main at
+commit bb66070 on 2026-12-24 (`make check`, 8 cores, wall time 970 s, verdict `SIGNOFF OPEN`:
 everything that failed is on the pending list). All are from the schematic
 netlists; nothing is drawn or extracted yet. Corners: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is judged
@@ -80,7 +80,7 @@ The project's own rows:
 | driver_settling | `dac_driver` | 2.77 ns | 4.13 ns | 2.04 ns | at most 20 ns | met |
 
 Time of each whole-converter deck at ss_cold, one ngspice thread each: `dc`
-13.8 minutes and `wake` 11.2 minutes (their `deck_minutes` in the CI run above,
+15.7 minutes and `wake` 11.6 minutes (their `deck_minutes` in the CI run above,
 six decks sharing the machine); `power` 5.8 minutes and `powerdown` 1.5 minutes
 (the whole command `signoff sim signoff/adc.toml power --corner ss_cold`, and the
 same for `powerdown`, 2026-12-24, four benches sharing the machine).
