@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice) build/netlists/sar_logic.spice
 
 .PHONY: all netlists test search check-generated signoff typical check clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,8 @@ xschem/cdac_array.sch: analysis/cdac_arrangement.json scripts/cdac_schematic.py
 
 search:
 	$(PYTHON) -m analysis.search
+
+include layout/layout.mk
 
 # logic
 build/synth/tt.lib: $(TT_LIBERTY)
@@ -46,15 +48,17 @@ test:
 typical: netlists
 	signoff sim signoff/adc.toml dc --corner tt
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/cdac_array.toml
 	signoff run signoff/adc.toml
 
 # what CI runs on every landing
-check: netlists
+check: netlists layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory check-generated
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/cdac_array.toml
 	signoff run signoff/adc.toml; status=$$?; echo "pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

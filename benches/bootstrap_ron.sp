@@ -1,5 +1,6 @@
 * bootstrap_switch on-resistance over the input range
 .include build/netlists/bootstrap_switch.spice
+.include build/netlists/preamp.spice
 
 vsupply vdd 0 {vdd}
 vin in_src 0 pwl 0 0 1u 0 9u 1.6 9.5u 1.6
@@ -8,9 +9,16 @@ vsample sample_src 0 pwl 0 0 0.5u 0 0.501u {vdd}
 rsample sample_src sample 50
 vsample_b sample_b_src 0 pwl 0 {vdd} 0.5u {vdd} 0.501u 0
 rsample_b sample_b_src sample_b 50
-xswitch vin top sample sample_b vdd 0 bootstrap_switch
+vrejoin rejoin_src 0 pwl 0 {vdd} 0.45u {vdd} 0.451u 0
+rrejoin rejoin_src rejoin 50
+xswitch vin top sample sample_b rejoin vdd 0 bootstrap_switch
 xarray top 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xpreamp 0 top 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* while tracking, the preamplifier's isolation switches are all that it puts on the plate
+vpd pd_src 0 {vdd}
+rpd pd_src pd 50
+vother other 0 0.8
+xpreamp top other out_p out_n ibias sample rejoin pd vdd 0 preamp
 
 * 50 uA through the switch while vin ramps at 0.2 V/us, so the array's own current stays under 0.4 %
 itest 0 top pwl 0 0 0.8u 0 0.81u 50u

@@ -72,15 +72,6 @@ def simulate(corner, name, body, names):
         raise BenchError(str(error)) from None
 
 
-def full_scale(corner):
-    """Differential full scale from the top-plate step of every bit, with the array's real loads."""
-    body = without_includes(ROOT / "benches/full_scale.sp").split("\n", 1)[1]
-    names = [f"w{bit}" for bit in range(BITS)]
-    weights = simulate(corner, "full_scale", body, names)
-    swing = sum(weights.values())
-    return swing / 2 * 2 ** BITS / (2 ** BITS - 1), [weights[f"w{bit}"] for bit in range(BITS)]
-
-
 def pwl(points, scale=1.0):
     """A PWL source text from (time, level) steps, each step taking EDGE."""
     text, level = [], None

@@ -1,27 +1,24 @@
-"""dc: eight DC inputs from 5 to 95 % of the measured full scale, converted back to back.
-
-The conversion deck took 13.7 minutes at ss_cold on one ngspice thread, with three
-other benches on the machine (signoff sim ... dc --corner ss_cold, 2026-12-24); it
-prints its own time as deck_minutes.
-"""
+"""dc: eight DC inputs from 5 to 95 % of the measured full scale, converted back to back."""
 
 import sys
 
 import numpy as np
 
-from converter import (BenchError, Corner, PERIOD, clock, codes_at, conversion_edges, converter_deck, full_scale,
-                       read_time)
+from converter import BenchError, Corner, PERIOD, clock, codes_at, conversion_edges, converter_deck, read_time
+from held_sample import full_scale
 from analysis.linearity import line_fit
 
 INPUTS = 8
+# a shuffled order, so that memory of the previous conversion can't hide in the line fit as an offset
+ORDER = [3, 7, 0, 5, 2, 6, 1, 4]
 FIRST_EDGE = 8
 LSB_COUNT = 1024
 
 
 def main():
     corner = Corner()
-    scale, _ = full_scale(corner)
-    fractions = np.linspace(0.05, 0.95, INPUTS)
+    scale = full_scale(corner)
+    fractions = np.linspace(0.05, 0.95, INPUTS)[ORDER]
     volts = (2 * fractions - 1) * scale
 
     starts = conversion_edges(FIRST_EDGE, INPUTS)
@@ -40,6 +37,7 @@ def main():
     print(f"line_error_lsb = {fit.worst_lsb:.6g}")
     print(f"line_slope = {fit.slope:.6g}")
     print(f"deck_minutes = {corner.minutes['dc']:.3g}")
+    print(f"full_scale_minutes = {corner.minutes['held_sample']:.3g}")
 
 
 if __name__ == "__main__":

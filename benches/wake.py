@@ -1,26 +1,25 @@
-"""wake: the first conversions after a supply ramp and after a power-down entered mid-conversion.
+"""wake: the first conversions after a supply ramp and after a power-down entered mid-conversion."""
 
-The conversion deck took 10.8 minutes at ss_cold on one ngspice thread, with three
-other benches on the machine (signoff sim ... wake --corner ss_cold, 2026-12-24); it
-prints its own time as deck_minutes.
-"""
-
+import math
 import sys
 
-from converter import BenchError, Corner, PERIOD, clock, codes_at, converter_deck, full_scale, read_time
+from converter import BenchError, Corner, PERIOD, clock, codes_at, converter_deck, read_time
+from held_sample import full_scale
 
 RAMP = 1e-6
 RESET_RELEASE = 1.2e-6
 PD_RELEASE = 2e-6
-FRACTION = 0.4
+# the middle of code 716, since a code covers one LSB above its own transition (floor, not round)
+OFFSET_CODES = 204.5
 LSB_COUNT = 1024
 
 
 def main():
     corner = Corner()
-    scale, _ = full_scale(corner)
-    volts = FRACTION * scale
-    expected = round(volts / (2 * scale / LSB_COUNT)) + LSB_COUNT // 2
+    scale = full_scale(corner)
+    lsb = 2 * scale / LSB_COUNT
+    volts = OFFSET_CODES * lsb
+    expected = math.floor(volts / lsb) + LSB_COUNT // 2
 
     # from the supply ramp: pd falls at 2 us, the first start 1 us later, then two settled conversions
     first = [edge * PERIOD for edge in (48, 64, 80)]
@@ -56,6 +55,7 @@ def main():
     print(f"settled_spread_lsb = {abs(codes[1] - codes[2])}")
     print(f"aborted_done = {int(stray > corner.vdd / 2)}")
     print(f"deck_minutes = {corner.minutes['wake']:.3g}")
+    print(f"full_scale_minutes = {corner.minutes['held_sample']:.3g}")
 
 
 if __name__ == "__main__":

@@ -88,6 +88,58 @@ Window of the stale-done count in the wake bench
    while the wake row stays at 0 LSB (``signoff sim signoff/adc.toml wake
    --corner tt`` on that copy, 2026-12-24); the logic as committed gives 0.
 
+Sampling front end
+------------------
+
+Held sample bent by the preamplifier and the switch
+   The ``sampling`` bench, run on the first front end (preamplifier gates on
+   the top plates while tracking, switch bulk on vss, 3 um switch), read a
+   held-sample error of 0.651 LSB at tt against the best straight line, an S
+   curve with +0.65 LSB at +0.29 V and -0.64 LSB at -0.29 V. The pair's gate
+   capacitance falls once one device is cut off, and the switch's threshold
+   and channel charge followed the input. The gates now sit behind isolation
+   switches, shorted to each other while ``sample`` is high and joined to the
+   top plates by ``rejoin`` at rising edge 5, and the switch sits in its own
+   p-well, on vin while tracking and on vss from rejoin, at 1.5 um. The bend
+   fell to 0.083 LSB at tt and 0.120 LSB at ff_hot (``signoff sim
+   signoff/adc.toml sampling``, 2026-12-25, on the extracted array).
+
+Kit diode of the isolated p-well stalled the transient
+   The kit's p-well to deep n-well diode subcircuit stopped every bench of the
+   switch with "timestep too small" as soon as the well was switched onto vin
+   (23 ns into the bootstrap bench at tt, 601 ns into a droop-only deck). A
+   plain diode model with the same nominal junction and saturation
+   parameters, typed into the schematic, runs through. Its capacitance has no
+   corner spread, which moves a few fF on the well and enters no row.
+
+Settling reference disturbed the switch under test
+   The settling row compares the held value with that of a second switch
+   that tracks the same input for longer. Fed from the same source, the
+   second switch's start of tracking dragged vin down, coupled onto the
+   gate of the switch under test, and read as a stress margin of -2.9 mV. The
+   reference now has its own source and the margin is 0 V again.
+
+Well release read before the release
+   The first release measure, the p-well leaving the input by 50 mV, fired
+   22 to 31 ps after switch-off. The floating well is pulled down by the
+   falling gate through the gate capacitance of the switch and of its well
+   device, well before rejoin turns on the pull-down. The row now takes the
+   release from rejoin reaching 10 % of vdd at the pull-down's gate.
+
+Residues read with a tight tolerance
+   With reltol = 1e-5 the three-input full-scale measurement took 6.2 minutes
+   at tt, against 3.3 minutes at 1e-4. The residues of the two runs agreed to
+   13 uV at 20 mV (0.004 LSB), and closer near balance, so the held-sample
+   decks use 1e-4.
+
+Bridges sized for wire loads that the schematic no longer had
+   With the wire-load estimates gone from the array's schematic and before
+   the drawn array was in the configuration, the ``sampling`` bench at ff_hot
+   saw the residue fall across the major carry (P word 511 to 512, 2.80 mV
+   to 0.02 mV), because the bridges were still sized up for estimated
+   parasitics. The benches now simulate the extracted array, whose bridges
+   are resized from its own extraction.
+
 Sampling switch and bias generator
 ----------------------------------
 

@@ -7,6 +7,7 @@ module sar_logic (
     input  logic       cmp_n,
     output logic       sample,
     output logic       sample_b,
+    output logic       rejoin,
     output logic [9:0] dac_p,
     output logic [9:0] dac_n,
     output logic       latch_clk,
@@ -23,6 +24,8 @@ module sar_logic (
   assign state_rst_n = rst_n & ~pd;
 
   logic       busy;
+  logic       track;
+  logic       track_end;
   logic       compare;
   logic [3:0] cycle;
   logic [9:0] code_p;
@@ -33,21 +36,24 @@ module sar_logic (
   always_ff @(posedge clk or negedge state_rst_n) begin
     if (!state_rst_n) begin
       busy    <= 1'b0;
-      sample  <= 1'b0;
+      track   <= 1'b0;
+      rejoin  <= 1'b1;
       compare <= 1'b0;
       cycle   <= 4'd0;
       code_p  <= MID_CODE;
     end else if (!busy) begin
       if (start) begin
         busy   <= 1'b1;
-        sample <= 1'b1;
+        track  <= 1'b1;
+        rejoin <= 1'b0;
         cycle  <= 4'd1;
       end
     end else begin
       cycle <= cycle + 4'd1;
 
       if (cycle == LAST_TRACK) begin
-        sample  <= 1'b0;
+        track   <= 1'b0;
+        rejoin  <= 1'b1;
         compare <= 1'b1;
       end
 
@@ -67,6 +73,15 @@ module sar_logic (
       end
     end
   end
+
+  // tracking ends on the falling edge before rejoin, so the switches are off half a cycle before the
+  // preamplifier's gates join the top plates
+  always_ff @(negedge clk or negedge state_rst_n) begin
+    if (!state_rst_n) track_end <= 1'b0;
+    else track_end <= busy && !compare && cycle == LAST_TRACK;
+  end
+
+  assign sample = track & ~track_end;
 
   // data keeps the last code through power-down, only rst_n clears it
   always_ff @(posedge clk or negedge rst_n) begin

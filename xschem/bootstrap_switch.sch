@@ -8,15 +8,16 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=vin}
 C {opin.sym} -400 -350 0 0 {name=p2 lab=vout}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=sample}
 C {ipin.sym} -400 -250 0 0 {name=p4 lab=sample_b}
+C {ipin.sym} -400 -225 0 0 {name=p7 lab=rejoin}
 C {iopin.sym} -400 -200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
 T {hold (sample low) charges C1 to vdd, track puts C1 across gate and source of M1} -400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l7 lab=g}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=vout}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=vin}
-C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
-T {Ron 295 ohm at 1.6 V and ss_cold, off leak 20 pA/um at ff_hot} 80 -20 0 0 0.3 0.3 {}
+C {lab_pin.sym} 20 0 0 1 {name=l10 lab=pwell}
+T {in its own p-well on vin while tracking, so its threshold and channel charge do not follow the input} 80 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=g}
 C {lab_pin.sym} 620 -30 0 1 {name=l12 lab=cbb}
@@ -97,3 +98,20 @@ C {capa.sym} 1800 800 0 0 {name=C2 m=1 value=10f footprint=1206 device="wire loa
 C {lab_pin.sym} 1800 770 0 1 {name=l61 lab=vout}
 C {lab_pin.sym} 1800 830 0 1 {name=l62 lab=vss}
 T {wire load to the top plates} 1880 780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 800 0 0 {name=l63 lab=g}
+C {lab_pin.sym} 2420 770 0 1 {name=l64 lab=pwell}
+C {lab_pin.sym} 2420 830 0 1 {name=l65 lab=vin}
+C {lab_pin.sym} 2420 800 0 1 {name=l66 lab=vss}
+T {well on vin while tracking; with its body effect it turns off just before M1, and the well floats near vin until rejoin} 2480 780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1600 0 0 {name=l67 lab=rejoin}
+C {lab_pin.sym} 20 1570 0 1 {name=l68 lab=pwell}
+C {lab_pin.sym} 20 1630 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 20 1600 0 1 {name=l70 lab=vss}
+T {well to vss in hold, from rejoin half a cycle after the switch is off; in the substrate, so its n+ never faces the well} 80 1580 0 0 0.3 0.3 {}
+C {diode.sym} 600 1600 0 0 {name=D1 model=pwell_dnw area="30e-12 pj=22e-6"}
+C {lab_pin.sym} 600 1570 0 1 {name=l71 lab=pwell}
+C {lab_pin.sym} 600 1630 0 1 {name=l72 lab=vdd}
+T {isolated p-well to its deep n-well on vdd, 6 x 5 um. The kit's pw2dn diode stalls the transient when M14 switches the well, so its nominal parameters are typed into a plain diode model} 680 1580 0 0 0.3 0.3 {}
+C {code_shown.sym} 600 1700 0 0 {name=pwell_model only_toplevel=false value=".model pwell_dnw d cj=3.83e-4 mj=0.34 vj=0.588 cjsw=3.6e-10 mjsw=0.234 vjsw=0.535 is=1.47e-5 jsw=7.41e-12 n=1.08"}

@@ -10,17 +10,18 @@ C {opin.sym} -400 80 0 0 {name=p2 lab=outp}
 C {opin.sym} -400 120 0 0 {name=p3 lab=outn}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=ibias}
 C {ipin.sym} -400 200 0 0 {name=p5 lab=sample}
+C {ipin.sym} -400 220 0 0 {name=p9 lab=rejoin}
 C {ipin.sym} -400 240 0 0 {name=p6 lab=pd}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.18 W=24 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=gate_p}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=outn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {input pair, wide for weak inversion: its low vgs leaves the tail 80 mV of headroom at ss_cold} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=0.18 W=24 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l5 lab=inn}
+C {lab_pin.sym} -20 200 0 0 {name=l5 lab=gate_n}
 C {lab_pin.sym} 20 170 0 1 {name=l6 lab=outp}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
@@ -99,3 +100,51 @@ C {capa.sym} 1000 800 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire load
 C {lab_pin.sym} 1000 770 0 0 {name=l55 lab=outn}
 C {lab_pin.sym} 1000 830 0 0 {name=l56 lab=vss}
 T {wire load to the latch, 5 fF estimated} 1060 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 0 0 0 {name=lm14g lab=rejoin}
+C {lab_pin.sym} 1520 -30 0 1 {name=lm14d lab=inp}
+C {lab_pin.sym} 1520 30 0 1 {name=lm14s lab=gate_p}
+C {lab_pin.sym} 1520 0 0 1 {name=lm14b lab=vss}
+T {gate isolation: off while the top plates track, so the pair's bending gate charge is not sampled; small, since its own junction stays on the plate} 1560 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=M15 L=0.35 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 200 0 0 {name=lm15g lab=rejoin_b}
+C {lab_pin.sym} 1520 170 0 1 {name=lm15d lab=inp}
+C {lab_pin.sym} 1520 230 0 1 {name=lm15s lab=gate_p}
+C {lab_pin.sym} 1520 200 0 1 {name=lm15b lab=vdd}
+T {gate isolation, pmos half, matches the junction load of M14 from vdd} 1560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=M16 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 400 0 0 {name=lm16g lab=rejoin}
+C {lab_pin.sym} 1520 370 0 1 {name=lm16d lab=inn}
+C {lab_pin.sym} 1520 430 0 1 {name=lm16s lab=gate_n}
+C {lab_pin.sym} 1520 400 0 1 {name=lm16b lab=vss}
+T {gate isolation, matches M14} 1560 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=M17 L=0.35 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 600 0 0 {name=lm17g lab=rejoin_b}
+C {lab_pin.sym} 1520 570 0 1 {name=lm17d lab=inn}
+C {lab_pin.sym} 1520 630 0 1 {name=lm17s lab=gate_n}
+C {lab_pin.sym} 1520 600 0 1 {name=lm17b lab=vdd}
+T {gate isolation, matches M15} 1560 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 0 0 0 {name=lm18g lab=sample}
+C {lab_pin.sym} 2020 -30 0 1 {name=lm18d lab=gate_p}
+C {lab_pin.sym} 2020 30 0 1 {name=lm18s lab=gate_n}
+C {lab_pin.sym} 2020 0 0 1 {name=lm18b lab=vss}
+T {gate short while tracking, so both gates rejoin at one common voltage} 2060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=M19 L=0.35 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 200 0 0 {name=lm19g lab=sample_b}
+C {lab_pin.sym} 2020 170 0 1 {name=lm19d lab=gate_p}
+C {lab_pin.sym} 2020 230 0 1 {name=lm19s lab=gate_n}
+C {lab_pin.sym} 2020 200 0 1 {name=lm19b lab=vdd}
+T {gate short, pmos half} 2060 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 400 0 0 {name=lm20g lab=rejoin}
+C {lab_pin.sym} 2020 370 0 1 {name=lm20d lab=rejoin_b}
+C {lab_pin.sym} 2020 430 0 1 {name=lm20s lab=vss}
+C {lab_pin.sym} 2020 400 0 1 {name=lm20b lab=vss}
+T {rejoin inverter} 2060 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 600 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1980 600 0 0 {name=lm21g lab=rejoin}
+C {lab_pin.sym} 2020 570 0 1 {name=lm21d lab=vdd}
+C {lab_pin.sym} 2020 630 0 1 {name=lm21s lab=rejoin_b}
+C {lab_pin.sym} 2020 600 0 1 {name=lm21b lab=vdd}
+T {rejoin inverter, hvt against leakage} 2060 580 0 0 0.2 0.2 {}

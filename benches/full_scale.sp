@@ -1,133 +1,0 @@
-* full_scale: top-plate step of every bit with the array's real loads, and the differential full scale
-.include ../build/netlists/bootstrap_switch.spice
-.include ../build/netlists/cdac_array.spice
-.include ../build/netlists/dac_driver.spice
-.include ../build/netlists/bias_gen.spice
-.include ../build/netlists/preamp.spice
-.include ../build/netlists/strongarm_latch.spice
-.include ../spice/comparator.spice
-
-* supplies and reference
-vdda vdda 0 {vdd}
-vref_src vref_src 0 {vref}
-rref vref_src vref 20
-
-* both inputs at the common mode
-vcm cm 0 0.8
-rinp cm vinp 100
-rinn cm vinn 100
-
-* track until 300 ns, then hold
-vsample sample_src 0 pwl(0 {vdd} 300n {vdd} 301n 0)
-rsample sample_src sample 50
-vsample_b sample_b_src 0 pwl(0 0 300n 0 301n {vdd})
-rsample_b sample_b_src sample_b 50
-
-* every bit in turn leaves the mid code for 40 ns on both sides
-vdp9 dp9_src 0 pulse(0 {vdd} 400n 1n 1n 39n 10u)
-rdp9 dp9_src dp9 50
-vdp8 dp8_src 0 pulse({vdd} 0 480n 1n 1n 39n 10u)
-rdp8 dp8_src dp8 50
-vdp7 dp7_src 0 pulse({vdd} 0 560n 1n 1n 39n 10u)
-rdp7 dp7_src dp7 50
-vdp6 dp6_src 0 pulse({vdd} 0 640n 1n 1n 39n 10u)
-rdp6 dp6_src dp6 50
-vdp5 dp5_src 0 pulse({vdd} 0 720n 1n 1n 39n 10u)
-rdp5 dp5_src dp5 50
-vdp4 dp4_src 0 pulse({vdd} 0 800n 1n 1n 39n 10u)
-rdp4 dp4_src dp4 50
-vdp3 dp3_src 0 pulse({vdd} 0 880n 1n 1n 39n 10u)
-rdp3 dp3_src dp3 50
-vdp2 dp2_src 0 pulse({vdd} 0 960n 1n 1n 39n 10u)
-rdp2 dp2_src dp2 50
-vdp1 dp1_src 0 pulse({vdd} 0 1040n 1n 1n 39n 10u)
-rdp1 dp1_src dp1 50
-vdp0 dp0_src 0 pulse({vdd} 0 1120n 1n 1n 39n 10u)
-rdp0 dp0_src dp0 50
-vdn9 dn9_src 0 pulse({vdd} 0 400n 1n 1n 39n 10u)
-rdn9 dn9_src dn9 50
-vdn8 dn8_src 0 pulse(0 {vdd} 480n 1n 1n 39n 10u)
-rdn8 dn8_src dn8 50
-vdn7 dn7_src 0 pulse(0 {vdd} 560n 1n 1n 39n 10u)
-rdn7 dn7_src dn7 50
-vdn6 dn6_src 0 pulse(0 {vdd} 640n 1n 1n 39n 10u)
-rdn6 dn6_src dn6 50
-vdn5 dn5_src 0 pulse(0 {vdd} 720n 1n 1n 39n 10u)
-rdn5 dn5_src dn5 50
-vdn4 dn4_src 0 pulse(0 {vdd} 800n 1n 1n 39n 10u)
-rdn4 dn4_src dn4 50
-vdn3 dn3_src 0 pulse(0 {vdd} 880n 1n 1n 39n 10u)
-rdn3 dn3_src dn3 50
-vdn2 dn2_src 0 pulse(0 {vdd} 960n 1n 1n 39n 10u)
-rdn2 dn2_src dn2 50
-vdn1 dn1_src 0 pulse(0 {vdd} 1040n 1n 1n 39n 10u)
-rdn1 dn1_src dn1 50
-vdn0 dn0_src 0 pulse(0 {vdd} 1120n 1n 1n 39n 10u)
-rdn0 dn0_src dn0 50
-
-xsample_p vinp top_p sample sample_b vdda 0 bootstrap_switch
-xsample_n vinn top_n sample sample_b vdda 0 bootstrap_switch
-xarray top_p top_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 cdac_array
-xdriver_p dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 dac_driver
-xdriver_n dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 dac_driver
-
-* the comparator loads the top plates, its latch held in reset
-vlatch latch_clk 0 0
-vpd pd 0 0
-xbias ibias pd vdda 0 bias_gen
-xcomparator top_p top_n ibias latch_clk sample pd cmp_p cmp_n vdda 0 comparator
-ccmp_p cmp_p 0 2f
-ccmp_n cmp_n 0 2f
-
-* 1 Tohm from every node gives the floating section nodes of the array an operating point
-.option klu rshunt=1e12 method=gear
-.tran 0.5n 1.2u 0 2n
-.save v(top_p) v(top_n)
-
-.control
-run
-let top_diff = v(top_p) - v(top_n)
-meas tran before9 find top_diff at=398n
-meas tran after9 find top_diff at=436n
-meas tran before8 find top_diff at=478n
-meas tran after8 find top_diff at=516n
-meas tran before7 find top_diff at=558n
-meas tran after7 find top_diff at=596n
-meas tran before6 find top_diff at=638n
-meas tran after6 find top_diff at=676n
-meas tran before5 find top_diff at=718n
-meas tran after5 find top_diff at=756n
-meas tran before4 find top_diff at=798n
-meas tran after4 find top_diff at=836n
-meas tran before3 find top_diff at=878n
-meas tran after3 find top_diff at=916n
-meas tran before2 find top_diff at=958n
-meas tran after2 find top_diff at=996n
-meas tran before1 find top_diff at=1038n
-meas tran after1 find top_diff at=1076n
-meas tran before0 find top_diff at=1118n
-meas tran after0 find top_diff at=1156n
-let w9 = abs(after9 - before9)
-let w8 = abs(after8 - before8)
-let w7 = abs(after7 - before7)
-let w6 = abs(after6 - before6)
-let w5 = abs(after5 - before5)
-let w4 = abs(after4 - before4)
-let w3 = abs(after3 - before3)
-let w2 = abs(after2 - before2)
-let w1 = abs(after1 - before1)
-let w0 = abs(after0 - before0)
-echo "w9 = $&w9"
-echo "w8 = $&w8"
-echo "w7 = $&w7"
-echo "w6 = $&w6"
-echo "w5 = $&w5"
-echo "w4 = $&w4"
-echo "w3 = $&w3"
-echo "w2 = $&w2"
-echo "w1 = $&w1"
-echo "w0 = $&w0"
-let full_scale_v = (w9 + w8 + w7 + w6 + w5 + w4 + w3 + w2 + w1 + w0) / 2 * 1024 / 1023
-echo "full_scale_v = $&full_scale_v"
-.endc
-.end

@@ -1,0 +1,197 @@
+import io
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from analysis import cdac_extraction
+from analysis.cdac_extraction import (ExtractionError, coupling_table, dnl_max, lsb_per_ff,
+                                      parse_extracted, read_extracted, resize_bridges, weights)
+from analysis.mscdac import mim_ff
+
+CASES = Path(__file__).resolve().parent / "cases"
+UNIT_FF = mim_ff(5.0, 5.0)
+PORTS = ("top_p top_n " + " ".join(f"bot_p[{bit}]" for bit in range(9, -1, -1)) + " "
+         + " ".join(f"bot_n[{bit}]" for bit in range(9, -1, -1)) + " vss")
+SECTIONS = [(0, [(9, 8), (8, 4), (7, 2), (6, 1)]), (1, [(5, 2), (4, 1)]),
+            (2, [(3, 2), (2, 1)]), (3, [(1, 2), (0, 1)])]
+
+
+def arrangement(bridge_units=4 / 3, parasitics_ff=(0.0, 0.0, 0.0, 0.0)):
+    return {
+        "unit": {"w_um": 5.0, "l_um": 5.0, "c_ff": UNIT_FF},
+        "sections": [{"section": index, "bits": [{"bit": bit, "units": units} for bit, units in bits]}
+                     for index, bits in SECTIONS],
+        "bridges": [{"between_sections": [index, index + 1], "sized_units": bridge_units,
+                     "w_um": 5.0, "l_um": 6.715} for index in range(3)],
+        "termination": {"section": 3, "units": 1.0, "to": "vss"},
+        "parasitic_estimate": {"per_section_ff": list(parasitics_ff)},
+    }
+
+
+def ideal_netlist(extra=()):
+    """An extracted array of exact units, with bridges of about 4/3 unit and extra lines."""
+    lines = ["* cdac_array, written for the tests", f".subckt cdac_array {PORTS}"]
+    count = 0
+    for side in "pn":
+        nodes = [f"top_{side}", f"{side}_section1", f"{side}_section2", f"{side}_section3"]
+        for index, bits in SECTIONS:
+            for bit, units in bits:
+                for _ in range(units):
+                    lines.append(f"X{count} {nodes[index]} bot_{side}[{bit}] sky130_fd_pr__cap_mim_m3_1 l=5 w=5")
+                    count += 1
+        for index in range(3):
+            lines.append(f"X{count} {nodes[index + 1]} {nodes[index]} sky130_fd_pr__cap_mim_m3_1 l=5 w=6.715")
+            count += 1
+        lines.append(f"X{count} {nodes[3]} vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5")
+        count += 1
+    lines.append(f"X{count} vss vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5")
+    lines.extend(extra)
+    lines += ["Rsubstrate untied_substrate 0 1m", ".ends cdac_array"]
+    return "\n".join(lines) + "\n"
+
+
+IDEAL_BRIDGES = [4 / 3 * UNIT_FF] * 3
+
+
+# conversion to LSB
+
+def test_lsb_per_ff_of_an_ideal_array():
+    conversion = lsb_per_ff(arrangement())
+    # bit 9 is 8 units and 512 LSB on the top plate, bit 5 is 2 units and 32 LSB on section 1
+    assert conversion == pytest.approx([64 / UNIT_FF, 16 / UNIT_FF, 4 / UNIT_FF, 1 / UNIT_FF], rel=1e-9)
+    assert conversion[0] == pytest.approx(1.2065, abs=1e-3)
+
+
+def test_lsb_per_ff_falls_with_a_section_parasitic():
+    light = lsb_per_ff(arrangement())
+    heavy = lsb_per_ff(arrangement(parasitics_ff=(0.0, 10.0, 0.0, 0.0)))
+    assert heavy[1] < light[1]
+
+
+# charge solve
+
+def test_ideal_array_is_binary():
+    extraction = parse_extracted(ideal_netlist())
+    signed = weights(extraction, IDEAL_BRIDGES)
+    assert signed / signed[0] == pytest.approx(2.0 ** np.arange(10), rel=1e-9)
+    assert np.all(signed > 0)
+    assert dnl_max(signed) < 1e-6
+
+
+def test_coupling_onto_a_top_plate_adds_to_its_bit():
+    own = parse_extracted(ideal_netlist(["Cw0 bot_p[3] top_p 1f"]))
+    other = parse_extracted(ideal_netlist(["Cw0 bot_n[3] top_p 1f"]))
+    base = weights(parse_extracted(ideal_netlist()), IDEAL_BRIDGES)
+    gained = weights(own, IDEAL_BRIDGES)
+    lost = weights(other, IDEAL_BRIDGES)
+    # one side's LSB is 1.2 a fF on the top plate, half a differential LSB
+    assert (gained[3] - base[3]) / base[0] == pytest.approx(64 / UNIT_FF / 2, rel=0.01)
+    assert (lost[3] - base[3]) / base[0] == pytest.approx(-64 / UNIT_FF / 2, rel=0.01)
+
+
+def test_section_parasitic_breaks_the_carry_and_resizing_mends_it():
+    extraction = parse_extracted(ideal_netlist(["Cw0 p_section1 vss 5f", "Cw1 n_section1 vss 5f"]))
+    assert dnl_max(weights(extraction, IDEAL_BRIDGES)) > 0.5
+    resized = resize_bridges(extraction, arrangement())
+    # the bridge behind section 1 must carry its 3 units, 5 fF and the unit that the tail looks like
+    assert resized[0] == pytest.approx((4 + 5 / UNIT_FF) / 3 * UNIT_FF, rel=1e-4)
+    assert resized[1:] == pytest.approx(IDEAL_BRIDGES[1:], rel=1e-4)
+    assert dnl_max(weights(extraction, resized)) < 1e-3
+
+
+def test_missing_section_node_fails():
+    text = ideal_netlist().replace("n_section2", "n_section9")
+    with pytest.raises(ExtractionError):
+        weights(parse_extracted(text), IDEAL_BRIDGES)
+
+
+# coupling table
+
+def test_coupling_table_in_lsb():
+    extraction = parse_extracted(ideal_netlist(["Cw0 bot_p[3] top_p 0.5f", "Cw1 bot_p[4] p_section2 2f"]))
+    rows = {(net, node): (femto, lsb) for net, node, femto, lsb in coupling_table(extraction, lsb_per_ff(arrangement()))}
+    assert rows["bot_p[3]", "top_p"] == pytest.approx((0.5, 0.5 * 64 / UNIT_FF))
+    assert rows["bot_p[4]", "p_section2"] == pytest.approx((2.0, 2.0 * 4 / UNIT_FF))
+    assert rows["bot_n[0]", "top_n"] == (0.0, 0.0)
+    assert len(rows) == 20 * 8
+
+
+@pytest.mark.parametrize("order", [("0.1f", "0.2f"), ("0.2f", "0.1f")])
+def test_worst_foreign_coupling_in_both_orders(order):
+    lines = [f"Cw0 bot_p[4] top_p {order[0]}", f"Cw1 bot_p[2] top_p {order[1]}"]
+    out = io.StringIO()
+    cdac_extraction.print_coupling(parse_extracted(ideal_netlist(lines)), arrangement(), out=out)
+    worst = "bot_p[4]" if order[0] == "0.2f" else "bot_p[2]"
+    assert f"worst foreign coupling: {worst} to top_p, 0.200 fF" in out.getvalue()
+
+
+# garbled and missing input
+
+def test_garbled_line_fails():
+    with pytest.raises(ExtractionError):
+        read_extracted(CASES / "cdac_extracted_garbled.spice")
+
+
+def test_truncated_netlist_fails():
+    with pytest.raises(ExtractionError):
+        read_extracted(CASES / "cdac_extracted_truncated.spice")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ExtractionError):
+        read_extracted(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("line", ["Cw0 bot_p[3] top_p -1f", "Cw0 bot_p[3] top_p 1x", "Cw0 bot_p[3] top_p",
+                                  "R1 top_p vss 1k", "L1 top_p vss 1n",
+                                  "X99 top_p vss sky130_fd_pr__cap_mim_m3_1 l=5"])
+def test_bad_element_fails(line):
+    with pytest.raises(ExtractionError):
+        parse_extracted(ideal_netlist([line]))
+
+
+def test_continuation_lines_are_joined():
+    text = ideal_netlist().replace(" bot_n[9]", "\n+ bot_n[9]", 1)
+    assert parse_extracted(text).ports == PORTS.split()
+
+
+# deck figures
+
+def test_dnl_of_signed_weights(tmp_path, capsys):
+    record = tmp_path / "weights.txt"
+    record.write_text("".join(f"w{bit} = {2.9 * 2 ** bit}\n" for bit in range(10)))
+    assert cdac_extraction.main(["dnl", str(record)]) == 0
+    out = capsys.readouterr().out
+    assert "negative_weights = 0" in out
+    assert float(out.split("dnl_nominal_lsb = ")[1].split()[0]) < 1e-6
+
+
+def test_negative_weight_is_counted_and_breaks_the_dnl(capsys):
+    assert cdac_extraction.main(["dnl", str(CASES / "cdac_extracted_weights_bit4_negative.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "negative_weights = 1" in out
+    assert float(out.split("dnl_nominal_lsb = ")[1].split()[0]) > 10
+
+
+def test_garbled_weights_fail(tmp_path):
+    record = tmp_path / "weights.txt"
+    record.write_text("w9 = 1476.3\nw8 = seven\n")
+    assert cdac_extraction.main(["dnl", str(record)]) == 1
+    assert cdac_extraction.main(["dnl", str(tmp_path / "none.txt")]) == 1
+
+
+# bridge file
+
+def test_bridge_file_round_trip(tmp_path):
+    extraction = parse_extracted(ideal_netlist(["Cw0 p_section1 vss 5f", "Cw1 n_section1 vss 5f"]))
+    output = tmp_path / "bridges.json"
+    record = cdac_extraction.write_bridges(extraction, arrangement(), output, "test")
+    assert json.loads(output.read_text()) == record
+    assert "generated by" in record["note"]
+    assert record["dnl_before_lsb"] > 0.5
+    assert record["dnl_after_lsb"] < 0.05
+    assert record["bridges"][0]["l_um"] > record["bridges"][1]["l_um"]
+    assert record["section_nodes"][0] == {"node": "p_section1", "ground": 5.0, "own_bits": 0.0,
+                                          "other_bits": 0.0, "other_nodes": 0.0, "total_ff": 5.0}
