@@ -17,14 +17,26 @@ units for a split array and 1024 units for a single binary section of the same
                                      +---> preamp -> strongarm_latch ---> sar_logic ---> data[9:0], done
  bias_gen -> ibias -> preamp                         bot_p[9:0], bot_n[9:0] <- dac_driver x2 <- sar_logic
  vref -> dac_driver x2          clk, start, rst_n, pd -> sar_logic          pd -> bias_gen, preamp
+                                sample, rejoin <- sar_logic -> bootstrap_switch, preamp
 ```
 
-The input is sampled on the top plates by bootstrapped NMOS switches during five
-cycles of a 16 MHz clock. Ten comparisons follow, each by a preamplifier with lvt
-devices into a StrongARM latch, and a conversion takes 16 cycles. The bottom
-plates are switched between vref and ground by inverters supplied from vref. A
-beta-multiplier generator biases the preamplifier. While `pd` is high every
-analog block is off, and a conversion in progress is abandoned without `done`.
+The input is sampled on the top plates by bootstrapped NMOS switches during four
+and a half cycles of a 16 MHz clock. Each switch sits in its own p-well, which is
+held on the input while the switch tracks, so that its threshold and channel
+charge do not follow the input. The preamplifier's gates are kept off the top
+plates and shorted to each other while the switches track. Tracking ends on a
+falling clock edge, and on the next rising edge `rejoin` joins the gates to the
+held plates and pulls the switch wells to ground. Ten comparisons follow, each by
+a preamplifier with lvt devices into a StrongARM latch, and a conversion takes 16
+cycles. The bottom plates are switched between vref and ground by inverters
+supplied from vref. A beta-multiplier generator biases the preamplifier. While
+`pd` is high every analog block is off, and a conversion in progress is abandoned
+without `done`.
+
+The array is drawn by a Magic script (`make layout`): P and N units
+common-centroid inside a ring of dummies, each bit's bottom plate on its own
+track, and the bridges resized from the extracted capacitance of their section
+nodes (`make cdac-bridges`, which writes `layout/cdac_bridges.json`).
 
 ## Results
 
@@ -100,20 +112,25 @@ same for `powerdown`, 2026-12-24, four benches sharing the machine).
 | data[9:0] | out | offset-binary code of the last conversion |
 | done | out | high for one clk cycle when data is new |
 
-The code is `round(vin / LSB) + 512`, where vin = vinp - vinn and the LSB is
-1/512 of the full scale measured at the corner (about 2.92 mV at tt).
+The code is `floor(vin / LSB) + 512`, where vin = vinp - vinn and the LSB is
+1/512 of the full scale that the `sampling` bench measures at the corner.
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics; `cdac_array.sch` is typed out by `scripts/cdac_schematic.py` from `analysis/cdac_arrangement.json` |
+| `xschem/` | leaf schematics; `cdac_array.sch` is typed out by `scripts/cdac_schematic.py` from `analysis/cdac_arrangement.json` and `layout/cdac_bridges.json` |
 | `spice/` | hand-written levels `comparator` and `sar_adc` |
 | `rtl/sar_logic.sv`, `synth/` | SAR logic and its Yosys script; `scripts/logic_netlist.py` writes the transistor netlist from the kit's cells |
-| `analysis/` | arrangement search, linearity, spectrum and record reader (Python) |
-| `benches/` | ngspice decks and the command benches `dc` and `wake` |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `layout/` | the array's Magic script, the bridge readjustment and its generated bridge file, the array-alone weight deck |
+| `analysis/` | arrangement search, linearity, held sample, extraction reader, spectrum and record reader (Python) |
+| `benches/` | ngspice decks and the command benches `dc`, `wake` and `sampling` |
+| `signoff/` | the sign-off configurations (`adc.toml`, and `cdac_array.toml` for the drawn array), the locked limits and the pending list |
+| `crossings/` | the crossing corners run outside CI, and their recorded results |
+| `tests/` | Python tests, their cases and the planted faults |
+| `verif/` | the Icarus reset test of the logic |
+| `doc/` | design notes, the design review and the layout picture |
+| `.ci/` | the CI script |
 
 ## Commands
 
