@@ -122,7 +122,7 @@ The code is `floor(vin / LSB) + 512`, where vin = vinp - vinn and the LSB is
 | `xschem/` | leaf schematics; `cdac_array.sch` is typed out by `scripts/cdac_schematic.py` from `analysis/cdac_arrangement.json` and `layout/cdac_bridges.json` |
 | `spice/` | hand-written levels `comparator` and `sar_adc` |
 | `rtl/sar_logic.sv`, `synth/` | SAR logic and its Yosys script; `scripts/logic_netlist.py` writes the transistor netlist from the kit's cells |
-| `layout/` | the array's Magic script, the bridge readjustment and its generated bridge file, the array-alone weight deck |
+| `layout/` | the array's Magic script, the bridge readjustment and its generated bridge file |
 | `analysis/` | arrangement search, linearity, held sample, extraction reader, spectrum and record reader (Python) |
 | `benches/` | ngspice decks and the command benches `dc`, `wake` and `sampling` |
 | `signoff/` | the sign-off configurations (`adc.toml`, and `cdac_array.toml` for the drawn array), the locked limits and the pending list |
