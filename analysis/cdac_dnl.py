@@ -9,10 +9,23 @@ BITS = 10
 DNL_LIMIT_LSB = 0.7
 
 
+class SignError(ValueError):
+    pass
+
+
 def weights_from_record(path, bits=BITS):
     names = [f"w{bit}" for bit in range(bits)]
     values = read_record(path, expected=names)
     return np.array([values[name] for name in names])
+
+
+def check_signs(weights):
+    """Each weight is printed against the direction in which its pattern drives the bit,
+    so each must be positive."""
+    wrong = [f"w{bit} = {weight:.6g}" for bit, weight in enumerate(weights) if not weight > 0]
+    if wrong:
+        raise SignError("step against the driven pattern, a bottom plate on the wrong side: "
+                        + ", ".join(reversed(wrong)))
 
 
 def main(argv=None):
@@ -21,7 +34,9 @@ def main(argv=None):
         print("usage: python3 -m analysis.cdac_dnl FILE", file=sys.stderr)
         return 2
     try:
-        result = linearity_from_weights(weights_from_record(argv[0]))
+        weights = weights_from_record(argv[0])
+        check_signs(weights)
+        result = linearity_from_weights(weights)
     except (RecordError, ValueError) as error:
         print(f"cdac_dnl: {error}", file=sys.stderr)
         return 1

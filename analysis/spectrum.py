@@ -12,11 +12,14 @@ class Spectrum:
     noise_power: float
 
 
-def analyse_sine(codes, signal_bin=None):
-    """SNDR of a coherent sine record, with no window.
+def analyse_sine(codes, cycles):
+    """SNDR of a coherent sine record of the given number of cycles, with no window.
 
     DC is left out. Every other bin up to and including Nyquist that is not
-    the signal counts as noise and distortion.
+    the signal counts as noise and distortion. The record must be coherent,
+    with the cycle count prime to its length and the highest bin at the
+    signal. A record cut short, or a sine half a bin or more off its
+    frequency, has its highest bin elsewhere and fails.
     """
     record = np.asarray(codes, dtype=float)
     if record.ndim != 1 or record.size < 8:
@@ -24,6 +27,11 @@ def analyse_sine(codes, signal_bin=None):
     if not np.all(np.isfinite(record)):
         raise ValueError("record must be finite")
     count = record.size
+    if int(cycles) != cycles or not 0 < cycles < count / 2:
+        raise ValueError(f"{cycles} cycles is not a whole number below {count / 2:g}")
+    cycles = int(cycles)
+    if math.gcd(cycles, count) != 1:
+        raise ValueError(f"{cycles} cycles share a factor with {count} samples")
     power = np.abs(np.fft.rfft(record - record.mean())) ** 2
     # one-sided power, the Nyquist bin of an even record has no mirror
     power[1:] *= 2.0
@@ -31,20 +39,20 @@ def analyse_sine(codes, signal_bin=None):
         power[-1] /= 2.0
     power[0] = 0.0
 
-    if signal_bin is None:
-        signal_bin = int(np.argmax(power))
-    if not 0 < signal_bin < power.size:
-        raise ValueError(f"signal bin {signal_bin} outside 1 to {power.size - 1}")
-    signal = power[signal_bin]
+    peak = int(np.argmax(power))
+    if peak != cycles:
+        raise ValueError(f"record of {count} samples is not coherent at {cycles} cycles: "
+                         f"its highest bin is {peak}")
+    signal = power[cycles]
     noise = power.sum() - signal
     if signal <= 0 or noise <= 0:
         raise ValueError("record has no signal or no noise")
-    return Spectrum(10.0 * math.log10(signal / noise), signal_bin, signal / count ** 2,
+    return Spectrum(10.0 * math.log10(signal / noise), cycles, signal / count ** 2,
                     noise / count ** 2)
 
 
-def sndr_db(codes, signal_bin=None):
-    return analyse_sine(codes, signal_bin).sndr_db
+def sndr_db(codes, cycles):
+    return analyse_sine(codes, cycles).sndr_db
 
 
 def ideal_sndr_db(bits):

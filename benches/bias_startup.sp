@@ -1,4 +1,8 @@
 * bias_gen start-up from power-down release and from a supply ramp
+* each generator drives the preamplifier's mirror: the 15/1 um diode, the 60/1 um tail on its
+* gate (about 0.7 pF) and the preamplifier's pd clamp. The tail's drain is held at 0.35 V,
+* which keeps it in saturation as in the preamplifier, and its current comes from that
+* source rather than from the generator's supply
 .include build/netlists/bias_gen.spice
 
 * power-down release: pd falls at 1 us
@@ -7,7 +11,10 @@ vpd pd_src 0 pwl 0 {vdd} 1u {vdd} 1.001u 0
 rpd pd_src pd 100
 xrelease ibias_a pd vdd_a 0 bias_gen
 vsense_a ibias_a load_a 0
-xload_a load_a load_a 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_a load_a load_a 0 0 sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xtail_a tail_a load_a 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xclamp_a load_a pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vtail_a tail_a 0 0.35
 
 * supply ramp from zero with pd low, settling timed from the start of the ramp
 vdd_b vdd_b 0 pwl 0 0 0.2u {vdd}
@@ -15,7 +22,10 @@ vpd_b pd_low 0 0
 rpd_b pd_low pd_b 100
 xramp ibias_b pd_b vdd_b 0 bias_gen
 vsense_b ibias_b load_b 0
-xload_b load_b load_b 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_b load_b load_b 0 0 sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xtail_b tail_b load_b 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xclamp_b load_b pd_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vtail_b tail_b 0 0.35
 
 * slow supply ramp over 5 us with pd low
 vdd_c vdd_c 0 pwl 0 0 5u {vdd}
@@ -23,7 +33,10 @@ vpd_c pd_low_c 0 0
 rpd_c pd_low_c pd_c 100
 xslow ibias_c pd_c vdd_c 0 bias_gen
 vsense_c ibias_c load_c 0
-xload_c load_c load_c 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_c load_c load_c 0 0 sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xtail_c tail_c load_c 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xclamp_c load_c pd_c 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vtail_c tail_c 0 0.35
 
 * gear integration: the trapezoidal rule leaves a false 3 % tail of about 1 us on the diode load after the pd edge at ff_hot
 .option klu method=gear
@@ -31,6 +44,7 @@ xload_c load_c load_c 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd
 .tran 2n 8u
 
 .control
+set num_threads=1
 run
 meas tran final_a avg i(vsense_a) from=7.5u to=8u
 meas tran final_b avg i(vsense_b) from=7.5u to=8u

@@ -66,6 +66,7 @@ xdriver_n dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn
 .save v(top_p) v(top_n)
 
 .control
+set num_threads=1
 run
 let top_diff = v(top_p) - v(top_n)
 meas tran before9 find top_diff at=398n
@@ -88,17 +89,19 @@ meas tran before1 find top_diff at=1038n
 meas tran after1 find top_diff at=1076n
 meas tran before0 find top_diff at=1118n
 meas tran after0 find top_diff at=1156n
-* weights in mV
-let w9 = abs(after9 - before9) * 1e3
-let w8 = abs(after8 - before8) * 1e3
-let w7 = abs(after7 - before7) * 1e3
-let w6 = abs(after6 - before6) * 1e3
-let w5 = abs(after5 - before5) * 1e3
-let w4 = abs(after4 - before4) * 1e3
-let w3 = abs(after3 - before3) * 1e3
-let w2 = abs(after2 - before2) * 1e3
-let w1 = abs(after1 - before1) * 1e3
-let w0 = abs(after0 - before0) * 1e3
+* signed weights in mV per unit of code: bit 9 leaves the mid code downwards and
+* every other bit upwards, so a correct array gives ten positive weights and a
+* bottom plate on the wrong side gives a negative one
+let w9 = (before9 - after9) * 1e3
+let w8 = (after8 - before8) * 1e3
+let w7 = (after7 - before7) * 1e3
+let w6 = (after6 - before6) * 1e3
+let w5 = (after5 - before5) * 1e3
+let w4 = (after4 - before4) * 1e3
+let w3 = (after3 - before3) * 1e3
+let w2 = (after2 - before2) * 1e3
+let w1 = (after1 - before1) * 1e3
+let w0 = (after0 - before0) * 1e3
 echo "w9 = $&w9"
 echo "w8 = $&w8"
 echo "w7 = $&w7"

@@ -3,23 +3,19 @@ comparator input-referred noise, an estimate from .noise over the latch integrat
 * figure is an estimate. The preamplifier output noise from .noise, with the latch in reset
 * as its load, is weighted by the sinc^2 of a window of length T and referred to the input
 * by the dc gain. The latch input pair adds 4kT/(gm T) at the preamplifier output, with gm
-* averaged over the window and gamma taken as 1. T runs from the clock edge until the
-* faster of fp and fn has fallen 0.4 V, where the regenerative pmos takes over, and both
-* come from a transient at +0.5 LSB.
+* averaged over the window and gamma taken as 1. T runs from the latch tail's turn-on, where
+* its gate crosses its threshold, until the faster of fp and fn has fallen 0.4 V, where the
+* regenerative pmos takes over, and both come from a transient at +0.5 LSB.
 .include ../build/netlists/preamp.spice
 .include ../build/netlists/strongarm_latch.spice
+.include ../build/netlists/bias_gen.spice
 .include ../spice/comparator.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 btemperature temperature 0 v=temper
 
-* bias current until the bias generator replaces it
-vbias_supply bias_supply 0 {vdd}
-ibias bias_supply bias_out 10u
-rbias_out bias_supply bias_out 20meg
-rbias bias_out ibias 1k
-cbias ibias vss 50f
+xbias ibias pd vdd vss bias_gen
 
 * top plates held at 0.8 V, the differential source in series with the positive one
 vcm cm_src vss 0.8
@@ -33,10 +29,12 @@ vclk clk_src vss pulse(0 {vdd} 10n 1n 1n 30n 62.5n)
 rclk clk_src clk 50
 vsample sample_src vss 0
 rsample sample_src sample 50
+vrejoin rejoin_src vss {vdd}
+rrejoin rejoin_src rejoin 50
 vpd pd_src vss 0
 rpd pd_src pd 50
 
-xcomp inp inn ibias clk sample pd outp outn vdd vss comparator
+xcomp inp inn ibias clk sample rejoin pd outp outn vdd vss comparator
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__inv_1
 xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__inv_1
 
@@ -58,11 +56,13 @@ print pair_share
 
 * integration window and latch pair gm
 alter vdiff dc = 1.5625m
-save xcomp.xlatch.fp xcomp.xlatch.fn clk @m.xcomp.xlatch.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcomp.xlatch.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+save xcomp.xlatch.fp xcomp.xlatch.fn clk @m.xcomp.xlatch.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcomp.xlatch.xm2.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcomp.xlatch.xm7.msky130_fd_pr__nfet_01v8[vth]
 tran 5p 40n 0 5p
 linearize
-let threshold = vecmax(v(clk)) / 2
-let edge = vecmin(time + 1 * (v(clk) lt threshold))
+let tail_vth = @m.xcomp.xlatch.xm7.msky130_fd_pr__nfet_01v8[vth]
+let edge = vecmin(time + 1 * ((v(clk) lt tail_vth) + (time lt 5n)))
+let at_edge = (time ge edge) * (time lt edge + 5p)
+let tail_vth_v = mean(tail_vth * at_edge) / mean(at_edge)
 let level = vecmax(v(xcomp.xlatch.fp)) - 0.4
 let lowest = (v(xcomp.xlatch.fp) + v(xcomp.xlatch.fn) - abs(v(xcomp.xlatch.fp) - v(xcomp.xlatch.fn))) / 2
 let window_end = vecmin(time + 1 * ((lowest gt level) + (time lt edge)))
@@ -71,7 +71,7 @@ let inside = (time ge edge) * (time le window_end)
 let gm_pair = (@m.xcomp.xlatch.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xcomp.xlatch.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]) / 2
 let gm_latch = mean(gm_pair * inside) / mean(inside)
 let window_ps = window * 1e12
-print window_ps gm_latch
+print window_ps gm_latch tail_vth_v
 
 * weighting and sum
 set window_s = "$&window"

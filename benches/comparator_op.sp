@@ -1,6 +1,7 @@
 comparator operating point, preamplifier gain and settling
 .include ../build/netlists/preamp.spice
 .include ../build/netlists/strongarm_latch.spice
+.include ../build/netlists/bias_gen.spice
 .include ../spice/comparator.spice
 
 .param lsb = 3.125m
@@ -9,12 +10,7 @@ comparator operating point, preamplifier gain and settling
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* bias current until the bias generator replaces it
-vbias_supply bias_supply 0 {vdd}
-ibias bias_supply bias_out 10u
-rbias_out bias_supply bias_out 20meg
-rbias bias_out ibias 1k
-cbias ibias vss 50f
+xbias ibias pd vdd vss bias_gen
 
 * top plates, stepped by 0.8 V differential at 20 ns to -0.5 LSB
 vinp inp_src vss pwl(0 {cm+0.4} 20n {cm+0.4} 21n {cm-lsb/4}) ac 0.5
@@ -28,10 +24,12 @@ vclk clk_src vss 0
 rclk clk_src clk 50
 vsample sample_src vss 0
 rsample sample_src sample 50
+vrejoin rejoin_src vss {vdd}
+rrejoin rejoin_src rejoin 50
 vpd pd_src vss 0
 rpd pd_src pd 50
 
-xcomp inp inn ibias clk sample pd outp outn vdd vss comparator
+xcomp inp inn ibias clk sample rejoin pd outp outn vdd vss comparator
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__inv_1
 xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__inv_1
 
@@ -59,14 +57,21 @@ let tail_ua = @m.xcomp.xpre.xm7.msky130_fd_pr__nfet_01v8[id] * 1e6
 let ibias_v = v(ibias)
 let output_cm_v = v(xcomp.mid_p)
 let input_cap_ff = @m.xcomp.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] * 1e15
-print headroom_v tail_ua ibias_v output_cm_v input_cap_ff
+let imbalance_mv = abs(v(xcomp.mid_p) - v(xcomp.mid_n)) * 1e3
+set imbalance_s = "$&imbalance_mv"
+print headroom_v tail_ua ibias_v output_cm_v input_cap_ff imbalance_mv
 
-* small-signal gain
+* small-signal gain, signed. Cross-coupled loads that outweigh the diodes give a negative
+* gain at balance, or an operating point that has already latched at zero input, whose
+* gain is then counted as negative, because only a regenerative load has such a state.
 ac dec 10 1k 10g
 let gain_ac = mag(v(xcomp.mid_p) - v(xcomp.mid_n))
-let preamp_gain = gain_ac[0]
-set gain_s = "$&preamp_gain"
-meas ac bandwidth_hz when gain_ac = 'preamp_gain/sqrt(2)'
+let gain_real = real(v(xcomp.mid_p) - v(xcomp.mid_n))
+let latched = $imbalance_s gt 1
+let preamp_gain = gain_real[0] - latched * (gain_real[0] + abs(gain_real[0]))
+let gain_magnitude = gain_ac[0]
+set gain_s = "$&gain_magnitude"
+meas ac bandwidth_hz when gain_ac = 'gain_magnitude/sqrt(2)'
 print preamp_gain bandwidth_hz
 
 * settling after the dac step, to 0.25 LSB at the input
@@ -81,14 +86,16 @@ let unsettled = time * (abs(diff - settled_output_v) gt tolerance)
 let settle_ns = (vecmax(unsettled) - 20n) * 1e9
 print settled_output_v settle_ns
 
-* equalizer with the input 0.8 V apart
+* equalizer with the input 0.8 V apart, gates off the plates as while tracking
 alter vsample dc = $supply_s
+alter vrejoin dc = 0
 op
 let equalized_mv = (v(xcomp.mid_p) - v(xcomp.mid_n)) * 1e3
 print equalized_mv
 
 * power-down current, from a transient
 alter vsample dc = 0
+alter vrejoin dc = $supply_s
 alter vpd dc = $supply_s
 save vsupply#branch
 tran 100p 400n

@@ -41,26 +41,24 @@ xunit5_0 0 bot5 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xunit5_1 0 bot5 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cplate5 bot5 0 4f
 xunit4_0 0 bot4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xunit4_1 0 bot4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cplate4 bot4 0 4f
+cplate4 bot4 0 2f
 xunit3_0 0 bot3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xunit3_1 0 bot3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cplate3 bot3 0 4f
 xunit2_0 0 bot2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xunit2_1 0 bot2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cplate2 bot2 0 4f
+cplate2 bot2 0 2f
 xunit1_0 0 bot1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xunit1_1 0 bot1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cplate1 bot1 0 4f
 xunit0_0 0 bot0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xunit0_1 0 bot0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cplate0 bot0 0 4f
+cplate0 bot0 0 2f
 
 .option klu method=gear reltol=1e-5
 .save v(bot0) v(bot1) v(bot2) v(bot3) v(bot4) v(bot5) v(bot6) v(bot7) v(bot8) v(bot9)
 .tran 0.05n 300n 0 0.5n
 
 .control
+set num_threads=1
 run
 let settle_worst = 0
 * last time each bottom plate is more than 0.1 LSB (156 uV) from its final value

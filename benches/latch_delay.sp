@@ -1,6 +1,7 @@
 comparator decision delay at 0.5 LSB after an overload of the opposite sign
 .include ../build/netlists/preamp.spice
 .include ../build/netlists/strongarm_latch.spice
+.include ../build/netlists/bias_gen.spice
 .include ../spice/comparator.spice
 
 .param cm = 0.8
@@ -10,12 +11,7 @@ comparator decision delay at 0.5 LSB after an overload of the opposite sign
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* bias current until the bias generator replaces it
-vbias_supply bias_supply 0 {vdd}
-ibias bias_supply bias_out 10u
-rbias_out bias_supply bias_out 20meg
-rbias bias_out ibias 1k
-cbias ibias vss 50f
+xbias ibias pd vdd vss bias_gen
 
 * latch clock: rises at 2 ns + k x 62.5 ns and stays high for 31 ns
 vclk clk_src vss pulse(0 {vdd} 1.5n 1n 1n 30n 62.5n)
@@ -31,14 +27,17 @@ ctop_n inn vss 0.75p
 
 vsample sample_src vss 0
 rsample sample_src sample 50
+vrejoin rejoin_src vss {vdd}
+rrejoin rejoin_src rejoin 50
 vpd pd_src vss 0
 rpd pd_src pd 50
 
-xcomp inp inn ibias clk sample pd outp outn vdd vss comparator
+xcomp inp inn ibias clk sample rejoin pd outp outn vdd vss comparator
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__inv_1
 xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__inv_1
 
-.option klu
+* tight reltol: at the default, comparator_offset saw decisions within 1 mV of the trip point come out of order
+.option klu reltol=1e-5
 .control
 set num_threads=1
 save clk outp outn vsupply#branch

@@ -140,6 +140,21 @@ Bridges sized for wire loads that the schematic no longer had
    parasitics. The benches now simulate the extracted array, whose bridges
    are resized from its own extraction.
 
+DC line error before and after the front-end repair
+   The CI run of commit bb66070 gave a DC line error of 0.583 LSB at tt and
+   0.679 LSB at ff_hot with the first front end. After the repair ``dc`` gave
+   0.310 LSB at tt (slope 0.9990, on the array drawn with its met4 frame) and
+   0.417 LSB at ff_hot (slope 0.9994, on the array as drawn now), ``signoff
+   sim signoff/adc.toml dc``, 2026-12-25.
+
+Expected wake code rounded instead of truncated
+   The first wake run after the repair read a settled error of 1 LSB at tt,
+   the whole of the tightened row. The bench expected ``round(vin / LSB) +
+   512``, while a code covers the LSB above its own transition, and the input
+   sat 0.8 LSB above a transition. The bench now places its input in the
+   middle of a code (204.5 LSB above mid scale) and expects the truncated
+   code, and the settled error is 0 LSB at tt.
+
 Sampling switch and bias generator
 ----------------------------------
 
@@ -191,3 +206,76 @@ Bus pins of the driver
    A single pin labelled in[9:0] netlisted as comma-joined names, which ngspice
    took as one node, and the matrix was singular. The driver now has ten
    separate pins a bus, written in port order.
+
+Drawn array
+-----------
+
+Large-metal halo at the spare dummies
+   Spare dummies whose top plates were merged into a grounded met4 frame gave
+   4, then 8, met4.5a markers. Each spare now has its own top plate, tied to
+   its met3 by a via3, and the markers are gone.
+
+Heavy section nodes in the first extraction
+   The first drawing put a met2 shield under the bridges and a grounded frame
+   around the low rows. The section nodes carried 18.2, 18.1 and 14.6 fF to
+   ground, bot_p[5] coupled 0.232 fF (0.28 LSB) into top_p through bridge 1's
+   plate, and the nominal DNL was 2.80 LSB. The tracks of the low rows now
+   run under the ring rows, nothing is drawn under the bridges, and grounded
+   met3 guards sit beside each bridge and along the row gaps, which gives 6.1
+   to 7.8 fF and 0.28 LSB with the search's bridges.
+
+Coupling between the two halves
+   bot_p[9] coupled 0.155 fF into top_n. A grounded met3 sheet over the risers
+   brought it to 0.113 fF, 5 um gaps where P rows face N rows to 0.081 fF, and
+   vss in the outer track slot to 0.037 fF.
+
+Bridges sized on the carries alone
+   Sizing the bridges so that every major carry is exact left 0.123 LSB,
+   because the bit-4 unit beside a bridge tab couples 2.81 fF to its node
+   against 2.59 fF a unit for bit 5. A search on the nominal ``|DNL|max`` over
+   the three bridge lengths brings it to 0.075 LSB predicted and 0.065 LSB
+   extracted.
+
+Top-plate parasitic of the drawn array
+   The array as first drawn put 61.4 fF from top_p to vss and 7.6 fF to the
+   substrate (60.1 and 6.1 fF on top_n), from a grounded met4 frame 0.5 um
+   beside every unit's top plate. The ``sampling`` bench gave a full scale of
+   1.463 V at tt and 1.444 V at ff_hot, against the 1.52 V of the parasitic
+   budget. In one recorded attempt the frame was removed, the dummies keep
+   their met4 only in a band away from the straps, grounded met2 covers the
+   tracks in the gaps of the first-section rows, and a 1 um grounded met4
+   strip runs down the gaps where P rows face N rows. The top plates then
+   carry 19.6 and 19.2 fF to vss and 11.4 and 9.7 fF to the substrate, and the
+   full scale is 1.522 V at tt, 1.532 V at ss_cold and 1.510 V at ff_hot
+   (``sampling``, 2026-12-25). At ff_hot the MIM is about 14 % low while the
+   wiring is not, so the budget is still missed there by 10 mV.
+
+Ring top plates left floating
+   With the frame gone, the ring dummies' top plates lost their only
+   connection and LVS counted 72 capacitors against 28. Each ring unit now has
+   its own met4 and via to the ring.
+
+Tracks seen through the row gaps
+   Without the frame, the met1 tracks of the first section saw the top-plate
+   straps through the gaps inside each row. A track couples by its length,
+   not by its unit count, so bit 9 took 2.59 fF a unit against 2.64 fF for
+   bits 8 to 6, and the nominal DNL after resizing the bridges was 0.31 LSB.
+   Grounded met2 over the gaps brings the units to 2.570 to 2.581 fF and the
+   DNL to 0.067 LSB.
+
+Top plates coupled to each other
+   Without the frame, top_p to top_n rose from 0.12 to 1.22 fF and bot_p[9]
+   to top_n to 0.060 LSB. The grounded met4 strip in the P to N gaps restores
+   0.12 fF and 0.053 LSB at a cost of about 2.3 fF to ground on each top
+   plate. Coupling between the plates counts twice in a differential step,
+   so the full scale comes out about even.
+
+Width of the dummy bands
+   A 0.8 um dummy band whose tab started 0.7 um up failed m4.1 and met4.1
+   (116 KLayout and 58 Magic errors). The tab now starts 0.1 um up.
+
+Planted fault that made a new net
+   The first draft of the layout fault put its via past the end of the bit-8
+   track, which made an isolated net rather than a wrong connection. The via
+   now lands on a unit that sits right of a bit-8 unit, and LVS reports the
+   bit-9 and bit-8 capacitance moved by one unit.

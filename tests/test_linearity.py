@@ -122,6 +122,41 @@ def test_noisy_ramp_keeps_its_order():
     assert result.dnl_max < 0.2
 
 
+def counts_with(changes):
+    counts = np.full(1024, 16)
+    counts[0] = counts[-1] = 40
+    for code, count in changes.items():
+        counts[code] = count
+    return counts
+
+
+@pytest.mark.parametrize("changes, narrow", [({300: 4, 600: 22, 601: 22}, 300),
+                                             ({300: 22, 301: 22, 600: 4}, 600)])
+def test_negative_worst_dnl_from_codes(changes, narrow):
+    result = linearity_from_codes(ramp(counts_with(changes)))
+    assert result.dnl[narrow - 1] == pytest.approx(-0.75)
+    assert np.max(result.dnl) == pytest.approx(0.375)
+    assert result.dnl_max == pytest.approx(0.75)
+    assert not result.passes(0.7)
+
+
+@pytest.mark.parametrize("changes", [{100: 8, 200: 24, 500: 20, 700: 12},
+                                     {100: 20, 200: 12, 500: 8, 700: 24}])
+def test_negative_worst_inl_from_codes(changes):
+    result = linearity_from_codes(ramp(counts_with(changes)))
+    assert np.min(result.inl) == pytest.approx(-0.5)
+    assert np.max(result.inl) == pytest.approx(0.25)
+    assert result.inl_max == pytest.approx(0.5)
+
+
+def test_limit_is_inclusive():
+    counts = counts_with({300: 24, 600: 8})
+    result = linearity_from_codes(ramp(counts))
+    assert result.dnl_max == 0.5
+    assert result.passes(0.5)
+    assert not result.passes(np.nextafter(0.5, 0.0))
+
+
 def test_ramp_short_of_the_ends_fails():
     with pytest.raises(ValueError):
         linearity_from_codes(np.arange(1, 1024))

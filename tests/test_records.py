@@ -2,9 +2,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from analysis import cdac_dnl
+from analysis.linearity import linearity_from_weights
 from analysis.records import RecordError, parse_record, read_record
 
 CASES = Path(__file__).parent / "cases"
@@ -41,6 +43,14 @@ def test_missing_name_fails():
 def test_garbled_line_fails(text):
     with pytest.raises(RecordError):
         parse_record(text)
+
+
+@pytest.mark.parametrize("line", ["Warning: vector w9 truncated", "w7 = 2.0e-01 mV",
+                                  "noise_mv = 0.2.1", "* w6 = 0.1"])
+def test_garbled_line_beside_valid_ones_fails(line):
+    text = f"w9 = 0.8\nw8 = 0.4\n{line}\nw5 = 0.05\n"
+    with pytest.raises(RecordError, match=":3:"):
+        parse_record(text, expected=["w9", "w8", "w5"])
 
 
 @pytest.mark.parametrize("value", ["nan", "-nan", "inf", "-Inf", "NaN", "1e999"])
@@ -94,6 +104,17 @@ def test_dnl_limit(case, dnl, passed, capsys):
     assert values["dnl_pass"] == passed
 
 
+def test_dnl_exactly_at_the_limit_passes(monkeypatch, capsys):
+    case = str(CASES / "cdac_weights_lsb_0p6.txt")
+    result = linearity_from_weights(cdac_dnl.weights_from_record(case))
+    monkeypatch.setattr(cdac_dnl, "DNL_LIMIT_LSB", result.dnl_max)
+    assert cdac_dnl.main([case]) == 0
+    assert figures(capsys.readouterr().out)["dnl_pass"] == 1
+    monkeypatch.setattr(cdac_dnl, "DNL_LIMIT_LSB", np.nextafter(result.dnl_max, 0.0))
+    assert cdac_dnl.main([case]) == 0
+    assert figures(capsys.readouterr().out)["dnl_pass"] == 0
+
+
 def test_reversed_weights_fail(capsys):
     assert cdac_dnl.main([str(CASES / "cdac_weights_reversed.txt")]) == 0
     values = figures(capsys.readouterr().out)
@@ -114,3 +135,31 @@ def test_falling_weights_exit_non_zero(tmp_path):
     path = tmp_path / "falling.txt"
     path.write_text("".join(f"w{bit} = {-1.5625e-3 * 2 ** bit:.6e}\n" for bit in range(10)))
     assert run(path).returncode != 0
+
+
+def test_step_against_driven_pattern_fails():
+    done = run(CASES / "cdac_weights_bit0_negative.txt")
+    assert done.returncode != 0
+    assert "driven pattern" in done.stderr
+    assert "w0 = -0.0015625" in done.stderr
+    assert "dnl_pass" not in done.stdout
+
+
+def test_same_record_with_magnitudes_passes(tmp_path):
+    text = (CASES / "cdac_weights_bit0_negative.txt").read_text().replace("= -", "= ")
+    path = tmp_path / "magnitudes.txt"
+    path.write_text(text)
+    done = run(path)
+    assert done.returncode == 0
+    assert figures(done.stdout)["dnl_pass"] == 1
+
+
+@pytest.mark.parametrize("bit, value", [(9, -0.8), (5, 0.0), (3, -1e-9)])
+def test_msb_or_zero_step_fails(bit, value, tmp_path):
+    weights = {f"w{index}": 1.5625e-3 * 2 ** index for index in range(10)}
+    weights[f"w{bit}"] = value
+    path = tmp_path / "weights.txt"
+    path.write_text("".join(f"{name} = {number:.6e}\n" for name, number in weights.items()))
+    done = run(path)
+    assert done.returncode != 0
+    assert f"w{bit} = " in done.stderr

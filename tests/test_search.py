@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis import search
+from analysis import mscdac, search
 from analysis.linearity import dnl_max_from_weights, linearity_from_weights
 from analysis.mscdac import (bit_layout, bit_weights, bridge_length_um, design_array,
                              drawn_units, mim_ff, mim_sigma, monte_carlo_weights,
@@ -137,6 +137,47 @@ def test_no_mismatch_gives_no_dnl():
     dnl_max, missing = dnl_max_from_weights(monte_carlo_weights(design, 20, 1, mismatch=0.0))
     assert np.all(dnl_max < 0.01)
     assert np.all(missing == 0)
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_percentile_of_a_known_set(monkeypatch, seed):
+    # 1000 samples: the 95th percentile is the 951st smallest, never an interpolation
+    known = np.random.default_rng(seed).permutation(np.arange(1, 1001) / 1000)
+    monkeypatch.setattr(search, "monte_carlo_weights", lambda *args, **kwargs: None)
+    monkeypatch.setattr(search, "dnl_max_from_weights",
+                        lambda weights: (known, np.zeros(known.size, dtype=int)))
+    assert search.p95_dnl(design_array((4, 2, 2, 2)), samples=1000) == 0.951
+
+
+def test_bridge_sigma_follows_its_length():
+    design = design_array((4, 2, 2, 2))
+    for length, sigma in zip(design.bridge_lengths, design.bridge_sigmas()):
+        assert sigma == pytest.approx(0.0047 / math.sqrt(5.15 * (length + 0.15)))
+    assert design.bridge_sigmas()[0] < design.unit_sigma
+
+
+def test_share_of_mismatch_of_each_capacitor(monkeypatch):
+    # each bit, bridge and the termination gets its own draw, scaled by its own area
+    captured = {}
+
+    def capture(sections, bit_caps, bridges, termination, parasitics, vref):
+        captured.update(bits=bit_caps, bridges=bridges, termination=termination)
+        return np.zeros(bit_caps.shape)
+
+    monkeypatch.setattr(mscdac, "bit_weights", capture)
+    design = design_array((4, 2, 2, 2))
+    monte_carlo_weights(design, 20000, 9)
+    units = design.bit_units()
+    spread = np.std(captured["bits"] / units - 1.0, axis=(0, 1))
+    assert spread == pytest.approx(design.unit_sigma / np.sqrt(units), rel=0.03)
+    bridge_spread = np.std(captured["bridges"] / np.array(design.bridges) - 1.0, axis=(0, 1))
+    assert bridge_spread == pytest.approx(design.bridge_sigmas(), rel=0.03)
+    assert np.std(captured["termination"] / design.termination - 1.0) == pytest.approx(
+        design.unit_sigma, rel=0.03)
+    draws = np.concatenate([captured["bits"].reshape(-1, 10),
+                            captured["bridges"].reshape(-1, 3)], axis=1)
+    correlation = np.corrcoef(draws, rowvar=False)
+    assert np.max(np.abs(correlation - np.eye(13))) < 0.05
 
 
 def test_arrangements():

@@ -86,7 +86,7 @@ C {lab_pin.sym} 1780 300 0 0 {name=l57 lab=in[6]}
 C {lab_pin.sym} 1820 270 0 1 {name=l58 lab=bot[6]}
 C {lab_pin.sym} 1820 330 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1820 300 0 1 {name=l60 lab=vss}
-T {half the pfet, gate at vdd above vref} 1880 280 0 0 0.3 0.3 {}
+T {the least nfet width, gate at vdd above vref} 1880 280 0 0 0.3 0.3 {}
 C {capa.sym} 1800 600 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1800 570 0 1 {name=l61 lab=bot[6]}
 C {lab_pin.sym} 1800 630 0 1 {name=l62 lab=vss}
@@ -107,18 +107,18 @@ C {capa.sym} 2400 600 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire load
 C {lab_pin.sym} 2400 570 0 1 {name=l71 lab=bot[5]}
 C {lab_pin.sym} 2400 630 0 1 {name=l72 lab=vss}
 T {wire load to the array} 2480 580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP4 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 0 0 0 {name=l73 lab=in[4]}
 C {lab_pin.sym} 3020 30 0 1 {name=l74 lab=bot[4]}
 C {lab_pin.sym} 3020 -30 0 1 {name=l75 lab=vref}
 C {lab_pin.sym} 3020 0 0 1 {name=l76 lab=vref}
-T {2 units, 1 um a unit keeps tau near 0.2 ns at ss_cold} 3080 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MN4 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 unit, 1 um a unit keeps tau near 0.2 ns at ss_cold} 3080 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 300 0 0 {name=l77 lab=in[4]}
 C {lab_pin.sym} 3020 270 0 1 {name=l78 lab=bot[4]}
 C {lab_pin.sym} 3020 330 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 3020 300 0 1 {name=l80 lab=vss}
-T {half the pfet, gate at vdd above vref} 3080 280 0 0 0.3 0.3 {}
+T {the least nfet width, gate at vdd above vref} 3080 280 0 0 0.3 0.3 {}
 C {capa.sym} 3000 600 0 0 {name=C4 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 3000 570 0 1 {name=l81 lab=bot[4]}
 C {lab_pin.sym} 3000 630 0 1 {name=l82 lab=vss}
@@ -139,18 +139,18 @@ C {capa.sym} 3600 600 0 0 {name=C3 m=1 value=5f footprint=1206 device="wire load
 C {lab_pin.sym} 3600 570 0 1 {name=l91 lab=bot[3]}
 C {lab_pin.sym} 3600 630 0 1 {name=l92 lab=vss}
 T {wire load to the array} 3680 580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=MP2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4180 0 0 0 {name=l93 lab=in[2]}
 C {lab_pin.sym} 4220 30 0 1 {name=l94 lab=bot[2]}
 C {lab_pin.sym} 4220 -30 0 1 {name=l95 lab=vref}
 C {lab_pin.sym} 4220 0 0 1 {name=l96 lab=vref}
-T {2 units, 1 um a unit keeps tau near 0.2 ns at ss_cold} 4280 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 300 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 unit, 1 um a unit keeps tau near 0.2 ns at ss_cold} 4280 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 300 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4180 300 0 0 {name=l97 lab=in[2]}
 C {lab_pin.sym} 4220 270 0 1 {name=l98 lab=bot[2]}
 C {lab_pin.sym} 4220 330 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 4220 300 0 1 {name=l100 lab=vss}
-T {half the pfet, gate at vdd above vref} 4280 280 0 0 0.3 0.3 {}
+T {the least nfet width, gate at vdd above vref} 4280 280 0 0 0.3 0.3 {}
 C {capa.sym} 4200 600 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 4200 570 0 1 {name=l101 lab=bot[2]}
 C {lab_pin.sym} 4200 630 0 1 {name=l102 lab=vss}
@@ -171,18 +171,18 @@ C {capa.sym} 4800 600 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire load
 C {lab_pin.sym} 4800 570 0 1 {name=l111 lab=bot[1]}
 C {lab_pin.sym} 4800 630 0 1 {name=l112 lab=vss}
 T {wire load to the array} 4880 580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 0 0 0 {name=MP0 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 0 0 0 {name=MP0 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5380 0 0 0 {name=l113 lab=in[0]}
 C {lab_pin.sym} 5420 30 0 1 {name=l114 lab=bot[0]}
 C {lab_pin.sym} 5420 -30 0 1 {name=l115 lab=vref}
 C {lab_pin.sym} 5420 0 0 1 {name=l116 lab=vref}
-T {2 units, 1 um a unit keeps tau near 0.2 ns at ss_cold} 5480 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 300 0 0 {name=MN0 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 unit, 1 um a unit keeps tau near 0.2 ns at ss_cold} 5480 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 300 0 0 {name=MN0 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5380 300 0 0 {name=l117 lab=in[0]}
 C {lab_pin.sym} 5420 270 0 1 {name=l118 lab=bot[0]}
 C {lab_pin.sym} 5420 330 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 5420 300 0 1 {name=l120 lab=vss}
-T {half the pfet, gate at vdd above vref} 5480 280 0 0 0.3 0.3 {}
+T {the least nfet width, gate at vdd above vref} 5480 280 0 0 0.3 0.3 {}
 C {capa.sym} 5400 600 0 0 {name=C0 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 5400 570 0 1 {name=l121 lab=bot[0]}
 C {lab_pin.sym} 5400 630 0 1 {name=l122 lab=vss}

@@ -100,25 +100,25 @@ C {capa.sym} 1000 800 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire load
 C {lab_pin.sym} 1000 770 0 0 {name=l55 lab=outn}
 C {lab_pin.sym} 1000 830 0 0 {name=l56 lab=vss}
 T {wire load to the latch, 5 fF estimated} 1060 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=lm14g lab=rejoin}
 C {lab_pin.sym} 1520 -30 0 1 {name=lm14d lab=inp}
 C {lab_pin.sym} 1520 30 0 1 {name=lm14s lab=gate_p}
 C {lab_pin.sym} 1520 0 0 1 {name=lm14b lab=vss}
-T {gate isolation: off while the top plates track, so the pair's bending gate charge is not sampled; small, since its own junction stays on the plate} 1560 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=M15 L=0.35 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gate isolation: off while the top plates track, so the pair's bending gate charge is not sampled. 1.5 um lets the Miller-loaded gate settle within 25 ns of a DAC step at ss_cold; its own junction stays on the plate} 1560 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=M15 L=0.35 W=1.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 200 0 0 {name=lm15g lab=rejoin_b}
 C {lab_pin.sym} 1520 170 0 1 {name=lm15d lab=inp}
 C {lab_pin.sym} 1520 230 0 1 {name=lm15s lab=gate_p}
 C {lab_pin.sym} 1520 200 0 1 {name=lm15b lab=vdd}
 T {gate isolation, pmos half, matches the junction load of M14 from vdd} 1560 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=M16 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 400 0 0 {name=lm16g lab=rejoin}
 C {lab_pin.sym} 1520 370 0 1 {name=lm16d lab=inn}
 C {lab_pin.sym} 1520 430 0 1 {name=lm16s lab=gate_n}
 C {lab_pin.sym} 1520 400 0 1 {name=lm16b lab=vss}
 T {gate isolation, matches M14} 1560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=M17 L=0.35 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=M17 L=0.35 W=1.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 600 0 0 {name=lm17g lab=rejoin_b}
 C {lab_pin.sym} 1520 570 0 1 {name=lm17d lab=inn}
 C {lab_pin.sym} 1520 630 0 1 {name=lm17s lab=gate_n}
