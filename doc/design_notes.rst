@@ -34,6 +34,35 @@ Equalizer residual
    across its outputs while tracking. The switches were widened to 6 um, which
    leaves 15 to 25 mV.
 
+Preamplifier settling through the gate isolation
+   With 0.5 um isolation switches and the bias from bias_gen, ``preamp_settle``
+   read 28.13 ns at ss_cold against 25 ns (6.01 ns before the switches; 27.87
+   ns with the ideal 10 uA source, so the bias was not the cause). The
+   Miller-loaded gates charged through the switches' resistance. At 1.5 um
+   the figure is 11.07 ns at ss_cold (``signoff sim signoff/adc.toml
+   comparator_op --corner ss_cold``, 2026-12-25).
+
+Offset decisions out of order
+   The first offset bench took decisions within 1 mV of the trip point out of
+   order at the default tolerance, and read a nominal trip of 1.05 mV. With
+   reltol = 1e-5 the decisions are monotonic and the nominal trip lies between
+   0 and 0.02 mV. ``latch_delay`` uses the same setting (0.91 ns at ss_cold).
+   The first cut also stopped with "timestep too small", which gear
+   integration cured.
+
+Latched preamplifier read as a positive gain
+   A signed gain alone did not catch a load with loop gain above 1: with
+   cross-coupled loads made wider than the diodes the operating point had
+   already latched at zero input, and the small-signal gain there read +11.5.
+   An operating point whose outputs differ by more than 1 mV at zero input now
+   counts the gain as negative (-11.5 on that copy, which fails the row).
+
+Noise window from the clock
+   The window of ``comparator_noise`` now starts where the latch tail's gate
+   crosses its threshold. Measured from the clock's 50 % crossing it was 80,
+   265 and 20 ps at tt, ss_cold and ff_hot; from the tail it is 170, 260 and
+   185 ps.
+
 Array and converter
 -------------------
 
