@@ -25,6 +25,7 @@ search:
 	$(PYTHON) -m analysis.search
 
 include layout/layout.mk
+include crossings/crossings.mk
 
 # logic
 build/synth/tt.lib: $(TT_LIBERTY)

@@ -15,14 +15,15 @@ rrejoin_a rejoin_src_a rejoin_a 50
 xsettle vin_a top_a sample_a sample_b_a rejoin_a vdd_a 0 bootstrap_switch
 xarray_a top_a 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
-* the same input from its own source, tracked for 1.3 us and 0.73 us, sampled at the same instants
+* the same input from its own source, sampled at the same instants after 4.5 cycles of tracking that start
+* from a plate already at the new level, so that the gate's droop and the pedestal are the same
 vin_r in_src_r 0 pwl 0 1.6 2.5u 1.6 2.501u 0
 rin_r in_src_r vin_r 100
-vsample_r sample_src_r 0 pwl 0 0 1u 0 1.001u {vdd} 2.28125u {vdd} 2.28225u 0 2.55u 0 2.551u {vdd} 3.28125u {vdd} 3.28225u 0
+vsample_r sample_src_r 0 pwl 0 0 1u 0 1.001u {vdd} 1.28125u {vdd} 1.28225u 0 2u 0 2.001u {vdd} 2.28125u {vdd} 2.28225u 0 2.55u 0 2.551u {vdd} 2.83125u {vdd} 2.83225u 0 3u 0 3.001u {vdd} 3.28125u {vdd} 3.28225u 0
 rsample_r sample_src_r sample_r 50
-vsample_b_r sample_b_src_r 0 pwl 0 0 0.5u {vdd} 1u {vdd} 1.001u 0 2.28125u 0 2.28225u {vdd} 2.55u {vdd} 2.551u 0 3.28125u 0 3.28225u {vdd}
+vsample_b_r sample_b_src_r 0 pwl 0 0 0.5u {vdd} 1u {vdd} 1.001u 0 1.28125u 0 1.28225u {vdd} 2u {vdd} 2.001u 0 2.28125u 0 2.28225u {vdd} 2.55u {vdd} 2.551u 0 2.83125u 0 2.83225u {vdd} 3u {vdd} 3.001u 0 3.28125u 0 3.28225u {vdd}
 rsample_b_r sample_b_src_r sample_b_r 50
-vrejoin_r rejoin_src_r 0 pwl 0 0 0.5u {vdd} 1u {vdd} 1.001u 0 2.3125u 0 2.3135u {vdd} 2.55u {vdd} 2.551u 0 3.3125u 0 3.3135u {vdd}
+vrejoin_r rejoin_src_r 0 pwl 0 0 0.5u {vdd} 1u {vdd} 1.001u 0 1.3125u 0 1.3135u {vdd} 2u {vdd} 2.001u 0 2.3125u 0 2.3135u {vdd} 2.55u {vdd} 2.551u 0 2.8625u 0 2.8635u {vdd} 3u {vdd} 3.001u 0 3.3125u 0 3.3135u {vdd}
 rrejoin_r rejoin_src_r rejoin_r 50
 xreference vin_r top_r sample_r sample_b_r rejoin_r vdd_a 0 bootstrap_switch
 xarray_r top_r 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
@@ -84,7 +85,8 @@ bjunction junction 0 v = min(min(min(min(v(top_a), v(vin_a)), min(v(xsettle.cbb)
 + min(min(v(top_a) - v(xsettle.pwell), v(vin_a) - v(xsettle.pwell)), min(v(xsettle.pwell), v(vdd_a) - v(xsettle.pwell)))))
 bjunction_settled junction_settled 0 v = v(junction) * v(window) + 1 - v(window)
 
-.option klu method=gear reltol=1e-5
+* 1 Tohm from every node keeps the switch wells defined while the supply ramps and rejoin is not yet up
+.option klu method=gear reltol=1e-5 rshunt=1e12
 .save v(vdd_a) v(vin_a) v(top_a) v(top_r) v(top_b) v(peak) v(junction) v(junction_settled) v(s_m1) v(s_m2) v(s_m3) v(s_m4) v(s_m5) v(s_m6) v(s_m7) v(s_m8) v(s_m9) v(s_m10) v(s_m11) v(s_m12) v(s_m13) v(s_m14) v(s_m15)
 .tran 0.1n 3.4u 0 2n
 

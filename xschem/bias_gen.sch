@@ -54,12 +54,12 @@ C {lab_pin.sym} 20 730 0 1 {name=l31 lab=su}
 C {lab_pin.sym} 20 670 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 20 700 0 1 {name=l33 lab=vdd}
 T {weak pull-up, off in power-down} 80 680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M7 L=1 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M7 L=1 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l34 lab=ng}
 C {lab_pin.sym} 20 970 0 1 {name=l35 lab=su}
 C {lab_pin.sym} 20 1030 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l37 lab=vss}
-T {sinks far more than M6 once ng is up} 80 980 0 0 0.3 0.3 {}
+T {sinks far more than M6 once ng is up, also at -40 C and 1.98 V} 80 980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 700 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 700 0 0 {name=l38 lab=su}
 C {lab_pin.sym} 620 670 0 1 {name=l39 lab=pg}

@@ -12,12 +12,12 @@ C {ipin.sym} -400 -225 0 0 {name=p7 lab=rejoin}
 C {iopin.sym} -400 -200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
 T {hold (sample low) charges C1 to vdd, track puts C1 across gate and source of M1} -400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=2.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l7 lab=g}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=vout}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=vin}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=pwell}
-T {in its own p-well on vin while tracking, so its threshold and channel charge do not follow the input} 80 -40 0 0 0.3 0.3 {}
+T {in its own p-well on vin while tracking, so its threshold and channel charge do not follow the input. 2.5 um holds Ron under 500 ohm at 1.62 V and 85 C} 80 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=g}
 C {lab_pin.sym} 620 -30 0 1 {name=l12 lab=cbb}
