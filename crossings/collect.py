@@ -9,7 +9,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-JUDGED = re.compile(r"row (\w+), (met|missed)( on the [\w ]+)?: (\S+)(?: (\S+))? \((at (?:least|most) [^)]*)\) at (\S+)")
+JUDGED = re.compile(r"row (\w+), (met|missed)( on the [\w ]+)?: (\S+)(?: (\S+))? \((at (?:least|most) [^)]*)\) at (\S+)((?: \w+=\S+)*)")
 UNMEASURED = re.compile(r"row (\w+), not measured: (.*)")
 
 
@@ -70,7 +70,7 @@ def read_run(folder, bench, corner, rows):
         if not line.startswith("row "):
             continue
         if match := JUDGED.fullmatch(line):
-            name, verdict, netlist, value, unit, limit, where = match.groups()
+            name, verdict, netlist, value, unit, limit, where, conditions = match.groups()
             if where != corner:
                 raise CollectError(f"{bench} at {corner}: row {name} was judged at {where}")
             judged[name] = (verdict + (netlist or ""), number(value, f"{bench} at {corner}, row {name}"), limit)
@@ -86,7 +86,7 @@ def read_run(folder, bench, corner, rows):
         raise CollectError(f"{bench} at {corner}: {error}") from error
     values = {}
     for entry in table:
-        if None in entry.values() or None in entry or entry.get("where") != corner:
+        if None in entry.values() or None in entry or (entry.get("where") or "").split(" ")[0] != corner:
             raise CollectError(f"{bench} at {corner}: garbled values.csv line {entry}")
         values[entry["row"]] = (number(entry["value"], f"{bench} at {corner}, values.csv"), entry["unit"])
 

@@ -129,9 +129,14 @@ Held sample bent by the preamplifier and the switch
    and channel charge followed the input. The gates now sit behind isolation
    switches, shorted to each other while ``sample`` is high and joined to the
    top plates by ``rejoin`` at rising edge 5, and the switch sits in its own
-   p-well, on vin while tracking and on vss from rejoin, at 1.5 um. The bend
-   fell to 0.083 LSB at tt and 0.120 LSB at ff_hot (``signoff sim
-   signoff/adc.toml sampling``, 2026-12-25, on the extracted array).
+   p-well, on vin while tracking and on vss from rejoin. With a 1.5 um switch
+   the bend fell to 0.083 LSB at tt and 0.120 LSB at ff_hot (``signoff sim
+   signoff/adc.toml sampling``, 2026-12-25, on the array as first drawn), and
+   with the 2.5 um switch of the next entries the CI run of commit 9dfe0c5
+   gives 0.154, 0.124 and 0.221 LSB at tt, ss_cold and ff_hot. The words that
+   balance inputs either side of zero differ across the major carry, so the
+   curve also carries the array's own nominal step there, up to the 0.1 LSB of
+   ``dnl_extracted``.
 
 Kit diode of the isolated p-well stalled the transient
    The kit's p-well to deep n-well diode subcircuit stopped every bench of the
@@ -147,6 +152,32 @@ Settling reference disturbed the switch under test
    second switch's start of tracking dragged vin down, coupled onto the
    gate of the switch under test, and read as a stress margin of -2.9 mV. The
    reference now has its own source and the margin is 0 V again.
+
+Settling reference with a drooped gate
+   A reference that tracked for 1.28 us against the 0.28 us of the switch
+   under test read 1.22 mV of settling error at ff_hot, because its boosted
+   gate droops about 70 mV/us and the pedestal follows the gate. The plates
+   had settled. The reference now tracks for 4.5 cycles to the new level
+   first, then takes the same 4.5-cycle track as the switch under test, and
+   the error is 0.069 mV at ff_hot (``signoff sim signoff/adc.toml bootstrap
+   --corner ff_hot``, 2026-12-25).
+
+Bootstrap bench stalled at -40 C
+   At every -40 C corner, the locked ss_cold among them, the bootstrap bench
+   stopped with "timestep too small" 71 ns into the supply ramp. The isolated
+   wells float about 0.35 V above the ramping vdd until rejoin comes up, and
+   the well diode sat forward-biased on femtoamperes. The deck now sets
+   rshunt to 1 Tohm, as the converter decks do, and runs at every corner.
+
+Sampling switch too narrow at low supply and high temperature
+   Cut to 1.5 um, the switch read 505 ohm at ff_hot and 686 ohm at ff, 1.62 V
+   and 85 C against 500 ohm (the crossings below). At 2.5 um it reads 298 ohm
+   at ff_hot and 400 ohm at 1.62 V and 85 C on the ff_hot models, which the
+   own row ``bootstrap_ron_hot_low_supply`` now holds at every corner. The
+   wider switch costs held-sample linearity: the bend rose from 0.122 to
+   0.154 LSB at tt and from 0.152 to 0.221 LSB at ff_hot (``sampling`` on the
+   array as drawn now, before and after, the second from the CI run of commit
+   9dfe0c5).
 
 Well release read before the release
    The first release measure, the p-well leaving the input by 50 mV, fired
@@ -186,6 +217,13 @@ Expected wake code rounded instead of truncated
 
 Sampling switch and bias generator
 ----------------------------------
+
+Start-up left on at -40 C and 1.98 V
+   At -40 C and 1.98 V the start-up's sense device M7 lost to its pull-up M6,
+   and the injector's gate stayed at 1.21 V against 0.07 V at 1.62 V, so the
+   start-up kept feeding the core and the current rose from 7.3 to 10.0 uA
+   with the supply at ff with high res and cap. No row missed. M7 is now 4 um
+   wide, which brings the gate to 0.02 V.
 
 Power-down leakage of the bias generator
    A short pfet_01v8 in the pd inverter leaked 37 nA at ff_hot, for 44 nA in
@@ -308,3 +346,77 @@ Planted fault that made a new net
    track, which made an isolated net rather than a wrong connection. The via
    now lands on a unit that sits right of a bit-8 unit, and LVS reports the
    bit-9 and bit-8 capacitance moved by one unit.
+
+Crossing corners
+----------------
+
+``make crossings`` runs the shortest bench of every analog block once at the
+crossings that the specification's ranges allow, outside CI, and writes
+``crossings/results.md``: slow and cold (ss_cold), fast and hot at low supply
+(ff, 1.62 V, 85 C), and passives against transistors at both ends of supply and
+temperature (ss with low res and cap, ff with high). The run of 2026-12-25 on
+the design as committed gave the table below, reduced to the worst figure of
+each row over the six crossings. The junction and peak-stress rows of the
+bootstrap bench miss at every corner and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst at the crossings
+     - Where
+     - Limit
+   * - ``bootstrap_ron``
+     - 399.9 ohm
+     - ff, 1.62 V, 85 C
+     - at most 500 ohm
+   * - ``bootstrap_settling``
+     - 0.054 mV
+     - ss low res and cap, 1.98 V, 85 C
+     - at most 0.39 mV
+   * - ``bootstrap_droop``
+     - 0.056 mV
+     - ff, 1.62 V, 85 C
+     - at most 0.39 mV
+   * - ``driver_settling``
+     - 4.12 ns
+     - ss_cold
+     - at most 20 ns
+   * - ``dnl_nominal`` (extracted array)
+     - 0.144 LSB
+     - ff high res and cap, 1.62 V, -40 C
+     - at most 0.2 LSB
+   * - ``bias_startup``
+     - 0.27 us
+     - ss_cold
+     - at most 1 us
+   * - ``bias_current``
+     - 14.38 uA (missed)
+     - ss low res and cap, 1.98 V, 85 C
+     - 7 to 14 uA
+   * - ``preamp_headroom``
+     - 0.080 V
+     - ss low res and cap, 1.62 V, -40 C
+     - at least 0.05 V
+   * - ``preamp_settle``
+     - 11.1 ns
+     - ss_cold
+     - at most 25 ns
+   * - ``latch_delay``
+     - 1.06 ns
+     - ss low res and cap, 1.62 V, -40 C
+     - at most 20 ns
+   * - ``comparator_noise``
+     - 0.26 mV
+     - ff, 1.62 V, 85 C
+     - at most 0.6 mV
+
+Three cases were mended. The bootstrap bench stalled at every -40 C corner,
+the sampling switch missed its on-resistance at low supply and high
+temperature, and the bias start-up stayed on at -40 C and 1.98 V; each has its
+entry above. The on-resistance case is kept as the own row
+``bootstrap_ron_hot_low_supply``. The bias current of 14.38 uA at ss with low
+res and cap, 1.98 V and 85 C is the product of the low resistors, the
+weak-inversion rise with temperature and about 5 % of supply sensitivity. A
+longer R1 (8.8 um) brings it to 13.88 uA but leaves under 1 % of margin at
+both ends of the 7 to 14 uA band, so the case is listed rather than mended.

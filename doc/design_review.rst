@@ -5,7 +5,7 @@ The plan was reviewed before design work; that review worked concrete cases
 from the kit's models and Liberty, without simulation. A second review of the
 plan and the specification followed, also without simulation. Every finding is listed
 below with the fix that went into the design and the run that covers it. The
-status column gives the result of that run in the CI run of commit bb66070 on 2026-12-24 (a
+status column gives the result of that run in the CI run of commit 9dfe0c5 on 2026-12-25 (a
 clean clone, ``make check``), whose figures the project overview gives under
 Results. A run that is not built yet says so.
 
@@ -25,7 +25,7 @@ First review
      - Full scale shrinks with the top-plate parasitic to 1.6 V x Cs/(Cs + Cp). With inputs placed on a nominal 1.6 V, the DC set's top point clips and a -1 dBFS sine clips by about 40 LSB.
      - serious
      - Inputs are placed from the full scale measured at the same corner. Cp is budgeted under 5 % of Cs.
-     - ``dc`` and ``wake`` measure ``full_scale_v`` at every corner with the array's real loads and place their inputs from it. Passes in the sense that every row placed from it is met; the figure is 1.495 V at tt, 1.506 V at ss_cold and 1.479 V at ff_hot, under the 1.52 V floor of the Cp budget, which stands in the pending list.
+     - ``sampling`` prints ``full_scale_v`` at every corner, and ``dc`` and ``wake`` place their inputs from the same measurement. Every row placed from it is met. The figure is 1.520 V at tt, 1.530 V at ss_cold and 1.509 V at ff_hot, under the 1.52 V floor of the Cp budget at ff_hot after one recorded attempt to cut the drawn array's top-plate parasitic; it stands in the pending list.
    * - 2
      - With tracking as the idle state the bootstrap capacitor is empty after power-up or a long idle, and the first sample is wrong by up to full scale.
      - serious
@@ -35,12 +35,12 @@ First review
      - pfet_01v8 diode loads leave the preamplifier outputs at 0.19 to 0.36 V at ss_cold, the lvt pair in triode and the latch below threshold.
      - serious
      - pfet_01v8_lvt loads, an lvt latch pair, 50 mV of Vds - Vdsat on every device.
-     - ``comparator_op`` prints the least Vds - Vdsat at ss_cold and ff_hot (row ``preamp_headroom``), ``latch_delay`` the decision time at 0.5 LSB from the real preamplifier at ss_cold, ``comparator_noise`` runs at every corner. Passes: headroom 0.082 V at ss_cold and 0.153 V at ff_hot, latch delay 1.03 ns at ss_cold with both decisions correct, noise 0.15 to 0.29 mV.
+     - ``comparator_op`` prints the least Vds - Vdsat at ss_cold and ff_hot (row ``preamp_headroom``), ``latch_delay`` the decision time at 0.5 LSB from the real preamplifier at ss_cold, ``comparator_noise`` runs at every corner, all with the bias from bias_gen. Passes: headroom 0.097 V at ss_cold and 0.162 V at ff_hot, latch delay 0.90 ns at ss_cold with both decisions correct, noise 0.21 to 0.24 mV.
    * - 4
      - Whole-converter decks with the logic on transistors take 6 to 15 minutes each, and a planted fault on ``dc_linearity`` would add 45 minutes.
      - serious
      - Circuit faults aim at short benches. The time of each whole-converter deck at ss_cold is recorded.
-     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run of commit bb66070 on 2026-12-24 took 970 s; at ss_cold ``dc`` took 15.7 minutes and ``wake`` 11.6 minutes, and both benches print their ``deck_minutes``. No planted fault is built yet.
+     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 1735 s; at ss_cold ``sampling`` took 14.3 minutes, ``dc`` 13.8 and ``wake`` 10.3 minutes after 3.6 minutes of full-scale measurement each. The circuit fault aims at ``bias_startup`` and the layout fault at the array's LVS; both are caught.
    * - 5
      - A ``start`` seen while tracking either cut tracking short or was dropped.
      - minor
@@ -50,12 +50,12 @@ First review
      - The boosted gate sits about 3.4 V above the grounded bulk, so "at most vdd across any two terminals" cannot hold.
      - minor
      - Gate-source, gate-drain and drain-source within vdd, junctions reverse-biased.
-     - ``bootstrap`` prints the settled and peak terminal stress and the junction margin. Settled stress passes (margin 0 V: one device holds exactly vdd). The peak within 50 ns of a full-scale step misses by up to 0.95 V (stretch row), and the junction margin misses by 48 to 83 mV after three recorded attempts; both stand in the pending list.
+     - ``bootstrap`` prints the settled and peak terminal stress and the junction margin. Settled stress passes (margin 0 V: one device holds exactly vdd). The peak within 50 ns of a full-scale step misses by up to 0.92 V (stretch row), and the junction margin misses by 47 to 82 mV after three recorded attempts; both stand in the pending list.
    * - 7
      - A 150 ohm switch leaks enough to droop 0.8 LSB over a conversion at ff_hot.
      - minor
      - Ron up to 500 ohm, droop at most 0.25 LSB.
-     - ``bootstrap_ron`` at ss_cold and ``bootstrap`` droop at ff_hot. Passes: Ron at most 295 ohm, droop 0.064 mV at ff_hot.
+     - ``bootstrap_ron`` at every corner and at 1.62 V and 85 C, ``bootstrap`` droop at ff_hot. Passes: Ron at most 298 ohm at the corners and 423 ohm at 1.62 V and 85 C, droop 0.056 mV at ff_hot.
    * - 8
      - Cs at ff_hot is 0.73 pF, so kT/C rises to 0.12 mV.
      - minor
@@ -65,12 +65,12 @@ First review
      - Bridges of another shape than the unit drift from it by 0.5 to 1.3 % at the capacitance corners.
      - minor
      - Bridges are drawn at the unit's width.
-     - The array's schematic has every bridge at 5 um width. The corner weights feed the model, not built yet.
+     - The drawn array has every bridge at the unit's 5 um width, and ``dnl_extracted`` reads 0.065, 0.066 and 0.096 LSB at tt, ss_cold and ff_hot. The corner weights feed the model, not built yet.
    * - 10
      - The bias generator draws 36 uW, not 20 uW.
      - minor
      - Budget restated.
-     - ``active_power`` and the own row ``bias_power``. Passes: 0.133 mW active at tt, generator core 35.5 uW.
+     - ``active_power`` and the own row ``bias_power``. Passes: 0.130 mW active at tt, generator core 35.5 uW.
 
 Second review
 -------------
@@ -93,9 +93,123 @@ Second review
      - A bias generator stuck at zero current passes ``bias_startup`` at once, and a dead converter passes ``wake`` and the DC rows with constant codes.
      - serious
      - Own rows hold the generator's final current to 7 to 14 uA after release and after two supply ramps, the settled wake code to 4 LSB of the code that the measured full scale gives, and the slope of the DC fit to 0.9 to 1.1.
-     - ``bias_current``, ``bias_current_ramp``, ``bias_current_slow_ramp``, ``wake_settled``, ``dc_slope``. Passes: bias current 7.55 to 13.6 uA, settled wake code 3 LSB from the expected code, DC slope 0.987 to 0.988, at all three corners.
+     - ``bias_current``, ``bias_current_ramp``, ``bias_current_slow_ramp``, ``wake_settled``, ``dc_slope``, the last two since tightened to 1 LSB and 0.995 to 1.005. Passes: bias current 7.56 to 13.6 uA, settled wake code 0 LSB from the expected code, DC slope 0.9990 to 0.9994, at all three corners.
    * - 13
      - The preamplifier's drains swing from steered to balanced between sampling and the end of a conversion and put about 1 fC (0.9 LSB) on the top plates through Cgd. The model has no such term and would still print 59 dB.
      - serious
      - The preamplifier outputs are shorted while ``sample`` is high. The model's charge term is not built yet.
-     - ``comparator_op`` prints the residual across the outputs while tracking with the inputs 0.8 V apart: 22.5 mV at tt, 25.3 mV at ss_cold, 15.3 mV at ff_hot. The model term is not built and stands in the pending list (``model_sampling_charge``).
+     - With the gates isolated and shorted while tracking (finding 14), the drains no longer reach the sampled plates, and ``comparator_op``'s residual across the outputs while tracking is 0 mV at every corner. The model term is not built and stands in the pending list (``model_sampling_charge``).
+
+Review of the first converter
+-----------------------------
+
+The first whole converter was read as netlists, benches and results, with
+short block runs at one corner each and calculations from their curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 14
+     - The preamplifier's input pair sat on the top plates while they tracked, and its gate capacitance drops by about 12 fF a side once one device is cut off. The held charge bent near mid scale by 0.5 to 0.7 LSB, which neither the DC set nor a model of bit weights and noise sees.
+     - serious
+     - The pair's gates sit behind isolation switches, off the plates and shorted to each other while ``sample`` is high, and join the plates on ``rejoin``.
+     - ``sampling``: 15 inputs over the full scale at every corner, held-sample error less its best line, own row ``sampling_linearity`` at most 0.25 LSB. Passes: 0.154, 0.124 and 0.221 LSB at tt, ss_cold and ff_hot, against 0.651 LSB at tt on the first front end.
+   * - 15
+     - The sampling switch's bulk on vss made its threshold and channel charge follow the input (a cubic error of 0.16 to 0.67 LSB), and ``bootstrap_settling`` read the plate before the switch opened.
+     - serious
+     - The switch sits in an isolated p-well, held on vin while tracking and pulled to vss by ``rejoin``, at 1.5 um instead of 3 um. Settling is read after the switch opens.
+     - ``sampling`` and ``bootstrap``. Passes: ``sampling`` as above; ``bootstrap_settling`` 0.050, 0.030 and 0.069 mV.
+   * - 16
+     - Summed top-plate steps across the whole bit swing read the first section heavy and the full scale 1.2 % off the converter's gain.
+     - serious
+     - The full scale comes from the input side: the ``sampling`` measurement brings each held input to balance with the array and fits input against code plus residue. ``dc`` and ``wake`` place their inputs from it (three inputs within half the full scale). Bit-weight ratios come from the array alone.
+     - ``dc_slope`` tightened to 0.995 to 1.005 and ``wake_settled`` to 1 LSB. Passes: DC slope 0.9994, 0.9990 and 0.9994, settled wake code 0 LSB from the expected code at every corner.
+   * - 17
+     - ``cdac_dnl`` took the magnitude of each step, so a swapped bit-0 pair passed while the converter lost half its codes.
+     - serious
+     - The deck keeps the signed steps and the DNL reader fails on a sign that differs from the driven pattern.
+     - A reversed-sign weight record in ``tests/cases`` fails in ``tests/``; a copy of the deck with bit 0 swapped fails the bench. Passes: the test fails as it should, and ``dnl_yield`` reads 1.00 over 40 samples of the extracted array.
+   * - 18
+     - A section node behind a bridge gains 0.2 to 0.4 LSB of DNL a fF, and a switching bottom-plate track beside it acts as a bit that no bridge cancels.
+     - serious
+     - The array is drawn with each bit's bottom plate on its own track, no track beside or under a section node or top plate, grounded metal facing the tracks, and the bridges resized from the extracted section-node capacitance.
+     - ``signoff/cdac_array.toml``: drc, lvs, pex and ``dnl_extracted`` (signed extracted weights, at most 0.2 LSB at every corner); ``dnl_yield`` on the extracted array; ``make cdac-coupling`` prints every bottom-plate net's coupling in LSB. Passes: drc and lvs clean, ``dnl_extracted`` 0.065, 0.066 and 0.096 LSB, ``dnl_yield`` 1.00; the worst coupling from another bit's net is 0.053 LSB (bot_n[0] into top_n).
+   * - 19
+     - The comparator benches took 10 uA from an ideal source, not from bias_gen (7.55 uA at ss_cold, 13.6 uA at ff_hot).
+     - minor
+     - Bias from bias_gen in every comparator bench.
+     - ``comparator_op``, ``comparator_noise``, ``latch_delay``, ``comparator_offset``. Passes: headroom 0.097 V at ss_cold, noise 0.21 to 0.24 mV, latch delay 0.90 ns, offset sigma 4.45 mV.
+   * - 20
+     - ``bias_startup`` was loaded by a 2/1 um diode, not by the preamplifier's mirror.
+     - minor
+     - The preamplifier's mirror as the load.
+     - ``bias_startup``. Passes: start-up 0.22 to 0.27 us, current 7.56 to 13.6 uA.
+   * - 21
+     - DC inputs rising in equal steps let memory of the previous conversion hide in the line fit as an offset.
+     - minor
+     - A fixed shuffled order.
+     - ``dc``. Passes: line error 0.417, 0.310 and 0.417 LSB.
+   * - 22
+     - The noise window started at the clock's 50 % crossing.
+     - minor
+     - The window starts at the latch tail's turn-on.
+     - ``comparator_noise``. Passes: windows of 170, 260 and 185 ps from the tail's turn-on, noise 0.214, 0.211 and 0.242 mV.
+   * - 23
+     - ``preamp_gain`` took the magnitude, so a load with loop gain above 1 passed.
+     - minor
+     - Signed gain.
+     - ``comparator_op``. Passes: gain 9.16, 9.46 and 8.39; a copy with cross-coupled loads wider than the diodes reads negative and fails.
+   * - 24
+     - Planted slips in the analysis code were missed: abs() dropped from the worst DNL and INL from codes, a garbled line beside valid ones, a spread signal, the coherent-frequency gcd, the percentile method, the bridges' share of mismatch, ``<`` for ``<=``, and a truncated SNDR record read as a low figure.
+     - minor
+     - Tests for each of those cases.
+     - ``tests/``. Passes: 186 tests, the new cases among them; one of them showed a truncated record read as a low SNDR, which now fails.
+   * - 30
+     - The drivers of bits 4, 2 and 0 were sized and labelled for 2 units, while those bits hold 1 unit each.
+     - minor
+     - Each of those drivers is sized for its one unit (pfet 1 um, nfet 0.42 um) and labelled so.
+     - ``dac_driver``. Passes: settling 2.74, 4.12 and 2.07 ns.
+
+Review of the repaired front end
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 25
+     - Rejoin, gate short and well release keyed to ``sample`` let an isolation switch close 0.1 to 0.4 ns before the sampling switch was off, refilling 20 to 65 % of the gates' nonlinear charge.
+     - serious
+     - The clock sets the order: ``sample`` falls on falling edge 4, and ``rejoin`` from ``sar_logic`` rises on rising edge 5, joining the gates and pulling the switch wells to vss. The gate short opens with ``sample``.
+     - ``sampling`` drives the switches and the preamplifier from the synthesised logic and prints the time from switch-off to the well's pull-down and from switch-off and short opening to rejoin (own rows ``sampling_well_release`` and ``sampling_rejoin``, above zero). Passes: 30.75, 30.76 and 30.82 ns from switch-off to rejoin at tt, ss_cold and ff_hot.
+   * - 26
+     - With the gates off the plates at sampling the input-referred full scale is 1.6 V x Cs/(Cs + Cp) without the preamplifier, and a top-plate step after rejoin reads 3 to 10 % low.
+     - serious
+     - Full scale from the input side (finding 16); the held gain is a model parameter.
+     - ``dc_slope`` and ``wake_settled`` at every corner; ``full_scale_v`` from ``sampling``. Passes as finding 16; ``full_scale_v`` is 1.520, 1.530 and 1.509 V.
+   * - 27
+     - A bottom-plate track's coupling adds straight to its bit's weight on the top plate, about 1.2 LSB a fF.
+     - moderate
+     - Shield and no-track rule for the top plates too; the coupling table printed after extraction.
+     - ``make cdac-coupling`` and ``dnl_extracted``. Passes: every bottom-plate net's coupling into the top plates and section nodes is printed, the worst from another bit's net 0.053 LSB.
+   * - 28
+     - A well tied to the source reaches vin before the plate at the start of tracking and forward-biases the plate's junction for a few tenths of a ns.
+     - minor
+     - The exception is bounded in the row: ``bootstrap_junction`` starts 50 ns after each edge, and the bench prints the peak as ``junction_peak_v``.
+     - ``bootstrap``. The peak forward bias in the first ns of tracking is printed and not held; the settled row still misses for the recharge device (pending).
+   * - 29
+     - Settling read against vin fails a correct switch, whose constant pedestal is 1.3 to 2.2 mV.
+     - minor
+     - Compared with the value held by a second switch after a long track of the same input from its own source.
+     - ``bootstrap_settling``. Passes: 0.050, 0.030 and 0.069 mV.

@@ -40,26 +40,28 @@ nodes (`make cdac-bridges`, which writes `layout/cdac_bridges.json`).
 
 ## Results
 
-Every figure in the two tables below comes from one CI run: `.ci/run` on a clean clone of main at
-commit bb66070 on 2026-12-24 (`make check`, 8 cores, wall time 970 s, verdict `SIGNOFF OPEN`:
-everything that failed is on the pending list). All are from the schematic
-netlists; nothing is drawn or extracted yet. Corners: tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is judged
-only there.
+Every figure in the two tables below comes from one CI run: `.ci/run` on a clean
+clone of main at commit 9dfe0c5 on 2026-12-25 (`make check`, 8 cores, wall time
+1735 s against the 30-minute aim, verdicts `SIGNOFF PASS` for `cdac_array` and
+`SIGNOFF OPEN` for `adc`, where everything that failed is on the pending list).
+The array is the extracted netlist of its drawing in every bench; every other
+block is its schematic with estimated wire loads. Corners: tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is
+judged only there.
 
 Rows of the specification:
 
 | Row | Run | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| dnl_yield | `cdac_dnl`, 40 mismatch samples | 1.00 | | | at least 0.95 | met on the schematic; the row asks for the extracted array (pending) |
-| comparator_noise | `comparator_noise` | 0.202 mV | 0.154 mV | 0.291 mV | at most 0.6 mV (stretch 0.4) | met, stretch met |
-| dc_typical | `dc` | 0.583 LSB | | | at most 1 LSB | met |
-| dc_linearity | `dc` | 0.583 LSB | 0.583 LSB | 0.679 LSB | at most 2 LSB | met |
+| dnl_yield | `cdac_dnl`, 40 mismatch samples, extracted array | 1.00 | | | at least 0.95 | met |
+| comparator_noise | `comparator_noise`, bias from bias_gen | 0.214 mV | 0.211 mV | 0.242 mV | at most 0.6 mV (stretch 0.4) | met, stretch met |
+| dc_typical | `dc` | 0.417 LSB | | | at most 1 LSB | met |
+| dc_linearity | `dc` | 0.417 LSB | 0.310 LSB | 0.417 LSB | at most 2 LSB | met |
 | wake | `wake` | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
-| bias_startup | `bias_startup` | 0.217 us | 0.231 us | 0.211 us | at most 1 us | met |
+| bias_startup | `bias_startup`, loaded by the preamplifier's mirror | 0.245 us | 0.274 us | 0.222 us | at most 1 us | met |
 | powerdown_current | `powerdown` | | | 0.306 uA | at most 2 uA | met |
-| active_power | `power` | 0.133 mW | | | at most 0.8 mW | met |
-| logic_power | `power` | 0.0144 mW | | | reported | reported |
+| active_power | `power` | 0.130 mW | | | at most 0.8 mW | met |
+| logic_power | `power` | 0.0148 mW | | | reported | reported |
 | logic_reset | `logic_reset` (Icarus) | 0 unknown outputs | | | at most 0 | met |
 | sndr, model_agreement | model | | | | at least 57 dB (stretch 59 dB); at most 1 LSB | not built (pending) |
 | logic_bench, logic_bench_checked | cocotb bench | | | | | not built (pending) |
@@ -69,33 +71,41 @@ The project's own rows:
 
 | Row | Run | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
-| full_scale_v (printed) | `dc`, `wake` | 1.495 V | 1.506 V | 1.479 V | 1.52 V floor of the Cp budget | under the budget's floor (pending `full_scale_budget`) |
-| dc_slope | `dc` | 0.988 | 0.988 | 0.987 | 0.9 to 1.1 | met |
-| wake_settled | `wake` | 3 LSB | 3 LSB | 3 LSB | at most 4 LSB | met |
+| dnl_extracted | `cdac_weights` (`signoff/cdac_array.toml`), extracted array, no mismatch | 0.065 LSB | 0.066 LSB | 0.096 LSB | at most 0.2 LSB | met |
+| sampling_linearity | `sampling`, 15 inputs | 0.154 LSB | 0.124 LSB | 0.221 LSB | at most 0.25 LSB | met |
+| sampling_well_release | `sampling` | 30.75 ns | 30.76 ns | 30.82 ns | above zero | met |
+| sampling_rejoin | `sampling` | 30.75 ns | 30.76 ns | 30.82 ns | above zero | met |
+| full_scale_v (printed) | `sampling` | 1.520 V | 1.530 V | 1.509 V | 1.52 V floor of the Cp budget | under the floor at ff_hot (pending `full_scale_budget`) |
+| dc_slope | `dc` | 0.9994 | 0.9990 | 0.9994 | 0.995 to 1.005 | met |
+| wake_settled | `wake` | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
 | wake_no_stale_done | `wake` | 0 | 0 | 0 | at most 0 | met |
 | power_converting | `power` | 2.00 | | | at least 1.9 | met |
-| preamp_headroom | `comparator_op` | | 0.082 V | 0.153 V | at least 0.05 V | met |
-| preamp_gain | `comparator_op` | 9.13 | 9.87 | 7.87 | at least 5 | met |
-| preamp_settle | `comparator_op` | 5.77 ns | 6.01 ns | 5.33 ns | at most 25 ns | met |
-| latch_delay | `latch_delay` | | 1.03 ns | | at most 20 ns | met |
+| comparator_offset | `comparator_offset`, 30 mismatch samples, untrimmed | 4.45 mV sigma | | | at most 30 mV | met |
+| preamp_headroom | `comparator_op` | | 0.097 V | 0.162 V | at least 0.05 V | met |
+| preamp_gain | `comparator_op` | 9.16 | 9.46 | 8.39 | at least 5 | met |
+| preamp_settle | `comparator_op` | 6.09 ns | 11.07 ns | 4.73 ns | at most 25 ns | met |
+| latch_delay | `latch_delay` | | 0.90 ns | | at most 20 ns | met |
 | latch_decision | `latch_delay` | 1 | 1 | 1 | at least 1 | met |
-| bias_current (and after a fast and a slow supply ramp) | `bias_startup` | 10.2 uA | 7.55 uA | 13.6 uA | 7 to 14 uA | met |
-| bias_release | `bias_startup` | 0.050 us | 0.060 us | 0.044 us | at most 0.5 us | met |
+| bias_current (and after a fast and a slow supply ramp) | `bias_startup` | 10.3 uA | 7.56 uA | 13.6 uA | 7 to 14 uA | met |
+| bias_release | `bias_startup` | 0.064 us | 0.094 us | 0.051 us | at most 0.5 us | met |
 | bias_powerdown | `bias_startup` | | | 0.0072 uA | at most 0.05 uA | met |
 | bias_power | `bias_startup` | 35.5 uW | | | at most 36 uW | met |
-| bootstrap_ron | `bootstrap_ron` | 266 ohm | 295 ohm | 277 ohm | at most 500 ohm | met |
-| bootstrap_settling | `bootstrap` | < 0.001 mV | < 0.001 mV | < 0.001 mV | at most 0.39 mV | met |
-| bootstrap_droop | `bootstrap` | 0.001 mV | 0.001 mV | 0.064 mV | at most 0.39 mV | met |
+| bootstrap_ron | `bootstrap_ron` | 269 ohm | 267 ohm | 298 ohm | at most 500 ohm | met |
+| bootstrap_ron_hot_low_supply | `bootstrap_ron` at 1.62 V and 85 C | 383 ohm | 423 ohm | 400 ohm | at most 500 ohm | met |
+| bootstrap_settling | `bootstrap` | 0.050 mV | 0.030 mV | 0.069 mV | at most 0.39 mV | met |
+| bootstrap_droop | `bootstrap` | 0.003 mV | 0.002 mV | 0.056 mV | at most 0.39 mV | met |
 | bootstrap_stress | `bootstrap` | 0 V | 0 V | 0 V | at least 0 V | met |
-| bootstrap_stress_peak | `bootstrap` | -0.894 V | -0.948 V | -0.784 V | at least 0 V (stretch) | missed (pending) |
-| bootstrap_junction | `bootstrap` | -0.060 V | -0.048 V | -0.083 V | at least 0 V | missed after three recorded attempts (pending) |
-| driver_settling | `dac_driver` | 2.77 ns | 4.13 ns | 2.04 ns | at most 20 ns | met |
+| bootstrap_stress_peak | `bootstrap` | -0.893 V | -0.915 V | -0.804 V | at least 0 V (stretch) | missed (pending) |
+| bootstrap_junction | `bootstrap` | -0.059 V | -0.047 V | -0.082 V | at least 0 V | missed after three recorded attempts (pending) |
+| driver_settling | `dac_driver` | 2.74 ns | 4.12 ns | 2.07 ns | at most 20 ns | met |
 
-Time of each whole-converter deck at ss_cold, one ngspice thread each: `dc`
-15.7 minutes and `wake` 11.6 minutes (their `deck_minutes` in the CI run above,
-six decks sharing the machine); `power` 5.8 minutes and `powerdown` 1.5 minutes
-(the whole command `signoff sim signoff/adc.toml power --corner ss_cold`, and the
-same for `powerdown`, 2026-12-24, four benches sharing the machine).
+In the same run the DC full scale measured by `dc` and `wake` was 1.519 V at
+tt, 1.529 V at ss_cold and 1.508 V at ff_hot. Each whole-converter deck printed
+its time on one ngspice thread, with the benches sharing the machine: at ss_cold
+`sampling` took 14.3 minutes, `dc` 13.8 minutes after 3.6 minutes of
+full-scale measurement, and `wake` 10.3 minutes after 3.6 minutes. The
+crossing corners are recorded in `crossings/results.md`. The drawn array is
+shown in `doc/img/cdac_array.png`.
 
 ## Ports
 
@@ -136,17 +146,23 @@ The code is `floor(vin / LSB) + 512`, where vin = vinp - vinn and the LSB is
 
 The project needs the `signoff` command, the project's sign-off tool, installed on
 the machine. Only a run whose last line reads `SIGNOFF PASS` is signed off. It
-also needs ngspice, xschem, Yosys with `read_slang`, the SKY130 kit under
-`$PDK_ROOT`, and Python 3 with NumPy and pytest.
+also needs ngspice, xschem, Magic, Yosys with `read_slang`, Icarus Verilog, the
+SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest. The layout
+picture needs KLayout's Python module (`$PYTHON_EXE`).
 
 The whole converter on transistors at typical (the `dc` bench):
 
     make typical
 
 The tests, as CI runs them (build from source, Python tests, generated files,
-the whole `signoff run` and the pending list):
+the whole `signoff run` of both configurations and the pending list):
 
     make check
 
-`make search` reruns the arrangement search, and `make netlists` builds every
-netlist.
+`make search` reruns the arrangement search, `make netlists` builds every
+netlist and `make layout` draws the array into `build/gds/`. After a change to
+the drawing, `make cdac-bridges` resizes the bridges from the extracted array and
+redraws it, `make cdac-coupling` prints the coupling of every bottom-plate net
+into the top plates and section nodes in LSB, and `make cdac-png` renews the
+layout picture. `make crossings` runs the block benches at the crossing corners,
+outside CI, and writes `crossings/results.md`.
