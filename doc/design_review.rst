@@ -5,7 +5,7 @@ The plan was reviewed before design work; that review worked concrete cases
 from the kit's models and Liberty, without simulation. A second review of the
 plan and the specification followed, also without simulation. Every finding is listed
 below with the fix that went into the design and the run that covers it. The
-status column gives the result of that run in the CI run of commit 9dfe0c5 on 2026-12-25 (a
+status column gives the result of that run in the CI run of commit c56f55f on 2026-12-25 (a
 clean clone, ``make check``), whose figures the project overview gives under
 Results. A run that is not built yet says so.
 
@@ -40,7 +40,7 @@ First review
      - Whole-converter decks with the logic on transistors take 6 to 15 minutes each, and a planted fault on ``dc_linearity`` would add 45 minutes.
      - serious
      - Circuit faults aim at short benches. The time of each whole-converter deck at ss_cold is recorded.
-     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 1735 s; at ss_cold ``sampling`` took 14.3 minutes, ``dc`` 13.8 and ``wake`` 10.3 minutes after 3.6 minutes of full-scale measurement each. The circuit fault aims at ``bias_startup`` and the layout fault at the array's LVS; both are caught.
+     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 1588 s; at ss_cold ``sampling`` took 12.4 minutes, ``dc`` 14.0 and ``wake`` 10.7 minutes after about 3 minutes of full-scale measurement each. The circuit fault aims at ``bias_startup`` and the layout fault at the array's LVS; both are caught.
    * - 5
      - A ``start`` seen while tracking either cut tracking short or was dropped.
      - minor

@@ -41,9 +41,11 @@ nodes (`make cdac-bridges`, which writes `layout/cdac_bridges.json`).
 ## Results
 
 Every figure in the two tables below comes from one CI run: `.ci/run` on a clean
-clone of main at commit 9dfe0c5 on 2026-12-25 (`make check`, 8 cores, wall time
-1735 s against the 30-minute aim, verdicts `SIGNOFF PASS` for `cdac_array` and
+clone of main at commit c56f55f on 2026-12-25 (`make check`, 8 cores, wall time
+1588 s against the 30-minute aim, verdicts `SIGNOFF PASS` for `cdac_array` and
 `SIGNOFF OPEN` for `adc`, where everything that failed is on the pending list).
+The run of commit 9dfe0c5, whose circuits and benches are the same, gave the
+same figures in 1735 s.
 The array is the extracted netlist of its drawing in every bench; every other
 block is its schematic with estimated wire loads. Corners: tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is
@@ -102,8 +104,8 @@ The project's own rows:
 In the same run the DC full scale measured by `dc` and `wake` was 1.519 V at
 tt, 1.529 V at ss_cold and 1.508 V at ff_hot. Each whole-converter deck printed
 its time on one ngspice thread, with the benches sharing the machine: at ss_cold
-`sampling` took 14.3 minutes, `dc` 13.8 minutes after 3.6 minutes of
-full-scale measurement, and `wake` 10.3 minutes after 3.6 minutes. The
+`sampling` took 12.4 minutes, `dc` 14.0 minutes after 3.0 minutes of
+full-scale measurement, and `wake` 10.7 minutes after 3.1 minutes. The
 crossing corners are recorded in `crossings/results.md`. The drawn array is
 shown in `doc/img/cdac_array.png`.
 
