@@ -202,10 +202,9 @@ Bridges sized for wire loads that the schematic no longer had
 
 DC line error before and after the front-end repair
    The CI run of commit bb66070 gave a DC line error of 0.583 LSB at tt and
-   0.679 LSB at ff_hot with the first front end. After the repair ``dc`` gave
-   0.310 LSB at tt (slope 0.9990, on the array drawn with its met4 frame) and
-   0.417 LSB at ff_hot (slope 0.9994, on the array as drawn now), ``signoff
-   sim signoff/adc.toml dc``, 2026-12-25.
+   0.679 LSB at ff_hot with the first front end. After the repair, the CI run
+   of commit c56f55f gives 0.417 LSB at tt, 0.310 LSB at ss_cold and 0.417 LSB
+   at ff_hot, with slopes of 0.9990 to 0.9994.
 
 Expected wake code rounded instead of truncated
    The first wake run after the repair read a settled error of 1 LSB at tt,
@@ -314,8 +313,10 @@ Top-plate parasitic of the drawn array
    strip runs down the gaps where P rows face N rows. The top plates then
    carry 19.6 and 19.2 fF to vss and 11.4 and 9.7 fF to the substrate, and the
    full scale is 1.522 V at tt, 1.532 V at ss_cold and 1.510 V at ff_hot
-   (``sampling``, 2026-12-25). At ff_hot the MIM is about 14 % low while the
-   wiring is not, so the budget is still missed there by 10 mV.
+   (``sampling``, 2026-12-25, with the 1.5 um switch), and 1.520, 1.530 and
+   1.509 V with the 2.5 um switch (the CI run of commit c56f55f). At ff_hot
+   the MIM is about 14 % low while the wiring is not, so the budget is still
+   missed there by 11 mV.
 
 Ring top plates left floating
    With the frame gone, the ring dummies' top plates lost their only
