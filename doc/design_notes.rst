@@ -184,7 +184,10 @@ Well release read before the release
    22 to 31 ps after switch-off. The floating well is pulled down by the
    falling gate through the gate capacitance of the switch and of its well
    device, well before rejoin turns on the pull-down. The row now takes the
-   release from rejoin reaching 10 % of vdd at the pull-down's gate.
+   release from rejoin reaching 10 % of vdd at the pull-down's gate. On a
+   copy of the logic whose rejoin rises one cycle early (rising edge 4, before
+   the switches open), ``sampling`` at tt read -31.7 ns for both times and a
+   bend of 0.542 LSB, so all three rows fail on it (2026-12-25).
 
 Residues read with a tight tolerance
    With reltol = 1e-5 the three-input full-scale measurement took 6.2 minutes
