@@ -21,6 +21,11 @@ def analyse_sine(codes, cycles):
     signal. A record cut short, or a sine half a bin or more off its
     frequency, has its highest bin elsewhere and fails.
     """
+    power, cycles, count = _power(codes, cycles)
+    return _spectrum(power, cycles, count)
+
+
+def _power(codes, cycles):
     record = np.asarray(codes, dtype=float)
     if record.ndim != 1 or record.size < 8:
         raise ValueError("a record of at least 8 samples is expected")
@@ -38,7 +43,10 @@ def analyse_sine(codes, cycles):
     if count % 2 == 0:
         power[-1] /= 2.0
     power[0] = 0.0
+    return power, cycles, count
 
+
+def _spectrum(power, cycles, count):
     peak = int(np.argmax(power))
     if peak != cycles:
         raise ValueError(f"record of {count} samples is not coherent at {cycles} cycles: "
@@ -49,6 +57,44 @@ def analyse_sine(codes, cycles):
         raise ValueError("record has no signal or no noise")
     return Spectrum(10.0 * math.log10(signal / noise), cycles, signal / count ** 2,
                     noise / count ** 2)
+
+
+def harmonic_bin(order, cycles, count):
+    """Bin that the harmonic of a given order folds into, between DC and Nyquist."""
+    folded = (order * cycles) % count
+    return min(folded, count - folded)
+
+
+@dataclass
+class Distortion:
+    sfdr_db: float
+    thd_db: float
+    worst_spur_bin: int
+
+
+def analyse_distortion(codes, cycles, harmonics=5):
+    """SFDR against the largest other bin, and THD from harmonics 2 to the given order, in dBc."""
+    power, cycles, count = _power(codes, cycles)
+    # the coherence check of the SNDR applies here too
+    _spectrum(power, cycles, count)
+    signal = power[cycles]
+    others = power.copy()
+    others[cycles] = 0.0
+    spur = int(np.argmax(others))
+    if others[spur] <= 0:
+        raise ValueError("record has no spur")
+    bins = {harmonic_bin(order, cycles, count) for order in range(2, harmonics + 1)} - {0, cycles}
+    if not bins:
+        raise ValueError("no harmonic falls apart from DC and the signal")
+    harmonic = sum(power[index] for index in bins)
+    if harmonic <= 0:
+        raise ValueError("harmonics carry no power")
+    return Distortion(10.0 * math.log10(signal / others[spur]), 10.0 * math.log10(harmonic / signal), spur)
+
+
+def enob(sndr):
+    """Effective bits of a full-scale sine with this SNDR."""
+    return (sndr - 10.0 * math.log10(1.5)) / (20.0 * math.log10(2.0))
 
 
 def sndr_db(codes, cycles):

@@ -153,6 +153,7 @@ cdone done 0 5f
 .save {" ".join(f"v(d{bit})" for bit in range(BITS))} v(done)
 
 .control
+set num_threads=1
 run
 {chr(10).join(measures)}
 .endc

@@ -1,12 +1,13 @@
-"""dc: eight DC inputs from 5 to 95 % of the measured full scale, converted back to back."""
+"""dc: eight DC inputs from 5 to 95 % of the measured full scale, converted back to back, then through the model."""
 
 import sys
 
 import numpy as np
 
 from converter import BenchError, Corner, PERIOD, clock, codes_at, conversion_edges, converter_deck, read_time
-from held_sample import full_scale
-from analysis.linearity import line_fit
+from held_sample import FULL_SCALE_INPUTS_V
+from model_blocks import convert, held_record, parameters
+from analysis.linearity import line_fit, pick_worst
 
 INPUTS = 8
 # a shuffled order, so that memory of the previous conversion can't hide in the line fit as an offset
@@ -17,7 +18,8 @@ LSB_COUNT = 1024
 
 def main():
     corner = Corner()
-    scale = full_scale(corner)
+    line, record, _ = held_record(corner, "held_sample", FULL_SCALE_INPUTS_V)
+    scale = line.full_scale_v
     fractions = np.linspace(0.05, 0.95, INPUTS)[ORDER]
     volts = (2 * fractions - 1) * scale
 
@@ -30,14 +32,24 @@ def main():
     codes, _ = codes_at(corner, "dc", deck, reads)
 
     fit = line_fit(volts / (2 * scale / LSB_COUNT), codes)
+
+    # the same inputs through the model, noise off, with the parameters of this corner
+    parameter_path = corner.folder / "model_parameters.txt"
+    parameters(corner, record, parameter_path)
+    model_codes = convert(corner, "model", parameter_path, volts, noise=False)
+    difference = pick_worst(np.array(model_codes) - np.array(codes), mode="abs")
     print(f"full_scale_v = {scale:.6g}")
-    for index, (value, code) in enumerate(zip(volts, codes)):
+    for index, (value, code, model_code) in enumerate(zip(volts, codes, model_codes)):
         print(f"input{index}_v = {value:.6g}")
         print(f"code{index} = {code}")
+        print(f"model_code{index} = {model_code}")
     print(f"line_error_lsb = {fit.worst_lsb:.6g}")
     print(f"line_slope = {fit.slope:.6g}")
+    print(f"model_error_lsb = {abs(difference.value):.6g}")
+    print(f"model_error_signed_lsb = {difference.value:.6g}")
     print(f"deck_minutes = {corner.minutes['dc']:.3g}")
     print(f"full_scale_minutes = {corner.minutes['held_sample']:.3g}")
+    print(f"model_minutes = {sum(minutes for name, minutes in corner.minutes.items() if name not in ('dc', 'held_sample')):.3g}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ FIRST_EDGE = 4
 # full scale assumed before the first measurement, 1.6 V less about 6 % of top-plate parasitic
 FULL_SCALE_GUESS_V = 1.5
 MID_P = 1 << (BITS - 1)
+FULL_SCALE_INPUTS_V = np.array([-0.5, 0.05, 0.5]) * FULL_SCALE_GUESS_V
 
 
 def word_bits(word):
@@ -49,7 +50,9 @@ def deck(corner, inputs_v, words, timing):
                      (start + 6.5 * PERIOD, MID_P)]
         # rst_n cuts the logic's own conversion short so that the next input can start
         reset_points += [(start + 6.5 * PERIOD, 0), (start + 6.75 * PERIOD, 1)]
-        measures += [f"meas tran low{index} find top_diff at={start + 5 * PERIOD + 28e-9:.6g}",
+        # hold: switches off and gates still apart, so the top plates carry the switches' sample alone
+        measures += [f"meas tran hold{index} find top_diff at={start + 5 * PERIOD - 1e-9:.6g}",
+                     f"meas tran low{index} find top_diff at={start + 5 * PERIOD + 28e-9:.6g}",
                      f"meas tran high{index} find top_diff at={start + 6 * PERIOD + 28e-9:.6g}"]
         if timing:
             window = f"from={start + 4 * PERIOD:.6g} to={start + 5.5 * PERIOD:.6g}"
@@ -113,6 +116,7 @@ xload_n {" ".join(f"ldn{bit}" for bit in range(BITS - 1, -1, -1))} {" ".join(f"l
 .save {saves}
 
 .control
+set num_threads=1
 run
 let top_diff = v(top_p) - v(top_n)
 {timing_lets}
@@ -128,7 +132,7 @@ def measure(corner, name, inputs_v, full_scale_v=FULL_SCALE_GUESS_V, timing=Fals
         words = trial_words(inputs_v, full_scale_v)
     except HeldSampleError as error:
         raise BenchError(str(error)) from None
-    names = [f"{kind}{index}" for index in range(len(inputs_v)) for kind in ("low", "high")]
+    names = [f"{kind}{index}" for index in range(len(inputs_v)) for kind in ("hold", "low", "high")]
     if timing:
         names += [f"{kind}{index}" for index in range(len(inputs_v))
                   for kind in ("off_p", "off_n", "short", "rejoin")]
@@ -139,7 +143,7 @@ def measure(corner, name, inputs_v, full_scale_v=FULL_SCALE_GUESS_V, timing=Fals
         line = fit(inputs_v, codes)
     except HeldSampleError as error:
         raise BenchError(f"{name}: {error}") from None
-    return line, values
+    return line, words, values
 
 
 def full_scale(corner, name="held_sample"):
@@ -148,6 +152,5 @@ def full_scale(corner, name="held_sample"):
     The inputs stay within half the full scale, so that a guess 8 % off still leaves each balance within
     the trial codes' reach.
     """
-    inputs_v = np.array([-0.5, 0.05, 0.5]) * FULL_SCALE_GUESS_V
-    line, _ = measure(corner, name, inputs_v)
+    line, _, _ = measure(corner, name, FULL_SCALE_INPUTS_V)
     return line.full_scale_v

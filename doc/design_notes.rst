@@ -424,3 +424,68 @@ res and cap, 1.98 V and 85 C is the product of the low resistors, the
 weak-inversion rise with temperature and about 5 % of supply sensitivity. A
 longer R1 (8.8 um) brings it to 13.88 uA but leaves under 1 % of margin at
 both ends of the 7 to 14 uA band, so the case is listed rather than mended.
+
+Model and logic
+---------------
+
+Held sample read several codes from its trial word
+   The ``model`` bench first placed its 15 held-sample inputs from the assumed
+   1.5 V full scale, without the separate three-input estimate that the
+   earlier ``sampling`` bench ran first. Each balance then lay up to 7.5 codes
+   from its trial word, and the balance code was extrapolated with that word's
+   own step, whose error is up to 6 % at a section carry. ``bend_lsb`` read
+   0.396 LSB at tt (``signoff sim signoff/adc.toml model --corner tt``), of
+   which the front end held 0.122 LSB. The held sample is now read in LSB of
+   the measured top-plate step (the step in volts over the array's own step
+   at that word, from the extracted weights) and brought to balance through
+   the weights of every word. The same run then gave 0.168 LSB, and the
+   estimate run is no longer needed.
+
+What the held-sample curve contains
+   The balance codes carry the array's own error at each input as well as the
+   front end's. The model keeps the two apart, so that the array is not
+   counted twice: the switches' part comes from the sample just before the
+   gates rejoin (in volts, against the input), the part that rejoin adds
+   comes from the difference to the held sample after it, and the array's
+   part comes from the extracted weights. At tt the switches' part has a
+   bend of 0.122 LSB and rejoin adds at most 0.014 LSB.
+
+Repeated names in the model's parameter file
+   The parameter reader counted lines only, so a file in which one weight was
+   given twice and another left out passed, with the missing weight at zero.
+   Every value now has a flag, and a name given twice stops the model.
+
+Comparator inputs not constrained for setup
+   The first flow constraints gave ``cmp_p`` and ``cmp_n`` a minimum input
+   delay without ``-add_delay``, which replaced the maximum one, so no setup
+   path from the latch was timed. With ``-add_delay`` the worst setup path at
+   the slow corner runs from ``cmp_p`` to a ``dac_n`` register, with 3.57 ns.
+
+Thin hold at the fast corner
+   With a hold margin of 0.1 ns the routed hold slack at the fast corner was
+   0.085 ns, on the ``pd`` removal path into the reset pins. A margin of 0.2
+   ns gives 0.20 ns with three hold buffers (``bash flow/run.sh``).
+
+Logic bench that hung on a logic fault
+   The back-to-back test waited for ``done`` without a bound, so a copy of the
+   logic that restarts on ``start`` while busy hung the bench. Every wait is
+   now bounded by the cycles the test needs, and each test by 5 ms of
+   simulated time.
+
+Planted faults on the held sample
+   Two slips aimed at the held sample were planted and run through the
+   ``model`` bench at tt (``signoff sim signoff/adc.toml model --corner tt``
+   on a patched copy), and neither moved it the way the front end's design
+   expected. With the sampling switch's bulk on vss in place of its own
+   p-well, ``bend_lsb`` read 0.128 LSB and ``sndr_db`` 60.55 dB, against 0.168
+   LSB and 60.52 dB as designed. With the isolation switches driven by
+   ``sample_b`` and ``sample``, so that the gates join the plates as the
+   switches open rather than half a cycle later, the figures were 0.094 LSB
+   and 60.66 dB. At tt on this design neither the switch's well nor the
+   half-cycle delay of ``rejoin`` lowers the bend. The gate isolation while
+   tracking is what removed the 0.651 LSB of the first front end. Both
+   patches stay in ``tests/faults/`` as listed misses in the pending list.
+   The circuit fault that moves a figure of the model is the preamplifier's
+   cross-coupled loads wired as diodes, caught by ``preamp_gain`` (2.81 at
+   tt, limit 5). It raises ``comparator_noise`` from 0.214 to 0.409 mV at tt,
+   which the model takes.

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from analysis.spectrum import analyse_sine, coherent_frequency, ideal_sndr_db, sndr_db
+from analysis.spectrum import (analyse_distortion, analyse_sine, coherent_frequency, enob, harmonic_bin,
+                               ideal_sndr_db, sndr_db)
 
 
 def sine(count, cycles, amplitude, offset=0.0, phase=0.3):
@@ -113,3 +114,38 @@ def test_bad_records_fail():
         sndr_db(np.zeros(1024), 101)
     with pytest.raises(ValueError):
         sndr_db(sine(1024, 101, 1.0), 0)
+
+
+def test_third_harmonic_sets_thd_and_sfdr():
+    count = 4096
+    record = sine(count, 127, 1.0) + sine(count, 381, 0.01, phase=1.1) + sine(count, 254, 0.001)
+    result = analyse_distortion(record, 127)
+    assert result.thd_db == pytest.approx(10 * math.log10(0.01 ** 2 + 0.001 ** 2), abs=1e-6)
+    assert result.sfdr_db == pytest.approx(40.0, abs=1e-6)
+    assert result.worst_spur_bin == 381
+
+
+def test_spur_that_is_no_harmonic_sets_sfdr_only():
+    count = 4096
+    record = sine(count, 127, 1.0) + sine(count, 381, 0.001) + sine(count, 1000, 0.01)
+    result = analyse_distortion(record, 127)
+    assert result.sfdr_db == pytest.approx(40.0, abs=1e-6)
+    assert result.thd_db == pytest.approx(-60.0, abs=1e-6)
+
+
+def test_harmonics_fold_about_nyquist():
+    assert harmonic_bin(3, 1023, 2048) == 1021
+    assert harmonic_bin(2, 1023, 2048) == 2
+    record = sine(2048, 1023, 1.0) + sine(2048, 1021, 0.01, phase=0.4)
+    assert analyse_distortion(record, 1023).thd_db == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_distortion_of_a_record_cut_short_fails():
+    record = sine(4096, 127, 1.0)[:4000]
+    with pytest.raises(ValueError):
+        analyse_distortion(record, 127)
+
+
+def test_enob():
+    assert enob(ideal_sndr_db(10)) == pytest.approx(10.0, abs=1e-9)
+    assert enob(ideal_sndr_db(10) - 6.0206) == pytest.approx(9.0, abs=1e-4)

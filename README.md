@@ -135,13 +135,16 @@ The code is `floor(vin / LSB) + 512`, where vin = vinp - vinn and the LSB is
 | `spice/` | hand-written levels `comparator` and `sar_adc` |
 | `rtl/sar_logic.sv`, `synth/` | SAR logic and its Yosys script; `scripts/logic_netlist.py` writes the transistor netlist from the kit's cells |
 | `layout/` | the array's Magic script, the bridge readjustment and its generated bridge file |
-| `analysis/` | arrangement search, linearity, held sample, extraction reader, spectrum and record reader (Python) |
-| `benches/` | ngspice decks and the command benches `dc`, `wake` and `sampling` |
+| `analysis/` | arrangement search, linearity, held sample, model parameters, extraction reader, spectrum and record reader (Python) |
+| `benches/` | ngspice decks and the command benches `dc`, `wake` and `model` |
+| `model/` | the real-number model `sar_adc_model.sv` and the harness that converts a file of inputs through it and `sar_logic` |
 | `signoff/` | the sign-off configurations (`adc.toml`, and `cdac_array.toml` for the drawn array), the locked limits and the pending list |
 | `crossings/` | the crossing corners run outside CI, and their recorded results |
+| `sweep/` | the model's longer sweep run outside CI, and its recorded results |
+| `flow/` | the OpenROAD flow of `sar_logic`: settings, constraints and the script that prints route violations and slack |
 | `tests/` | Python tests, their cases and the planted faults |
-| `verif/` | the Icarus reset test of the logic |
-| `doc/` | design notes, the design review and the layout picture |
+| `verif/` | the cocotb bench of the logic around the model, and the Icarus reset test |
+| `doc/` | the datasheet, design notes, the design review and the plots with their generator |
 | `.ci/` | the CI script |
 
 ## Commands
