@@ -26,6 +26,7 @@ search:
 
 include layout/layout.mk
 include crossings/crossings.mk
+include sweep/sweep.mk
 
 # logic
 build/synth/tt.lib: $(TT_LIBERTY)

@@ -155,7 +155,8 @@ def convert(corner, name, parameter_path, inputs_v, noise, seed=1):
     began = time.monotonic()
     for command in (build, ["vvp", "-n", str(binary)]):
         done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-        (folder / f"{name}.log").open("a").write(done.stdout + done.stderr)
+        with (folder / f"{name}.log").open("a") as log:
+            log.write(done.stdout + done.stderr)
         if done.returncode != 0 or "FATAL" in done.stdout + done.stderr or "error" in done.stderr.lower():
             raise BenchError(f"{command[0]} failed for {name}; see {folder / (name + '.log')}")
     corner.minutes[name] = (time.monotonic() - began) / 60

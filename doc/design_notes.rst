@@ -488,4 +488,5 @@ Planted faults on the held sample
    The circuit fault that moves a figure of the model is the preamplifier's
    cross-coupled loads wired as diodes, caught by ``preamp_gain`` (2.81 at
    tt, limit 5). It raises ``comparator_noise`` from 0.214 to 0.409 mV at tt,
-   which the model takes.
+   which the model takes, and the ``model`` bench on the patched copy gave
+   59.87 dB against 60.52 dB.
