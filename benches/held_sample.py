@@ -1,4 +1,6 @@
-"""The held sample brought to balance by the array, for the sampling bench and the full scale of dc and wake."""
+"""The held sample brought to balance by the array, for the model bench and the full scale of dc and wake."""
+
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -125,18 +127,32 @@ let top_diff = v(top_p) - v(top_n)
 """
 
 
-def measure(corner, name, inputs_v, full_scale_v=FULL_SCALE_GUESS_V, timing=False):
-    """Balance code of every input, the line through them, and with timing the event times of each."""
+def measure(corner, name, inputs_v, full_scale_v=FULL_SCALE_GUESS_V, timing=False, parts=1):
+    """Balance code of every input, the line through them, and with timing the event times of each.
+
+    With parts above 1 the inputs are split into that many decks, run at once on one thread each.
+    """
     inputs_v = list(inputs_v)
     try:
         words = trial_words(inputs_v, full_scale_v)
     except HeldSampleError as error:
         raise BenchError(str(error)) from None
-    names = [f"{kind}{index}" for index in range(len(inputs_v)) for kind in ("hold", "low", "high")]
-    if timing:
-        names += [f"{kind}{index}" for index in range(len(inputs_v))
-                  for kind in ("off_p", "off_n", "short", "rejoin")]
-    values = simulate(corner, name, deck(corner, inputs_v, words, timing), names)
+    kinds = ("hold", "low", "high") + (("off_p", "off_n", "short", "rejoin") if timing else ())
+    bounds = np.linspace(0, len(inputs_v), parts + 1).round().astype(int)
+    slices = [range(start, stop) for start, stop in zip(bounds[:-1], bounds[1:])]
+
+    def run(part, indices):
+        label = name if parts == 1 else f"{name}_{part}"
+        local = [f"{kind}{index}" for index in range(len(indices)) for kind in kinds]
+        text = deck(corner, [inputs_v[index] for index in indices], [words[index] for index in indices], timing)
+        found = simulate(corner, label, text, local)
+        return {f"{kind}{index}": found[f"{kind}{position}"]
+                for position, index in enumerate(indices) for kind in kinds}
+
+    values = {}
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        for found in pool.map(run, range(parts), slices):
+            values.update(found)
     try:
         codes = [balance_code(word, values[f"low{index}"], values[f"high{index}"])
                  for index, word in enumerate(words)]

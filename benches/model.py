@@ -28,7 +28,8 @@ def main():
     # held sample, which the sampling rows judge as well
     values = list(SPREAD * FULL_SCALE_GUESS_V) + NEAR_ZERO_V
     inputs_v = np.array([values[index] for index in ORDER])
-    _, record, events = held_record(corner, "held_sample", inputs_v, timing=True)
+    # two decks at once, since this deck is the longest of the bench
+    _, record, events = held_record(corner, "held_sample", inputs_v, timing=True, parts=2)
     release, rejoin = [], []
     for index in range(len(inputs_v)):
         off = max(events[f"off_p{index}"], events[f"off_n{index}"])

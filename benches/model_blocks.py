@@ -44,8 +44,8 @@ def deck_body(corner, path):
     return kit_cells(corner, body) + "\n" + body
 
 
-def held_record(corner, name, inputs_v, estimate_v=FULL_SCALE_GUESS_V, timing=False):
-    line, words, values = measure(corner, name, inputs_v, estimate_v, timing=timing)
+def held_record(corner, name, inputs_v, estimate_v=FULL_SCALE_GUESS_V, timing=False, parts=1):
+    line, words, values = measure(corner, name, inputs_v, estimate_v, timing=timing, parts=parts)
     try:
         return line, HeldRecord.from_values(inputs_v, words, values), values
     except ParameterError as error:
