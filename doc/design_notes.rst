@@ -428,6 +428,9 @@ both ends of the 7 to 14 uA band, so the case is listed rather than mended.
 Model and logic
 ---------------
 
+The ``sampling`` bench of the entries above is now the held-sample part of
+the ``model`` bench, with the same inputs and rows.
+
 Held sample read several codes from its trial word
    The ``model`` bench first placed its 15 held-sample inputs from the assumed
    1.5 V full scale, without the separate three-input estimate that the
@@ -490,3 +493,16 @@ Planted faults on the held sample
    tt, limit 5). It raises ``comparator_noise`` from 0.214 to 0.409 mV at tt,
    which the model takes, and the ``model`` bench on the patched copy gave
    59.87 dB against 60.52 dB.
+
+CI over its 30-minute aim
+   With the ``model`` bench in, CI on a clean clone took 1905 s (commit
+   c257275). The benches are dispatched in the order of their first row, so
+   the third ``model`` run found no free core until a ``wake`` run ended after
+   17 minutes, and it ran alone at the end for about 6 minutes. The bench now
+   runs its held-sample inputs as two decks at once, one thread each, and CI
+   took 1622 s (commit e6b760e). The bend moved by at most 0.004 LSB and the
+   SNDR by at most 0.01 dB, because the second deck's first input no longer
+   follows another. The machine's speed varied by more than either change:
+   the same three-input held-sample deck took 81 s with three decks at once in
+   the morning and 137 s alone two hours later.
+

@@ -5,7 +5,7 @@ The plan was reviewed before design work; that review worked concrete cases
 from the kit's models and Liberty, without simulation. A second review of the
 plan and the specification followed, also without simulation. Every finding is listed
 below with the fix that went into the design and the run that covers it. The
-status column gives the result of that run in the CI run of commit c56f55f on 2026-12-25 (a
+status column gives the result of that run in the CI run of commit e6b760e on 2026-12-25 (a
 clean clone, ``make check``), whose figures the project overview gives under
 Results. A run that is not built yet says so.
 
@@ -25,7 +25,7 @@ First review
      - Full scale shrinks with the top-plate parasitic to 1.6 V x Cs/(Cs + Cp). With inputs placed on a nominal 1.6 V, the DC set's top point clips and a -1 dBFS sine clips by about 40 LSB.
      - serious
      - Inputs are placed from the full scale measured at the same corner. Cp is budgeted under 5 % of Cs.
-     - ``sampling`` prints ``full_scale_v`` at every corner, and ``dc`` and ``wake`` place their inputs from the same measurement. Every row placed from it is met. The figure is 1.520 V at tt, 1.530 V at ss_cold and 1.509 V at ff_hot, under the 1.52 V floor of the Cp budget at ff_hot after one recorded attempt to cut the drawn array's top-plate parasitic; it stands in the pending list.
+     - The held-sample measurement of the ``model`` bench prints ``full_scale_v`` at every corner, and ``dc`` and ``wake`` place their inputs from the same measurement. Every row placed from it is met. The figure is 1.520 V at tt, 1.531 V at ss_cold and 1.509 V at ff_hot, under the 1.52 V floor of the Cp budget at ff_hot after one recorded attempt to cut the drawn array's top-plate parasitic; it stands in the pending list.
    * - 2
      - With tracking as the idle state the bootstrap capacitor is empty after power-up or a long idle, and the first sample is wrong by up to full scale.
      - serious
@@ -40,12 +40,12 @@ First review
      - Whole-converter decks with the logic on transistors take 6 to 15 minutes each, and a planted fault on ``dc_linearity`` would add 45 minutes.
      - serious
      - Circuit faults aim at short benches. The time of each whole-converter deck at ss_cold is recorded.
-     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 1588 s; at ss_cold ``sampling`` took 12.4 minutes, ``dc`` 14.0 and ``wake`` 10.7 minutes after about 3 minutes of full-scale measurement each. The circuit fault aims at ``bias_startup`` and the layout fault at the array's LVS; both are caught.
+     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 1622 s; at ss_cold ``dc`` took 22.2 and ``wake`` 16.6 minutes, each after about 3.6 minutes of full-scale measurement, and the two held-sample decks of ``model``, run at once, 22.0 minutes of deck time between them. The circuit faults aim at ``bias_startup`` and ``preamp_gain``, the logic fault at ``logic_bench`` and the layout fault at the array's LVS; all four are caught.
    * - 5
      - A ``start`` seen while tracking either cut tracking short or was dropped.
      - minor
      - A start seen while converting is ignored.
-     - The cocotb bench is not built yet (pending ``logic_bench``).
+     - ``logic_bench`` pulses ``start`` at every edge of a conversion and checks one ``done`` with the first input's code. Passes: 3262 conversions checked, 0 failures.
    * - 6
      - The boosted gate sits about 3.4 V above the grounded bulk, so "at most vdd across any two terminals" cannot hold.
      - minor
@@ -60,12 +60,12 @@ First review
      - Cs at ff_hot is 0.73 pF, so kT/C rises to 0.12 mV.
      - minor
      - Budget restated.
-     - The model, not built yet (pending ``sndr``).
+     - The ``model`` bench measures the top plate's capacitance with the switch open and takes kT/C from it at the corner's temperature. Passes: 941, 1074 and 820 fF a side at tt, ss_cold and ff_hot, 0.094, 0.077 and 0.110 mV differential, SNDR 60.52, 60.33 and 60.21 dB.
    * - 9
      - Bridges of another shape than the unit drift from it by 0.5 to 1.3 % at the capacitance corners.
      - minor
      - Bridges are drawn at the unit's width.
-     - The drawn array has every bridge at the unit's 5 um width, and ``dnl_extracted`` reads 0.065, 0.066 and 0.096 LSB at tt, ss_cold and ff_hot. The corner weights feed the model, not built yet.
+     - The drawn array has every bridge at the unit's 5 um width, and ``dnl_extracted`` reads 0.065, 0.066 and 0.096 LSB at tt, ss_cold and ff_hot. The model takes the extracted array's weights at each corner.
    * - 10
      - The bias generator draws 36 uW, not 20 uW.
      - minor
@@ -97,8 +97,8 @@ Second review
    * - 13
      - The preamplifier's drains swing from steered to balanced between sampling and the end of a conversion and put about 1 fC (0.9 LSB) on the top plates through Cgd. The model has no such term and would still print 59 dB.
      - serious
-     - The preamplifier outputs are shorted while ``sample`` is high. The model's charge term is not built yet.
-     - With the gates isolated and shorted while tracking (finding 14), the drains no longer reach the sampled plates, and ``comparator_op``'s residual across the outputs while tracking is 0 mV at every corner. The model term is not built and stands in the pending list (``model_sampling_charge``).
+     - The preamplifier outputs are shorted while ``sample`` is high. The model carries what rejoin leaves on the plates as a term of its own.
+     - With the gates isolated and shorted while tracking (finding 14), the drains no longer reach the sampled plates, and ``comparator_op``'s residual across the outputs while tracking is 0 mV at every corner. The model's rejoin term comes from the held sample just before and after rejoin in the ``model`` bench: at most 0.015, 0.105 and 0.041 LSB at tt, ss_cold and ff_hot. Charge that the drains put on the plates during the comparisons is not in the term, and ``model_agreement`` covers it with the rest. Passes: 0 LSB at every corner.
 
 Review of the first converter
 -----------------------------
@@ -119,16 +119,16 @@ short block runs at one corner each and calculations from their curves.
      - The preamplifier's input pair sat on the top plates while they tracked, and its gate capacitance drops by about 12 fF a side once one device is cut off. The held charge bent near mid scale by 0.5 to 0.7 LSB, which neither the DC set nor a model of bit weights and noise sees.
      - serious
      - The pair's gates sit behind isolation switches, off the plates and shorted to each other while ``sample`` is high, and join the plates on ``rejoin``.
-     - ``sampling``: 15 inputs over the full scale at every corner, held-sample error less its best line, own row ``sampling_linearity`` at most 0.25 LSB. Passes: 0.154, 0.124 and 0.221 LSB at tt, ss_cold and ff_hot, against 0.651 LSB at tt on the first front end.
+     - ``model``: 15 held inputs over the full scale at every corner, brought to balance through the extracted array's weights, error less the best line, own row ``sampling_linearity`` at most 0.25 LSB. Passes: 0.164, 0.226 and 0.178 LSB at tt, ss_cold and ff_hot, against 0.651 LSB at tt on the first front end.
    * - 15
      - The sampling switch's bulk on vss made its threshold and channel charge follow the input (a cubic error of 0.16 to 0.67 LSB), and ``bootstrap_settling`` read the plate before the switch opened.
      - serious
      - The switch sits in an isolated p-well, held on vin while tracking and pulled to vss by ``rejoin``, at 1.5 um instead of 3 um. Settling is read after the switch opens.
-     - ``sampling`` and ``bootstrap``. Passes: ``sampling`` as above; ``bootstrap_settling`` 0.050, 0.030 and 0.069 mV.
+     - ``model`` and ``bootstrap``. Passes: the bend as above; ``bootstrap_settling`` 0.050, 0.030 and 0.069 mV. A planted copy with the bulk back on vss read 0.128 LSB at tt against 0.168 LSB as designed (one held-sample deck, outside CI), so at tt the well does not lower the bend. That copy stays as a listed miss in the pending list.
    * - 16
      - Summed top-plate steps across the whole bit swing read the first section heavy and the full scale 1.2 % off the converter's gain.
      - serious
-     - The full scale comes from the input side: the ``sampling`` measurement brings each held input to balance with the array and fits input against code plus residue. ``dc`` and ``wake`` place their inputs from it (three inputs within half the full scale). Bit-weight ratios come from the array alone.
+     - The full scale comes from the input side: the held-sample measurement of the ``model`` bench brings each held input to balance with the array and fits input against code plus residue. ``dc`` and ``wake`` place their inputs from it (three inputs within half the full scale). Bit-weight ratios come from the array alone.
      - ``dc_slope`` tightened to 0.995 to 1.005 and ``wake_settled`` to 1 LSB. Passes: DC slope 0.9994, 0.9990 and 0.9994, settled wake code 0 LSB from the expected code at every corner.
    * - 17
      - ``cdac_dnl`` took the magnitude of each step, so a swapped bit-0 pair passed while the converter lost half its codes.
@@ -169,7 +169,7 @@ short block runs at one corner each and calculations from their curves.
      - Planted slips in the analysis code were missed: abs() dropped from the worst DNL and INL from codes, a garbled line beside valid ones, a spread signal, the coherent-frequency gcd, the percentile method, the bridges' share of mismatch, ``<`` for ``<=``, and a truncated SNDR record read as a low figure.
      - minor
      - Tests for each of those cases.
-     - ``tests/``. Passes: 186 tests, the new cases among them; one of them showed a truncated record read as a low SNDR, which now fails.
+     - ``tests/``. Passes: 290 tests, the new cases among them; one of them showed a truncated record read as a low SNDR, which now fails.
    * - 30
      - The drivers of bits 4, 2 and 0 were sized and labelled for 2 units, while those bits hold 1 unit each.
      - minor
@@ -192,12 +192,12 @@ Review of the repaired front end
      - Rejoin, gate short and well release keyed to ``sample`` let an isolation switch close 0.1 to 0.4 ns before the sampling switch was off, refilling 20 to 65 % of the gates' nonlinear charge.
      - serious
      - The clock sets the order: ``sample`` falls on falling edge 4, and ``rejoin`` from ``sar_logic`` rises on rising edge 5, joining the gates and pulling the switch wells to vss. The gate short opens with ``sample``.
-     - ``sampling`` drives the switches and the preamplifier from the synthesised logic and prints the time from switch-off to the well's pull-down and from switch-off and short opening to rejoin (own rows ``sampling_well_release`` and ``sampling_rejoin``, above zero). Passes: 30.75, 30.76 and 30.82 ns from switch-off to rejoin at tt, ss_cold and ff_hot.
+     - ``model`` drives the switches and the preamplifier from the synthesised logic in its held-sample deck and prints the time from switch-off to the well's pull-down and from switch-off and short opening to rejoin (own rows ``sampling_well_release`` and ``sampling_rejoin``, above zero). Passes: 30.76, 30.78 and 30.82 ns from switch-off to rejoin at tt, ss_cold and ff_hot. A planted copy whose gates join as the switches open read a bend of 0.094 LSB at tt (outside CI), so at tt the half-cycle delay does not lower the bend. That copy stays as a listed miss in the pending list.
    * - 26
      - With the gates off the plates at sampling the input-referred full scale is 1.6 V x Cs/(Cs + Cp) without the preamplifier, and a top-plate step after rejoin reads 3 to 10 % low.
      - serious
      - Full scale from the input side (finding 16); the held gain is a model parameter.
-     - ``dc_slope`` and ``wake_settled`` at every corner; ``full_scale_v`` from ``sampling``. Passes as finding 16; ``full_scale_v`` is 1.520, 1.530 and 1.509 V.
+     - ``dc_slope`` and ``wake_settled`` at every corner; ``full_scale_v`` from ``model``. Passes as finding 16; ``full_scale_v`` is 1.520, 1.531 and 1.509 V.
    * - 27
      - A bottom-plate track's coupling adds straight to its bit's weight on the top plate, about 1.2 LSB a fF.
      - moderate

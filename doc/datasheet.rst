@@ -1,0 +1,365 @@
+sar_adc datasheet
+=================
+
+``sar_adc`` is a 10-bit differential successive-approximation ADC for 1 MS/s,
+delivered as a hard macro in SKY130 for an SoC that powers it down between
+bursts of conversions. The input is sampled on the top plates of a
+multisection capacitive DAC (MS-CDAC) by two bootstrapped NMOS switches. The
+array has a 4-bit first section of 8, 4, 2 and 1 units of 53 fF and three 2-bit
+sections behind bridge capacitors, 29.1 units a side in all. A preamplifier
+with an lvt input pair drives a StrongARM latch, and the SAR logic is
+synthesised onto ``sky130_fd_sc_hd`` cells. The macro has no trim.
+
+Every figure below names the run that made it and whether it comes from the
+real-number model, from the schematic or from the extracted array. The array is
+the extracted netlist of its drawing in every simulation. The other analog
+blocks are schematics with estimated wire loads, and the model takes its
+parameters from simulations of those blocks at the same corner. The figures come
+from the CI run of commit e6b760e (``make check`` on a clean clone), unless a
+table says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C)
+and ff_hot (fast, 1.98 V, 85 C).
+
+Operation
+---------
+
+A conversion starts at a rising edge of ``clk`` at which ``start`` is high and
+the converter is idle. The switches track the input for four and a half clock
+cycles and open on the falling edge after edge 4. The preamplifier's gates,
+kept apart from the top plates and shorted together while the switches track,
+join the held plates on edge 5 (``rejoin``), which also pulls the switches'
+p-wells to ground. Ten comparisons follow, one in the low half of each cycle
+from edge 5 to edge 14. The code appears on ``data`` after edge 15, with
+``done`` high for one cycle, and a new conversion can start on edge 16, so
+``start`` held high converts back to back at 1 MS/s with a 16 MHz clock.
+
+The code is offset binary, ``floor(vin / LSB) + 512`` clipped to 0 and 1023,
+where ``vin = vinp - vinn`` at the instant the switches open and the LSB is
+1/512 of the full scale. The full scale is set by the reference and the
+array's top-plate parasitic and is given per corner in the electrical table.
+
+While ``pd`` is high, the bias generator, the preamplifier and the latch are
+off and the logic is held idle. A ``pd`` that rises during a conversion
+abandons it at once, even with ``clk`` stopped, and gives no ``done``. ``data``
+keeps the last code through power-down, and only ``rst_n`` clears it. A
+``start`` seen while converting is ignored.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Description
+   * - vinp, vinn
+     - analog in
+     - input, 0 to 1.6 V each, common mode 0.8 V
+   * - vref
+     - analog supply
+     - 1.6 V reference for the bottom-plate drivers
+   * - vdda, vssa
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - vddd, vssd
+     - supply
+     - logic supply, same voltage as vdda
+   * - clk
+     - in
+     - conversion clock, 16 MHz for 1 MS/s
+   * - start
+     - in
+     - begins one conversion at a rising edge of clk while idle
+   * - rst_n
+     - in
+     - asynchronous reset, active low, clears data
+   * - pd
+     - in
+     - power-down of every analog block, asynchronous abort of a conversion
+   * - data[9:0]
+     - out
+     - offset-binary code of the last conversion
+   * - done
+     - out
+     - high for one clk cycle when data is new
+
+Timing
+------
+
+Edges are the rising edges of ``clk``, counted from the one at which ``start``
+is seen (edge 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Edge
+   * - tracking (sampling switches on)
+     - edge 0 to the falling edge after edge 4
+   * - preamplifier gates join the top plates, wells to ground
+     - edge 5
+   * - comparison of bit 9 to bit 0
+     - low half of the cycles after edges 5 to 14
+   * - data valid, done high
+     - edge 15 to edge 16
+   * - earliest next start
+     - edge 16
+
+The sampling switches turn off 30.76 to 30.82 ns before ``rejoin`` crosses 10 % of the
+supply at every corner (``model`` bench, held-sample deck on the schematic), so
+the plates are held before the gates join them. ``clk`` and the control inputs
+are driven in every bench through 50 ohm with 1 ns edges. The logic's timing
+after place and route is given under Logic implementation.
+
+Electrical characteristics
+--------------------------
+
+Source names where a figure comes from: *model* is the real-number model with
+parameters from block simulations at the same corner, *transistors* is the
+whole converter in ngspice (schematics with the extracted array), and *block*
+is one block's own bench on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 12 25
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run and condition
+   * - Resolution
+     - 10 bits
+     -
+     -
+     -
+     -
+   * - Conversion rate
+     - 1 MS/s
+     -
+     -
+     -
+     - 16 MHz clk, 16 cycles a conversion
+   * - Full scale (differential peak)
+     - 1.520 V
+     - 1.531 V
+     - 1.509 V
+     - transistors
+     - ``model``, 15 held inputs brought to balance
+   * - SNDR
+     - 60.52 dB
+     - 60.33 dB
+     - 60.21 dB
+     - model
+     - ``model``, 499.5 kHz, -1 dBFS, 2048 samples
+   * - ENOB
+     - 9.76
+     - 9.73
+     - 9.71
+     - model
+     - as SNDR
+   * - SFDR
+     - 75.1 dBc
+     - 71.7 dBc
+     - 72.3 dBc
+     - model
+     - as SNDR
+   * - THD (harmonics 2 to 5)
+     - -75.0 dBc
+     - -71.6 dBc
+     - -72.0 dBc
+     - model
+     - as SNDR
+   * - DNL, largest
+     - 0.18 LSB
+     - 0.18 LSB
+     - 0.20 LSB
+     - model
+     - ``make sweep`` of 11:26 UTC, ramp of 40 samples a code, noise on
+   * - INL, largest (end point)
+     - 0.32 LSB
+     - 0.38 LSB
+     - 0.41 LSB
+     - model
+     - as DNL
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - model
+     - as DNL
+   * - DC line error, eight inputs
+     - 0.42 LSB
+     - 0.31 LSB
+     - 0.42 LSB
+     - transistors
+     - ``dc``, 5 to 95 % of full scale, back to back
+   * - Model against transistors, DC set
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - model and transistors
+     - ``dc``, model with noise off
+   * - Held-sample bend
+     - 0.16 LSB
+     - 0.23 LSB
+     - 0.18 LSB
+     - transistors
+     - ``model``, distance from the best line
+   * - Sampling capacitance, each side
+     - 941 fF
+     - 1074 fF
+     - 820 fF
+     - transistors
+     - ``model``, top plate at 1 MHz with the switch open
+   * - kT/C noise (differential rms)
+     - 0.094 mV
+     - 0.077 mV
+     - 0.110 mV
+     - model
+     - from the sampling capacitance and temperature
+   * - Comparator noise (input rms)
+     - 0.214 mV
+     - 0.211 mV
+     - 0.242 mV
+     - block
+     - ``comparator_noise``, estimate from .noise over the latch window
+   * - Sampling switch on-resistance
+     - 269 ohm
+     - 267 ohm
+     - 298 ohm
+     - block
+     - ``bootstrap_ron``, input at full scale
+   * - Analog power
+     - 0.130 mW
+     -
+     -
+     - transistors
+     - ``power``, 1 MS/s, supply and reference
+   * - Logic power
+     - 0.015 mW
+     -
+     -
+     - transistors
+     - ``power``, 1 MS/s
+   * - Power-down current
+     -
+     -
+     - 0.31 uA
+     - transistors
+     - ``powerdown``, analog supply and reference
+   * - Bias start-up after pd falls
+     - 0.25 us
+     - 0.27 us
+     - 0.22 us
+     - block
+     - ``bias_startup``, to 1 % of the final current
+
+Linearity and spectrum
+----------------------
+
+The plots in this section come from the ``make sweep`` run that started at
+11:26 UTC on 2026-12-25, on the design of the CI run, drawn by ``make plots``.
+The spectrum is the model's record at the corner with the lowest SNDR
+(ff_hot). Quantization sets the noise floor. The sampling and comparator noise
+take 0.3 dB off the SNDR (60.51 dB with the model's noise off in the CI run),
+and the harmonics come from the INL, which follows the bend of the held
+sample.
+
+.. image:: img/model_spectrum.png
+   :alt: model spectrum at ff_hot
+
+DNL and INL come from a histogram of a ramp through the model, with its noise
+on and off, at the same corner. The held sample's error against its best line
+is shown for the three corners after it.
+
+.. image:: img/model_linearity.png
+   :alt: model DNL and INL at ff_hot
+
+.. image:: img/held_sample.png
+   :alt: held-sample error at the three corners
+
+Over input frequency from 9 to 500 kHz at -1 dBFS, the model's SNDR stays
+within 0.35 dB of its near-Nyquist figure at every corner. The model holds the
+input as it stands when the switches open and has no tracking bandwidth of its
+own, so this figure does not show the tracking bandwidth. Tracking lasts four
+and a half cycles (281 ns) through at most 298 ohm onto about 1 pF. At -3 and
+-6 dBFS the SNDR is 58.0 to 58.2 dB and 55.4 to 55.6 dB. The full tables are
+in the recorded results of the sweep.
+
+Comparator offset
+-----------------
+
+The comparator's offset is not trimmed. Over 30 fixed-seed mismatch samples
+at tt, the differential input at which the decision flips has a standard
+deviation of 4.45 mV (``comparator_offset``, through the sampling switches, the
+comparator and bias_gen, read by bisection to 0.1 mV). An offset moves every
+code alike, so it costs no linearity. At 5 sigma (22 mV, about 8 LSB) it stays
+inside the margin that the DC set leaves before the code range clips.
+
+Power and power-down
+--------------------
+
+The analog blocks draw 0.130 mW from the analog supply and the reference at
+1 MS/s and tt, and the logic 0.015 mW (``power``, the whole converter on
+transistors over two conversions). The bias generator and the preamplifier
+run whenever ``pd`` is low, between conversions too. With ``pd`` high
+the analog blocks draw 0.31 uA at ff_hot, the worst case for leakage
+(``powerdown``). The clock can be stopped in power-down.
+
+Wake-up
+-------
+
+After ``pd`` falls, the bias generator settles to 1 % of its current within
+0.27 us at every corner (``bias_startup``). A conversion started 1 us after
+``pd`` falls, following a supply ramp with ``pd`` high, gives the settled code
+of the same input at every corner (``wake``: 0 LSB, and the settled code 0
+LSB from the code that the measured full scale gives). A conversion cut short
+by ``pd`` gives no ``done``.
+
+Logic implementation
+--------------------
+
+The SAR logic is synthesised onto ``sky130_fd_sc_hd`` by Yosys for the
+simulations and put through the PDK's stock OpenROAD flow for timing (``flow``
+bench, ``bash flow/run.sh``). It routes with no violations on a 70 x 70 um
+die. With a 5 % derate the worst setup slack is 3.57 ns at the slow corner and
+the worst hold slack 0.20 ns at the fast corner (ss 100 C 1.60 V and ff -40 C
+1.95 V Liberty). ``latch_clk`` is constrained as a clock forwarded to the
+latch, and the comparator outputs are timed against it.
+
+A cocotb testbench runs the RTL around the real-number model in Icarus and
+checks every code against the code that the model's equations give, over
+random inputs, a ramp through every code, back-to-back conversions, ``start``
+while converting, ``pd`` with the clock stopped and ``rst_n`` during a
+conversion (``logic_bench``: 3262 conversions checked, 0 failures). A reset
+test in Icarus finds no unknown output after reset (``logic_reset``).
+
+Known limits
+------------
+
+The following rows are not met and stand in the pending list, with their
+best figures:
+
+* The recharge device of the bootstrap switch forward-biases its junction to
+  vdd by up to 82 mV while the input tracks near 0 V (``bootstrap_junction``,
+  missed after three recorded attempts).
+* Within 50 ns of a full-scale step, the boosted gate sits up to 0.92 V more
+  than vdd above the lagging top plate (``bootstrap_stress_peak``, a stretch
+  row). The settled terminal stress is within vdd.
+* The full scale at ff_hot is 1.509 V, under the 1.52 V floor of the budget for
+  the top-plate parasitic (``full_scale_budget``).
+* The bias current reaches 14.38 uA at ss with low resistors and capacitors,
+  1.98 V and 85 C, over its 7 to 14 uA band (``crossing_bias_current``).
+
+The flow does not time the gate that makes ``latch_clk`` as a clock gate. Its
+margin at the fast corner was read once, from the gate's pin arrivals in an
+OpenROAD session on the first routed run, at about 0.5 ns.
+
+The real-number model has no tracking bandwidth and no jitter, and its
+held-sample curve is measured from -1.425 to 1.425 V and held at its end
+values beyond. The comparator noise is an estimate from a small-signal noise
+analysis, since the simulator's devices are silent in transient.

@@ -41,15 +41,14 @@ nodes (`make cdac-bridges`, which writes `layout/cdac_bridges.json`).
 ## Results
 
 Every figure in the two tables below comes from one CI run: `.ci/run` on a clean
-clone of main at commit c56f55f on 2026-12-25 (`make check`, 8 cores, wall time
-1588 s against the 30-minute aim, verdicts `SIGNOFF PASS` for `cdac_array` and
+clone of main at commit e6b760e on 2026-12-25 (`make check`, 8 cores, wall time
+1622 s against the 30-minute aim, verdicts `SIGNOFF PASS` for `cdac_array` and
 `SIGNOFF OPEN` for `adc`, where everything that failed is on the pending list).
-The run of commit 9dfe0c5, whose circuits and benches are the same, gave the
-same figures in 1735 s.
 The array is the extracted netlist of its drawing in every bench; every other
-block is its schematic with estimated wire loads. Corners: tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is
-judged only there.
+block is its schematic with estimated wire loads. The model takes its
+parameters from block simulations at the same corner. Corners: tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one
+corner is judged only there.
 
 Rows of the specification:
 
@@ -64,20 +63,22 @@ Rows of the specification:
 | powerdown_current | `powerdown` | | | 0.306 uA | at most 2 uA | met |
 | active_power | `power` | 0.130 mW | | | at most 0.8 mW | met |
 | logic_power | `power` | 0.0148 mW | | | reported | reported |
+| sndr | `model`, 499.5 kHz at -1 dBFS, 2048 samples | 60.52 dB | 60.33 dB | 60.21 dB | at least 57 dB (stretch 59 dB) | met, stretch met |
+| model_agreement | `dc`, model with its noise off | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
+| logic_bench, logic_bench_checked | `logic_bench` (cocotb, Icarus) | 0 failures, 3262 checked | | | 0 failures, at least 1000 | met |
 | logic_reset | `logic_reset` (Icarus) | 0 unknown outputs | | | at most 0 | met |
-| sndr, model_agreement | model | | | | at least 57 dB (stretch 59 dB); at most 1 LSB | not built (pending) |
-| logic_bench, logic_bench_checked | cocotb bench | | | | | not built (pending) |
-| flow_route, flow_setup, flow_hold | OpenROAD flow | | | | | not built (pending) |
+| flow_route | `flow` (OpenROAD) | 0 violations | | | at most 0 | met |
+| flow_setup, flow_hold | `flow`, slow and fast Liberty, 5 % derate | 3.57 ns, 0.20 ns | | | at least 0 | met |
 
 The project's own rows:
 
 | Row | Run | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
 | dnl_extracted | `cdac_weights` (`signoff/cdac_array.toml`), extracted array, no mismatch | 0.065 LSB | 0.066 LSB | 0.096 LSB | at most 0.2 LSB | met |
-| sampling_linearity | `sampling`, 15 inputs | 0.154 LSB | 0.124 LSB | 0.221 LSB | at most 0.25 LSB | met |
-| sampling_well_release | `sampling` | 30.75 ns | 30.76 ns | 30.82 ns | above zero | met |
-| sampling_rejoin | `sampling` | 30.75 ns | 30.76 ns | 30.82 ns | above zero | met |
-| full_scale_v (printed) | `sampling` | 1.520 V | 1.530 V | 1.509 V | 1.52 V floor of the Cp budget | under the floor at ff_hot (pending `full_scale_budget`) |
+| sampling_linearity | `model`, 15 held inputs | 0.164 LSB | 0.226 LSB | 0.178 LSB | at most 0.25 LSB | met |
+| sampling_well_release | `model` | 30.76 ns | 30.78 ns | 30.82 ns | above zero | met |
+| sampling_rejoin | `model` | 30.76 ns | 30.78 ns | 30.82 ns | above zero | met |
+| full_scale_v (printed) | `model` | 1.520 V | 1.531 V | 1.509 V | 1.52 V floor of the Cp budget | under the floor at ff_hot (pending `full_scale_budget`) |
 | dc_slope | `dc` | 0.9994 | 0.9990 | 0.9994 | 0.995 to 1.005 | met |
 | wake_settled | `wake` | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
 | wake_no_stale_done | `wake` | 0 | 0 | 0 | at most 0 | met |
@@ -101,13 +102,18 @@ The project's own rows:
 | bootstrap_junction | `bootstrap` | -0.059 V | -0.047 V | -0.082 V | at least 0 V | missed after three recorded attempts (pending) |
 | driver_settling | `dac_driver` | 2.74 ns | 4.12 ns | 2.07 ns | at most 20 ns | met |
 
-In the same run the DC full scale measured by `dc` and `wake` was 1.519 V at
-tt, 1.529 V at ss_cold and 1.508 V at ff_hot. Each whole-converter deck printed
-its time on one ngspice thread, with the benches sharing the machine: at ss_cold
-`sampling` took 12.4 minutes, `dc` 14.0 minutes after 3.0 minutes of
-full-scale measurement, and `wake` 10.7 minutes after 3.1 minutes. The
-crossing corners are recorded in `crossings/results.md`. The drawn array is
-shown in `doc/img/cdac_array.png`.
+The `model` bench in the same run printed 9.76, 9.73 and 9.71 effective bits, an SFDR of
+75.1, 71.7 and 72.3 dBc and a THD of -75.0, -71.6 and -72.0 dBc (tt, ss_cold, ff_hot). The planted faults (the
+start-up sink's gate, the preamplifier's loads wired as diodes, a unit of the
+drawn array on a neighbouring track, and bit 0 of the data inverted) were each
+caught. Two planted slips on the held sample are not caught by any row and are
+listed in the pending list. Each whole-converter deck printed its time on one
+ngspice thread, with the benches sharing the machine: at ss_cold `dc` took
+22.2 minutes after 3.6 minutes of full-scale measurement, `wake`
+16.6 minutes after 3.7 minutes, and the two held-sample decks of
+`model`, run at once, 22.0 minutes of deck time between them. The crossing corners are
+recorded in `crossings/results.md` and the model's longer sweep in
+`sweep/results.md`. The drawn array is shown in `doc/img/cdac_array.png`.
 
 ## Ports
 
@@ -125,7 +131,9 @@ shown in `doc/img/cdac_array.png`.
 | done | out | high for one clk cycle when data is new |
 
 The code is `floor(vin / LSB) + 512`, where vin = vinp - vinn and the LSB is
-1/512 of the full scale that the `sampling` bench measures at the corner.
+1/512 of the full scale that the `model` bench measures at the corner. The
+datasheet (`doc/datasheet.rst`) describes the macro's operation, timing and
+electrical figures.
 
 ## Layout of the sources
 
@@ -152,8 +160,9 @@ The code is `floor(vin / LSB) + 512`, where vin = vinp - vinn and the LSB is
 The project needs the `signoff` command, the project's sign-off tool, installed on
 the machine. Only a run whose last line reads `SIGNOFF PASS` is signed off. It
 also needs ngspice, xschem, Magic, Yosys with `read_slang`, Icarus Verilog, the
-SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest. The layout
-picture needs KLayout's Python module (`$PYTHON_EXE`).
+SKY130 kit under `$PDK_ROOT`, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, and Python 3 with NumPy, pytest and cocotb. The layout picture
+needs KLayout's Python module (`$PYTHON_EXE`), and the other plots matplotlib.
 
 The whole converter on transistors at typical (the `dc` bench):
 
@@ -170,4 +179,11 @@ the drawing, `make cdac-bridges` resizes the bridges from the extracted array an
 redraws it, `make cdac-coupling` prints the coupling of every bottom-plate net
 into the top plates and section nodes in LSB, and `make cdac-png` renews the
 layout picture. `make crossings` runs the block benches at the crossing corners,
-outside CI, and writes `crossings/results.md`.
+outside CI, and writes `crossings/results.md`. `make sweep` runs the `model`
+bench at the three corners and then the model on a fine ramp and on sines over
+frequency and level, outside CI, and writes `sweep/results.md`. `make plots`
+draws the datasheet's plots into `doc/img/` from the sweep's outputs.
+
+The logic's benches run alone as well: `python3 verif/logic_bench.py` is the
+cocotb bench around the model, and `bash flow/run.sh` puts `sar_logic` through
+the OpenROAD flow and prints its route violations and slack.
