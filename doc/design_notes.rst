@@ -453,6 +453,20 @@ What the held-sample curve contains
    part comes from the extracted weights. At tt the switches' part has a
    bend of 0.122 LSB and rejoin adds at most 0.014 LSB.
 
+Comparator decks inside the model bench
+   The ``model`` bench first ran the ``comparator_noise`` deck against the
+   netlist that signoff writes for the bench, and ngspice stopped with an
+   unknown subcircuit: that netlist holds only the kit cells of its listed
+   blocks, not the inverters that load the latch in the deck. The bench now
+   adds each kit cell that a deck uses and the netlist lacks, from the kit's
+   cell file, and the deck gave 0.2137 mV at tt, as the ``comparator_noise``
+   bench does.
+
+Whole-converter decks without a thread count
+   The decks that ``dc``, ``wake`` and the held-sample measurement write had
+   no ``set num_threads=1``. A running deck showed one thread, so no figure
+   moved, but the line is now in each of them.
+
 Repeated names in the model's parameter file
    The parameter reader counted lines only, so a file in which one weight was
    given twice and another left out passed, with the missing weight at zero.
@@ -493,6 +507,17 @@ Planted faults on the held sample
    tt, limit 5). It raises ``comparator_noise`` from 0.214 to 0.409 mV at tt,
    which the model takes, and the ``model`` bench on the patched copy gave
    59.87 dB against 60.52 dB.
+
+New benches on broken copies
+   Each new figure was read once on a copy with a slip in it, outside CI.
+   The model with bits 8 and 9 of ``dac_p`` swapped in the logic gave 14.9
+   dB on the ``model`` bench's sine and tt parameters (60.52 dB as built,
+   code for code the bench's record). The ``dc`` set through the model with
+   ``weight8`` at 250 in place of 256.03 moved four of the eight codes by 6
+   or 7, against none as built. The flow with a 5 ns clock gave a setup slack
+   of -1.63 ns at the slow corner. The logic bench caught the inverted bit 0
+   of its planted fault (3222 failures) and each of eight other slips of the
+   logic.
 
 CI over its 30-minute aim
    With the ``model`` bench in, CI on a clean clone took 1905 s (commit

@@ -113,6 +113,15 @@ class Bench:
         for _ in range(count):
             await FallingEdge(self.dut.clk)
 
+    async def start_for(self, vin, halves):
+        """Starts a conversion of vin and returns that many half cycles after its start edge."""
+        self.dut.vin.value = vin
+        self.dut.start.value = 1
+        await RisingEdge(self.dut.clk)
+        for half in range(halves):
+            await (RisingEdge(self.dut.clk) if half % 2 else FallingEdge(self.dut.clk))
+        self.dut.start.value = 0
+
     async def quiet(self, cycles, what):
         seen = len(self.dones)
         await self.falling(cycles)
@@ -276,12 +285,7 @@ async def power_down(dut):
         for halves in list(range(9)) + [12, 25]:
             kept = await bench.convert(draw.uniform(-1, 1) * bench.full_scale, gap=1)
 
-            dut.vin.value = draw.uniform(-1, 1) * bench.full_scale
-            dut.start.value = 1
-            await RisingEdge(dut.clk)
-            for half in range(halves):
-                await (RisingEdge(dut.clk) if half % 2 else FallingEdge(dut.clk))
-            dut.start.value = 0
+            await bench.start_for(draw.uniform(-1, 1) * bench.full_scale, halves)
             bench.clock.stop()
             clock_high = str(dut.clk.value) == "1"
             await Timer(20, "ns")
@@ -313,12 +317,7 @@ async def reset_mid_conversion(dut):
         for halves in range(1, 2 * DONE_EDGE):
             await bench.convert(draw.uniform(-1, 1) * bench.full_scale, gap=1)
 
-            dut.vin.value = draw.uniform(-1, 1) * bench.full_scale
-            dut.start.value = 1
-            await RisingEdge(dut.clk)
-            for half in range(halves):
-                await (RisingEdge(dut.clk) if half % 2 else FallingEdge(dut.clk))
-            dut.start.value = 0
+            await bench.start_for(draw.uniform(-1, 1) * bench.full_scale, halves)
             await Timer(5, "ns")
             dut.rst_n.value = 0
             await Timer(2, "ns")

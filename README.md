@@ -45,8 +45,10 @@ clone of main at commit e6b760e on 2026-12-25 (`make check`, 8 cores, wall time
 1622 s against the 30-minute aim, verdicts `SIGNOFF PASS` for `cdac_array` and
 `SIGNOFF OPEN` for `adc`, where everything that failed is on the pending list).
 The array is the extracted netlist of its drawing in every bench; every other
-block is its schematic with estimated wire loads. The model takes its
-parameters from block simulations at the same corner. Corners: tt (1.8 V,
+block is its schematic with estimated wire loads, so "met" below means met on
+those schematics, and the pending list names these rows under its `schematic_`
+keys. The model takes its parameters from block simulations at the same
+corner. Corners: tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one
 corner is judged only there.
 
