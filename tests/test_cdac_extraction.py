@@ -1,4 +1,5 @@
 import io
+import itertools
 import json
 from pathlib import Path
 
@@ -6,8 +7,9 @@ import numpy as np
 import pytest
 
 from analysis import cdac_extraction
-from analysis.cdac_extraction import (ExtractionError, coupling_table, dnl_max, lsb_per_ff,
-                                      parse_extracted, read_extracted, resize_bridges, weights)
+from analysis.cdac_extraction import (ExtractionError, coupling_table, dnl_max, drawn_bridges_ff, drawn_lengths,
+                                      lsb_per_ff, parse_extracted, read_extracted, resize_bridges,
+                                      section_figures, weights)
 from analysis.mscdac import mim_ff
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -53,6 +55,11 @@ def ideal_netlist(extra=()):
 
 
 IDEAL_BRIDGES = [4 / 3 * UNIT_FF] * 3
+SECTION1_LOADED = ["Cw0 p_section1 vss 5f", "Cw1 n_section1 vss 5f"]
+
+
+def without(text, nets):
+    return "\n".join(line for line in text.splitlines() if nets not in line) + "\n"
 
 
 # conversion to LSB
@@ -101,10 +108,52 @@ def test_section_parasitic_breaks_the_carry_and_resizing_mends_it():
     assert dnl_max(weights(extraction, resized)) < 1e-3
 
 
+def test_bridges_drawn_larger_than_needed_are_resized_down():
+    extraction = parse_extracted(ideal_netlist(SECTION1_LOADED).replace("w=6.715", "w=8"))
+    assert drawn_bridges_ff(extraction) == pytest.approx([mim_ff(5.0, 8.0)] * 3)
+    resized = resize_bridges(extraction, arrangement())
+    assert resized[0] == pytest.approx((4 + 5 / UNIT_FF) / 3 * UNIT_FF, rel=1e-4)
+    assert resized[1:] == pytest.approx(IDEAL_BRIDGES[1:], rel=1e-4)
+
+
+def test_rounding_of_the_bridges_keeps_the_lowest_dnl():
+    extraction = parse_extracted(ideal_netlist())
+    # 4/3 unit is 6.7167 um long, and the nearest rounding is not the best because the later
+    # bridges offset part of the first bridge's error
+    starts = [mim_ff(5.0, length) for length in (6.712, 6.717, 6.712)]
+    lengths = drawn_lengths(extraction, starts, 5.0)
+    assert lengths == [6.715, 6.72, 6.71]
+    figures = {choice: dnl_max(weights(extraction, [mim_ff(5.0, length) for length in choice]))
+               for choice in itertools.product((6.71, 6.715), (6.715, 6.72), (6.71, 6.715))}
+    assert min(figures, key=figures.get) == tuple(lengths)
+
+
 def test_missing_section_node_fails():
     text = ideal_netlist().replace("n_section2", "n_section9")
     with pytest.raises(ExtractionError):
         weights(parse_extracted(text), IDEAL_BRIDGES)
+
+
+def test_netlist_without_a_bottom_plate_net_fails():
+    text = ideal_netlist().replace("bot_p[3]", "bot_p_3")
+    with pytest.raises(ExtractionError, match=r"bot_p\[3\]"):
+        weights(parse_extracted(text), IDEAL_BRIDGES)
+
+
+def test_bridge_given_as_a_capacitor_line_fails():
+    extraction = parse_extracted(without(ideal_netlist(["Cb0 p_section1 top_p 70.7f"]), "p_section1 top_p sky130"))
+    assert extraction.coupling("top_p", "p_section1") * 1e15 == pytest.approx(70.7)
+    with pytest.raises(ExtractionError, match="bridge"):
+        weights(extraction, IDEAL_BRIDGES)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_one_side_without_its_bridge_fails(side):
+    extraction = parse_extracted(without(ideal_netlist(), f"{side}_section2 {side}_section1"))
+    with pytest.raises(ExtractionError, match="bridge"):
+        drawn_bridges_ff(extraction)
+    with pytest.raises(ExtractionError, match="bridge"):
+        weights(extraction, IDEAL_BRIDGES)
 
 
 # coupling table
@@ -125,6 +174,27 @@ def test_worst_foreign_coupling_in_both_orders(order):
     cdac_extraction.print_coupling(parse_extracted(ideal_netlist(lines)), arrangement(), out=out)
     worst = "bot_p[4]" if order[0] == "0.2f" else "bot_p[2]"
     assert f"worst foreign coupling: {worst} to top_p, 0.200 fF" in out.getvalue()
+
+
+@pytest.mark.parametrize("own, foreign", [(("bot_p[9]", "top_p", 1.0), ("bot_p[4]", "top_p", 0.2)),
+                                         (("bot_p[4]", "p_section1", 5.0), ("bot_p[9]", "p_section1", 0.5))])
+def test_own_node_is_not_the_worst_foreign_coupling(own, foreign):
+    lines = [f"Cw{index} {net} {node} {femto}f" for index, (net, node, femto) in enumerate((own, foreign))]
+    out = io.StringIO()
+    cdac_extraction.print_coupling(parse_extracted(ideal_netlist(lines)), arrangement(), out=out)
+    net, node, femto = foreign
+    assert f"worst foreign coupling: {net} to {node}, {femto:.3f} fF" in out.getvalue()
+
+
+def test_section_figures_sort_own_and_other_bits():
+    lines = ["Cw0 p_section1 bot_p[5] 0.3f", "Cw1 bot_p[9] p_section1 0.7f", "Cw2 p_section1 p_section2 0.2f",
+             "Cw3 p_section1 vss 0.1f", "Cw4 n_section1 bot_n[4] 0.7f", "Cw5 bot_n[0] n_section1 0.3f"]
+    figures = {row["node"]: row for row in section_figures(parse_extracted(ideal_netlist(lines)), arrangement())}
+    assert figures["p_section1"] == {"node": "p_section1", "ground": 0.1, "own_bits": 0.3, "other_bits": 0.7,
+                                     "other_nodes": 0.2, "total_ff": 1.3}
+    assert figures["n_section1"] == {"node": "n_section1", "ground": 0.0, "own_bits": 0.7, "other_bits": 0.3,
+                                     "other_nodes": 0.0, "total_ff": 1.0}
+    assert figures["p_section2"]["other_nodes"] == 0.2
 
 
 # garbled and missing input
@@ -150,6 +220,35 @@ def test_missing_file_fails(tmp_path):
 def test_bad_element_fails(line):
     with pytest.raises(ExtractionError):
         parse_extracted(ideal_netlist([line]))
+
+
+def test_overflowing_value_fails():
+    with pytest.raises(ExtractionError, match="non-finite"):
+        parse_extracted(ideal_netlist(["Cw0 bot_p[3] top_p 1e999f"]))
+    with pytest.raises(ExtractionError, match="non-finite"):
+        parse_extracted(ideal_netlist(["X99 top_p bot_p[3] sky130_fd_pr__cap_mim_m3_1 l=5 w=1e999"]))
+
+
+def test_element_after_ends_fails():
+    with pytest.raises(ExtractionError, match="after .ends"):
+        parse_extracted(ideal_netlist() + "Cw0 bot_p[3] top_p 1f\n")
+
+
+@pytest.mark.parametrize("device", ["sky130_fd_pr__cap_mim_m3_2", "sky130_fd_pr__res_high_po"])
+def test_foreign_device_fails(device):
+    with pytest.raises(ExtractionError, match="instance"):
+        parse_extracted(ideal_netlist([f"X99 top_p bot_p[3] {device} l=5 w=5"]))
+
+
+@pytest.mark.parametrize("first, second", [("0.5f", "0.25f"), ("0.25f", "0.5f")])
+def test_parallel_capacitors_add(first, second):
+    extraction = parse_extracted(ideal_netlist([f"Cw0 bot_p[3] top_p {first}", f"Cw1 top_p bot_p[3] {second}"]))
+    assert extraction.coupling("top_p", "bot_p[3]") * 1e15 == pytest.approx(0.75)
+
+
+def test_continuation_without_a_space_is_joined():
+    text = ideal_netlist().replace(" bot_n[9]", "\n+bot_n[9]", 1)
+    assert parse_extracted(text).ports == PORTS.split()
 
 
 def test_continuation_lines_are_joined():
@@ -185,7 +284,7 @@ def test_garbled_weights_fail(tmp_path):
 # bridge file
 
 def test_bridge_file_round_trip(tmp_path):
-    extraction = parse_extracted(ideal_netlist(["Cw0 p_section1 vss 5f", "Cw1 n_section1 vss 5f"]))
+    extraction = parse_extracted(ideal_netlist(SECTION1_LOADED))
     output = tmp_path / "bridges.json"
     record = cdac_extraction.write_bridges(extraction, arrangement(), output, "test")
     assert json.loads(output.read_text()) == record
@@ -195,3 +294,5 @@ def test_bridge_file_round_trip(tmp_path):
     assert record["bridges"][0]["l_um"] > record["bridges"][1]["l_um"]
     assert record["section_nodes"][0] == {"node": "p_section1", "ground": 5.0, "own_bits": 0.0,
                                           "other_bits": 0.0, "other_nodes": 0.0, "total_ff": 5.0}
+    assert [bridge["drawn_ff"] for bridge in record["bridges"]] == [round(mim_ff(5.0, 6.715), 4)] * 3
+    assert record["bridges"][0]["resized_ff"] == pytest.approx((4 + 5 / UNIT_FF) / 3 * UNIT_FF, rel=1e-4)

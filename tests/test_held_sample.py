@@ -53,6 +53,11 @@ def test_fit_gives_full_scale_and_no_bend_on_a_line():
     assert line.bend_lsb == pytest.approx(0, abs=1e-9)
 
 
+def test_far_balance_below_the_trial_word_fails():
+    with pytest.raises(HeldSampleError, match="codes from"):
+        balance_code(400, 0.1, 0.1 + LSB)
+
+
 def test_fit_finds_a_cubic_bend_of_either_sign():
     inputs = np.linspace(-1.5, 1.5, 15)
     for sign in (1, -1):
@@ -62,6 +67,15 @@ def test_fit_finds_a_cubic_bend_of_either_sign():
         assert line.bend_lsb == pytest.approx(np.max(np.abs(expected)), rel=1e-9)
         assert 0.1 < line.bend_lsb < 0.4
         assert np.sign(line.error_lsb[-1]) == sign
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fit_finds_the_peak_of_a_quadratic_bend(sign):
+    # the best line through u^2 on 15 evenly spaced inputs is flat at its mean of 8/21
+    inputs = np.linspace(-1.5, 1.5, 15)
+    line = fit(inputs, inputs / LSB + 512 + sign * 0.3 * (inputs / 1.5) ** 2)
+    assert line.bend_lsb == pytest.approx(0.3 * 13 / 21, rel=1e-9)
+    assert line.error_lsb[0] == pytest.approx(sign * 0.3 * 13 / 21, rel=1e-9)
 
 
 def test_fit_worst_is_order_free():
@@ -87,6 +101,13 @@ def test_fit_refuses_bad_input():
 def test_input_outside_full_scale_fails():
     with pytest.raises(HeldSampleError):
         trial_words([1.6], 1.55)
+
+
+def test_trial_words_near_the_ends():
+    assert trial_words([-510.5 * LSB, 510.5 * LSB], 512 * LSB) == [1022, 1]
+    # code 0 would have the bench drive P word 1024
+    with pytest.raises(HeldSampleError, match="outside"):
+        trial_words([-511.5 * LSB], 512 * LSB)
 
 
 def test_driver_sources_drive_n_with_the_word_and_p_with_its_complement():

@@ -202,6 +202,16 @@ def test_falling_line_and_negative_error():
     assert fit.residuals[6] < 0
 
 
+def test_worst_error_of_a_falling_line_is_a_magnitude():
+    inputs = np.arange(8.0)
+    codes = 900.0 - 100.0 * inputs
+    codes[6] -= 4.0
+    fit = line_fit(inputs, codes)
+    # leverage of point 6 of eight equally spaced: 1/8 + 6.25/42
+    assert fit.worst_lsb == pytest.approx(4.0 * (1.0 - 0.125 - 6.25 / 42.0))
+    assert fit.residuals[6] == pytest.approx(-fit.worst_lsb)
+
+
 def test_line_fit_rejects_bad_input():
     with pytest.raises(ValueError):
         line_fit([1.0, 1.0, 1.0], [3.0, 4.0, 5.0])

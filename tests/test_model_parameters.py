@@ -12,12 +12,13 @@ INPUTS_V = np.array([0.9, -1.2, 0.05, -0.4, 1.3])
 TOP_LSB_V = 2.9e-3
 
 
-def record(weights_mv, codes_per_volt=512 / 1.52, offset_lsb=0.3, gain=0.93, intercept_v=2e-3, order=False):
+def record(weights_mv, codes_per_volt=512 / 1.52, offset_lsb=0.3, gain=0.93, intercept_v=2e-3, order=False,
+           top_lsb_v=(TOP_LSB_V,) * 5):
     ratios = weight_ratios(weights_mv)
     held = INPUTS_V * codes_per_volt + offset_lsb
     words = trial_words(INPUTS_V, 512 / codes_per_volt)
-    low = [(h + array_lsb(ratios, word)) * TOP_LSB_V for h, word in zip(held, words)]
-    high = [(h + array_lsb(ratios, word + 1)) * TOP_LSB_V for h, word in zip(held, words)]
+    low = [(h + array_lsb(ratios, word)) * step for h, word, step in zip(held, words, top_lsb_v)]
+    high = [(h + array_lsb(ratios, word + 1)) * step for h, word, step in zip(held, words, top_lsb_v)]
     if order:
         low, high = high, low
     values = {}
@@ -40,6 +41,14 @@ def test_bad_weights_fail(weights):
         weight_ratios(weights)
 
 
+@pytest.mark.parametrize("bit", [0, 4, 9])
+def test_zero_weight_fails(bit):
+    weights = BINARY_MV[:]
+    weights[bit] = 0.0
+    with pytest.raises(ParameterError, match="positive"):
+        weight_ratios(weights)
+
+
 def test_array_lsb_of_binary_weights():
     ratios = weight_ratios(BINARY_MV)
     assert array_lsb(ratios, 512) == pytest.approx(0)
@@ -58,6 +67,18 @@ def test_line_of_a_straight_front_end():
     expected = 0.3 - 2e-3 / 0.93 * 512 / 1.52
     assert values["rejoin_error_lsb"] == pytest.approx(np.full(5, expected), abs=1e-9)
     assert list(values["curve_input_v"]) == sorted(INPUTS_V)
+
+
+def test_top_plate_lsb_is_the_mean_step():
+    steps = (2.9e-3, 2.9e-3, 2.9e-3, 3.3e-3, 3.55e-3)
+    values = front_end(record(UNEVEN_MV, top_lsb_v=steps), weight_ratios(UNEVEN_MV))
+    assert values["top_plate_lsb_v"] == pytest.approx(3.11e-3, rel=1e-9)
+    assert values["full_scale_v"] == pytest.approx(1.52, rel=1e-9)
+
+
+def test_hold_falling_with_the_input_fails():
+    with pytest.raises(ParameterError, match="falls"):
+        front_end(record(UNEVEN_MV, gain=-0.93), weight_ratios(UNEVEN_MV))
 
 
 def test_reversed_weights_fail():
@@ -87,6 +108,15 @@ def test_bend_of_the_switches_is_kept_in_volts():
 def test_swapped_residues_fail():
     with pytest.raises(ParameterError):
         front_end(record(UNEVEN_MV, order=True), weight_ratios(UNEVEN_MV))
+
+
+@pytest.mark.parametrize("extra", [1, -1])
+def test_word_count_must_match_the_inputs(extra):
+    held = record(UNEVEN_MV)
+    values = {f"{kind}{index}": 0.0 for index in range(5) for kind in ("hold", "low", "high")}
+    words = held.words + [held.words[-1]] if extra > 0 else held.words[:-1]
+    with pytest.raises(ParameterError, match="trial word"):
+        HeldRecord.from_values(INPUTS_V, words, values)
 
 
 def test_missing_measure_fails():
@@ -143,3 +173,12 @@ def test_falling_step_fails():
     weights[4] = 2.2 * weights[4]
     with pytest.raises(ParameterError):
         balance_from_held(weight_ratios(weights), [0.0])
+
+
+def test_flat_step_fails():
+    # bit 5 as heavy as bits 0 to 4 together, and the sum 1023 so that the ratios are exact
+    weights = [1.0, 2.0, 4.0, 8.0, 16.0, 31.0, 64.0, 128.0, 256.0, 513.0]
+    ratios = weight_ratios(weights)
+    assert array_lsb(ratios, 32) == array_lsb(ratios, 31)
+    with pytest.raises(ParameterError, match="falls"):
+        balance_from_held(ratios, [0.0])

@@ -63,6 +63,14 @@ def test_split_bridge_sized_for_parasitic():
     assert sized_bridges((4, 6), [0.0, 0.5]) == pytest.approx([64.5 / 63])
 
 
+@pytest.mark.parametrize("count", [3, 5])
+def test_one_parasitic_a_section_node(count):
+    with pytest.raises(ValueError, match="one parasitic"):
+        sized_bridges((4, 2, 2, 2), [0.1] * count)
+    with pytest.raises(ValueError, match="one parasitic"):
+        design_array((4, 2, 2, 2), parasitics=[0.1] * count)
+
+
 @pytest.mark.parametrize("sections", [(5, 5), (4, 2, 2, 2), (4, 1, 1, 1, 1, 1, 1)])
 def test_sized_bridges_cancel_parasitics(sections):
     rng = np.random.default_rng(3)

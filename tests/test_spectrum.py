@@ -52,6 +52,13 @@ def test_nyquist_bin_counted_once():
     assert sndr_db(record, 101) == pytest.approx(10 * math.log10(0.5 / 1e-4), abs=1e-6)
 
 
+def test_tone_at_bin_one():
+    signal_there = sine(4096, 1, 1.0) + sine(4096, 300, 0.01, phase=1.1)
+    spur_there = sine(4096, 127, 1.0) + sine(4096, 1, 0.01, phase=1.1)
+    assert sndr_db(signal_there, 1) == pytest.approx(40.0, abs=1e-6)
+    assert sndr_db(spur_there, 127) == pytest.approx(40.0, abs=1e-6)
+
+
 def test_signal_and_noise_power():
     result = analyse_sine(sine(2048, 333, 2.0) + sine(2048, 40, 0.2), 333)
     assert result.signal_power == pytest.approx(2.0)
@@ -84,6 +91,14 @@ def test_sine_half_a_bin_off_fails():
 def test_cycles_that_cannot_be_coherent_fail(cycles):
     with pytest.raises(ValueError):
         sndr_db(sine(4096, 127, 1.0) + sine(4096, 300, 0.01), cycles)
+
+
+def test_sine_at_cycles_sharing_a_factor_fails():
+    record = sine(4096, 128, 1.0) + sine(4096, 300, 0.01)
+    with pytest.raises(ValueError, match="share a factor"):
+        sndr_db(record, 128)
+    with pytest.raises(ValueError, match="share a factor"):
+        analyse_distortion(record, 128)
 
 
 @pytest.mark.parametrize("samples, rate, fraction, hertz, cycles", [
@@ -131,6 +146,15 @@ def test_spur_that_is_no_harmonic_sets_sfdr_only():
     result = analyse_distortion(record, 127)
     assert result.sfdr_db == pytest.approx(40.0, abs=1e-6)
     assert result.thd_db == pytest.approx(-60.0, abs=1e-6)
+
+
+def test_fifth_harmonic_is_in_thd_and_sixth_is_not():
+    count = 4096
+    record = (sine(count, 127, 1.0) + sine(count, 381, 0.001) + sine(count, 635, 0.01, phase=0.7)
+              + sine(count, 762, 0.03, phase=0.2))
+    result = analyse_distortion(record, 127)
+    assert result.thd_db == pytest.approx(10 * math.log10(0.001 ** 2 + 0.01 ** 2), abs=1e-6)
+    assert result.worst_spur_bin == 762
 
 
 def test_harmonics_fold_about_nyquist():
