@@ -2,26 +2,27 @@
 .include build/netlists/bootstrap_switch.spice
 .func pairmax(a, b, c) = max(max(abs(a - b), abs(a - c)), abs(b - c))
 
-* supply ramp, hold until 2 us, then two full-scale steps of 4.5 cycles each
+* supply ramp, hold until 2 us, then two full-scale steps of 4 cycles each, each starting half a cycle
+* after rejoin falls
 vsupply_a vdd_a 0 pwl 0 0 0.5u {vdd}
 vin_a in_src_a 0 pwl 0 1.6 2.5u 1.6 2.501u 0
 rin_a in_src_a vin_a 100
-vsample_a sample_src_a 0 pwl 0 0 2u 0 2.001u {vdd} 2.28125u {vdd} 2.28225u 0 3u 0 3.001u {vdd} 3.28125u {vdd} 3.28225u 0
+vsample_a sample_src_a 0 pwl 0 0 2.03125u 0 2.03225u {vdd} 2.28125u {vdd} 2.28225u 0 3.03125u 0 3.03225u {vdd} 3.28125u {vdd} 3.28225u 0
 rsample_a sample_src_a sample_a 50
-vsample_b_a sample_b_src_a 0 pwl 0 0 0.5u {vdd} 2u {vdd} 2.001u 0 2.28125u 0 2.28225u {vdd} 3u {vdd} 3.001u 0 3.28125u 0 3.28225u {vdd}
+vsample_b_a sample_b_src_a 0 pwl 0 0 0.5u {vdd} 2.03125u {vdd} 2.03225u 0 2.28125u 0 2.28225u {vdd} 3.03125u {vdd} 3.03225u 0 3.28125u 0 3.28225u {vdd}
 rsample_b_a sample_b_src_a sample_b_a 50
 vrejoin_a rejoin_src_a 0 pwl 0 0 0.5u {vdd} 2u {vdd} 2.001u 0 2.3125u 0 2.3135u {vdd} 3u {vdd} 3.001u 0 3.3125u 0 3.3135u {vdd}
 rrejoin_a rejoin_src_a rejoin_a 50
 xsettle vin_a top_a sample_a sample_b_a rejoin_a vdd_a 0 bootstrap_switch
 xarray_a top_a 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
-* the same input from its own source, sampled at the same instants after 4.5 cycles of tracking that start
+* the same input from its own source, sampled at the same instants after 4 cycles of tracking that start
 * from a plate already at the new level, so that the gate's droop and the pedestal are the same
 vin_r in_src_r 0 pwl 0 1.6 2.5u 1.6 2.501u 0
 rin_r in_src_r vin_r 100
-vsample_r sample_src_r 0 pwl 0 0 1u 0 1.001u {vdd} 1.28125u {vdd} 1.28225u 0 2u 0 2.001u {vdd} 2.28125u {vdd} 2.28225u 0 2.55u 0 2.551u {vdd} 2.83125u {vdd} 2.83225u 0 3u 0 3.001u {vdd} 3.28125u {vdd} 3.28225u 0
+vsample_r sample_src_r 0 pwl 0 0 1.03125u 0 1.03225u {vdd} 1.28125u {vdd} 1.28225u 0 2.03125u 0 2.03225u {vdd} 2.28125u {vdd} 2.28225u 0 2.58125u 0 2.58225u {vdd} 2.83125u {vdd} 2.83225u 0 3.03125u 0 3.03225u {vdd} 3.28125u {vdd} 3.28225u 0
 rsample_r sample_src_r sample_r 50
-vsample_b_r sample_b_src_r 0 pwl 0 0 0.5u {vdd} 1u {vdd} 1.001u 0 1.28125u 0 1.28225u {vdd} 2u {vdd} 2.001u 0 2.28125u 0 2.28225u {vdd} 2.55u {vdd} 2.551u 0 2.83125u 0 2.83225u {vdd} 3u {vdd} 3.001u 0 3.28125u 0 3.28225u {vdd}
+vsample_b_r sample_b_src_r 0 pwl 0 0 0.5u {vdd} 1.03125u {vdd} 1.03225u 0 1.28125u 0 1.28225u {vdd} 2.03125u {vdd} 2.03225u 0 2.28125u 0 2.28225u {vdd} 2.58125u {vdd} 2.58225u 0 2.83125u 0 2.83225u {vdd} 3.03125u {vdd} 3.03225u 0 3.28125u 0 3.28225u {vdd}
 rsample_b_r sample_b_src_r sample_b_r 50
 vrejoin_r rejoin_src_r 0 pwl 0 0 0.5u {vdd} 1u {vdd} 1.001u 0 1.3125u 0 1.3135u {vdd} 2u {vdd} 2.001u 0 2.3125u 0 2.3135u {vdd} 2.55u {vdd} 2.551u 0 2.8625u 0 2.8635u {vdd} 3u {vdd} 3.001u 0 3.3125u 0 3.3135u {vdd}
 rrejoin_r rejoin_src_r rejoin_r 50
@@ -32,9 +33,9 @@ xarray_r top_r 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 vsupply_b vdd_b 0 {vdd}
 vin_b in_src_b 0 pwl 0 1.2 1u 1.2 1.001u 0.016
 rin_b in_src_b vin_b 100
-vsample_b sample_src_b 0 pwl 0 0 0.6u 0 0.601u {vdd} 0.88125u {vdd} 0.88225u 0
+vsample_b sample_src_b 0 pwl 0 0 0.63125u 0 0.63225u {vdd} 0.88125u {vdd} 0.88225u 0
 rsample_b sample_src_b sample_b 50
-vsample_b_b sample_b_src_b 0 pwl 0 {vdd} 0.6u {vdd} 0.601u 0 0.88125u 0 0.88225u {vdd}
+vsample_b_b sample_b_src_b 0 pwl 0 {vdd} 0.63125u {vdd} 0.63225u 0 0.88125u 0 0.88225u {vdd}
 rsample_b_b sample_b_src_b sample_b_b 50
 vrejoin_b rejoin_src_b 0 pwl 0 {vdd} 0.6u {vdd} 0.601u 0 0.9125u 0 0.9135u {vdd}
 rrejoin_b rejoin_src_b rejoin_b 50
@@ -42,8 +43,8 @@ xdroop vin_b top_b sample_b sample_b_b rejoin_b vdd_b 0 bootstrap_switch
 xarray_b top_b 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
 * settled windows: 50 ns after every edge of sample, rejoin and vin until the next edge
-vwindow window 0 pwl 0 0 0.6u 0 0.601u 1 2u 1 2.001u 0 2.05u 0 2.051u 1 2.28125u 1 2.28225u 0 2.3625u 0 2.3635u 1
-+ 2.5u 1 2.501u 0 2.55u 0 2.551u 1 3u 1 3.001u 0 3.05u 0 3.051u 1 3.28125u 1 3.28225u 0 3.3625u 0 3.3635u 1 3.4u 1
+vwindow window 0 pwl 0 0 0.6u 0 0.601u 1 2u 1 2.001u 0 2.08125u 0 2.08225u 1 2.28125u 1 2.28225u 0 2.3625u 0 2.3635u 1
++ 2.5u 1 2.501u 0 2.55u 0 2.551u 1 3u 1 3.001u 0 3.08125u 0 3.08225u 1 3.28125u 1 3.28225u 0 3.3625u 0 3.3635u 1 3.4u 1
 
 * worst terminal pair of each device in the ramped instance
 bp1 p_m1 0 v = pairmax(v(top_a), v(xsettle.g), v(vin_a))
@@ -87,7 +88,7 @@ bjunction_settled junction_settled 0 v = v(junction) * v(window) + 1 - v(window)
 
 * 1 Tohm from every node keeps the switch wells defined while the supply ramps and rejoin is not yet up
 .option klu method=gear reltol=1e-5 rshunt=1e12
-.save v(vdd_a) v(vin_a) v(top_a) v(top_r) v(top_b) v(peak) v(junction) v(junction_settled) v(s_m1) v(s_m2) v(s_m3) v(s_m4) v(s_m5) v(s_m6) v(s_m7) v(s_m8) v(s_m9) v(s_m10) v(s_m11) v(s_m12) v(s_m13) v(s_m14) v(s_m15)
+.save @m.xsettle.xm1.msky130_fd_pr__nfet_01v8[vbs] v(xsettle.g) v(vdd_a) v(vin_a) v(top_a) v(top_r) v(top_b) v(peak) v(junction) v(junction_settled) v(s_m1) v(s_m2) v(s_m3) v(s_m4) v(s_m5) v(s_m6) v(s_m7) v(s_m8) v(s_m9) v(s_m10) v(s_m11) v(s_m12) v(s_m13) v(s_m14) v(s_m15)
 .tran 0.1n 3.4u 0 2n
 
 .control
@@ -119,6 +120,12 @@ meas tran junction_peak min v(junction) from=0.6u to=3.4u
 meas tran junction_settle min v(junction_settled) from=0.6u to=3.4u
 meas tran supply find v(vdd_a) at=3.39u
 
+* the switch's own bulk against its input-side source as it turns off, at 1.6 V and at 0 V
+let gate_drive_a = v(xsettle.g) - v(top_a)
+let well_a = @m.xsettle.xm1.msky130_fd_pr__nfet_01v8[vbs]
+meas tran well_high_input find well_a when gate_drive_a=0.2 fall=1 from=2.2u to=2.35u
+meas tran well_low_input find well_a when gate_drive_a=0.2 fall=1 from=3.2u to=3.35u
+
 let settle_error_mv = max(abs(rise_out - rise_reference), abs(fall_out - fall_reference)) * 1e3
 let first_sample_v = rise_out
 let droop_mv = abs(droop_start - droop_end) * 1e3
@@ -141,6 +148,9 @@ let stress_margin_v = supply - max(max(max(max(max(max(max(max(max(max(max(max(m
 let stress_peak_margin_v = supply - peak_pair
 let junction_margin_v = junction_settle
 let junction_peak_v = junction_peak
+let well_to_input_min_v = min(well_high_input, well_low_input)
+let well_to_input_max_v = max(well_high_input, well_low_input)
+print well_to_input_min_v well_to_input_max_v
 print settle_error_mv first_sample_v droop_mv stress_margin_v stress_peak_margin_v junction_margin_v junction_peak_v
 print stress_m1_v stress_m2_v stress_m3_v stress_m4_v stress_m5_v stress_m6_v stress_m7_v stress_m8_v stress_m9_v stress_m10_v stress_m11_v stress_m12_v stress_m13_v stress_m14_v stress_m15_v
 .endc

@@ -18,7 +18,8 @@ xarray top 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 vpd pd_src 0 {vdd}
 rpd pd_src pd 50
 vother other 0 0.8
-xpreamp top other out_p out_n ibias sample rejoin pd vdd 0 preamp
+vtail tail_on 0 0
+xpreamp top other out_p out_n ibias sample rejoin tail_on pd vdd 0 preamp
 
 * 50 uA through the switch while vin ramps at 0.2 V/us, so the array's own current stays under 0.4 %
 itest 0 top pwl 0 0 0.8u 0 0.81u 50u

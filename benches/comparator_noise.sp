@@ -17,7 +17,9 @@ btemperature temperature 0 v=temper
 
 xbias ibias pd vdd vss bias_gen
 
-* top plates held at 0.8 V, the differential source in series with the positive one
+* top plates held at 0.8 V, the differential source in series with the positive one. The floating plates
+* of the converter have no such resistors: the two 100 ohm add about 23 uV rms in quadrature at tt
+* (0.2120 mV with them at 1 mohm), so the figure errs high
 vcm cm_src vss 0.8
 vdiff inp_src cm_src dc 0 ac 1
 rinp inp_src inp 100
@@ -31,10 +33,12 @@ vsample sample_src vss 0
 rsample sample_src sample 50
 vrejoin rejoin_src vss {vdd}
 rrejoin rejoin_src rejoin 50
+vcompare compare_src vss {vdd}
+rcompare compare_src compare 50
 vpd pd_src vss 0
 rpd pd_src pd 50
 
-xcomp inp inn ibias clk sample rejoin pd outp outn vdd vss comparator
+xcomp inp inn ibias clk sample rejoin compare pd outp outn vdd vss comparator
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__inv_1
 xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__inv_1
 

@@ -25,20 +25,22 @@ xsample_n vinn top_n sample sample_b rejoin vdd vss bootstrap_switch
 xplate_p top_p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xplate_n top_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* one conversion from idle: edge 0 at 62.5 ns, tracking ends on falling edge 4,
-* rejoin on rising edge 5, the latch fires on falling edge 5
-vsample sample_src vss pwl(0 0 62.5n 0 63.5n {vdd} 343.75n {vdd} 344.75n 0)
+* one conversion from idle: edge 0 at 62.5 ns, tracking from falling edge 0 to falling edge 4,
+* rejoin and the preamplifier's tail on rising edge 5, the latch fires on falling edge 5
+vsample sample_src vss pwl(0 0 93.75n 0 94.75n {vdd} 343.75n {vdd} 344.75n 0)
 rsample sample_src sample 50
-vsample_b sample_b_src vss pwl(0 {vdd} 62.5n {vdd} 63.5n 0 343.75n 0 344.75n {vdd})
+vsample_b sample_b_src vss pwl(0 {vdd} 93.75n {vdd} 94.75n 0 343.75n 0 344.75n {vdd})
 rsample_b sample_b_src sample_b 50
 vrejoin rejoin_src vss pwl(0 {vdd} 62.5n {vdd} 63.5n 0 375n 0 376n {vdd})
 rrejoin rejoin_src rejoin 50
+vcompare compare_src vss pwl(0 0 375n 0 376n {vdd})
+rcompare compare_src compare 50
 vclk clk_src vss pwl(0 0 406.25n 0 407.25n {vdd})
 rclk clk_src clk 50
 vpd pd_src vss 0
 rpd pd_src pd 50
 
-xcomp top_p top_n ibias clk sample rejoin pd outp outn vdd vss comparator
+xcomp top_p top_n ibias clk sample rejoin compare pd outp outn vdd vss comparator
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__inv_1
 xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__inv_1
 

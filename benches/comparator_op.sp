@@ -22,14 +22,16 @@ ctop_n inn vss 0.75p
 
 vclk clk_src vss 0
 rclk clk_src clk 50
-vsample sample_src vss 0
+vsample sample_src vss pwl(0 0 1 0)
 rsample sample_src sample 50
-vrejoin rejoin_src vss {vdd}
+vrejoin rejoin_src vss pwl(0 {vdd} 1 {vdd})
 rrejoin rejoin_src rejoin 50
+vcompare compare_src vss pwl(0 {vdd} 1 {vdd})
+rcompare compare_src compare 50
 vpd pd_src vss 0
 rpd pd_src pd 50
 
-xcomp inp inn ibias clk sample rejoin pd outp outn vdd vss comparator
+xcomp inp inn ibias clk sample rejoin compare pd outp outn vdd vss comparator
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__inv_1
 xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__inv_1
 
@@ -74,7 +76,7 @@ set gain_s = "$&gain_magnitude"
 meas ac bandwidth_hz when gain_ac = 'gain_magnitude/sqrt(2)'
 print preamp_gain bandwidth_hz
 
-* settling after the dac step, to 0.25 LSB at the input
+* settling after a dac step, to 0.25 LSB at the input
 alter vinp pwl = [ 0 1.2 20n 1.2 21n 0.79921875 ]
 alter vinn pwl = [ 0 0.4 20n 0.4 21n 0.80078125 ]
 save v(xcomp.mid_p) v(xcomp.mid_n)
@@ -83,19 +85,40 @@ let diff = v(xcomp.mid_p) - v(xcomp.mid_n)
 let settled_output_v = diff[length(diff) - 1]
 let tolerance = $gain_s * 0.78125e-3
 let unsettled = time * (abs(diff - settled_output_v) gt tolerance)
-let settle_ns = (vecmax(unsettled) - 20n) * 1e9
-print settled_output_v settle_ns
+let settle_step_ns = (vecmax(unsettled) - 20n) * 1e9
+print settled_output_v settle_step_ns
+set settle_step_s = "$&settle_step_ns"
 
-* equalizer with the input 0.8 V apart, gates off the plates as while tracking
-alter vsample dc = $supply_s
-alter vrejoin dc = 0
+* settling from the off state: the plates hold -0.5 LSB while the switches track with the tail off and
+* the gates shorted, sample falls half a cycle before rejoin, and the tail turns on with rejoin
+alter vinp pwl = [ 0 0.79921875 1 0.79921875 ]
+alter vinn pwl = [ 0 0.80078125 1 0.80078125 ]
+alter vsample pwl = [ 0 $supply_s 5n $supply_s 6n 0 ]
+alter vrejoin pwl = [ 0 0 36.25n 0 37.25n $supply_s ]
+alter vcompare pwl = [ 0 0 36.25n 0 37.25n $supply_s ]
+save v(xcomp.mid_p) v(xcomp.mid_n)
+tran 20p 216.25n
+let diff = v(xcomp.mid_p) - v(xcomp.mid_n)
+let settled_off_v = diff[length(diff) - 1]
+let unsettled = time * (abs(diff - settled_off_v) gt $gain_s * 0.78125e-3)
+let settle_off_ns = (vecmax(unsettled) - 36.25n) * 1e9
+let settle_ns = max($settle_step_s, settle_off_ns)
+print settled_off_v settle_off_ns settle_ns
+alter vsample pwl = [ 0 0 1 0 ]
+alter vrejoin pwl = [ 0 $supply_s 1 $supply_s ]
+alter vcompare pwl = [ 0 $supply_s 1 $supply_s ]
+
+* equalizer with the input 0.8 V apart, gates off the plates and the tail off as while tracking
+alter vsample pwl = [ 0 $supply_s 1 $supply_s ]
+alter vrejoin pwl = [ 0 0 1 0 ]
+alter vcompare pwl = [ 0 0 1 0 ]
 op
 let equalized_mv = (v(xcomp.mid_p) - v(xcomp.mid_n)) * 1e3
 print equalized_mv
 
 * power-down current, from a transient
-alter vsample dc = 0
-alter vrejoin dc = $supply_s
+alter vsample pwl = [ 0 0 1 0 ]
+alter vrejoin pwl = [ 0 $supply_s 1 $supply_s ]
 alter vpd dc = $supply_s
 save vsupply#branch
 tran 100p 400n

@@ -5,11 +5,14 @@ import sys
 import numpy as np
 
 from converter import BenchError, Corner, PERIOD, clock, codes_at, conversion_edges, converter_deck, read_time
-from held_sample import FULL_SCALE_INPUTS_V
+from held_sample import FULL_SCALE_GUESS_V
 from model_blocks import convert, held_record, parameters
 from analysis.linearity import line_fit, pick_worst
 
 INPUTS = 8
+# held record for the full scale and the model, as the model bench takes it, over 0.95 of the assumed full
+# scale, which spans the DC set for any full scale up to 1.6 V; shuffled as the DC set is
+HELD_INPUTS_V = np.linspace(-0.95, 0.95, 8)[[4, 0, 6, 2, 7, 1, 5, 3]] * FULL_SCALE_GUESS_V
 # a shuffled order, so that memory of the previous conversion can't hide in the line fit as an offset
 ORDER = [3, 7, 0, 5, 2, 6, 1, 4]
 FIRST_EDGE = 8
@@ -18,7 +21,8 @@ LSB_COUNT = 1024
 
 def main():
     corner = Corner()
-    line, record, _ = held_record(corner, "held_sample", FULL_SCALE_INPUTS_V)
+    # two decks at once, one thread each
+    line, record, _ = held_record(corner, "held_sample", HELD_INPUTS_V, parts=2)
     scale = line.full_scale_v
     fractions = np.linspace(0.05, 0.95, INPUTS)[ORDER]
     volts = (2 * fractions - 1) * scale
@@ -48,8 +52,9 @@ def main():
     print(f"model_error_lsb = {abs(difference.value):.6g}")
     print(f"model_error_signed_lsb = {difference.value:.6g}")
     print(f"deck_minutes = {corner.minutes['dc']:.3g}")
-    print(f"full_scale_minutes = {corner.minutes['held_sample']:.3g}")
-    print(f"model_minutes = {sum(minutes for name, minutes in corner.minutes.items() if name not in ('dc', 'held_sample')):.3g}")
+    held = [name for name in corner.minutes if name.startswith("held_sample")]
+    print(f"held_minutes = {sum(corner.minutes[name] for name in held):.3g}")
+    print(f"model_minutes = {sum(minutes for name, minutes in corner.minutes.items() if name != 'dc' and name not in held):.3g}")
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ from analysis.held_sample import HeldSampleError, balance_code, fit, trial_words
 
 CYCLES_PER_INPUT = 7
 FIRST_EDGE = 4
-# full scale assumed before the first measurement, 1.6 V less about 6 % of top-plate parasitic
-FULL_SCALE_GUESS_V = 1.5
+# full scale assumed before the first measurement, 1.6 V less about 5 % of top-plate parasitic
+FULL_SCALE_GUESS_V = 1.52
 MID_P = 1 << (BITS - 1)
 FULL_SCALE_INPUTS_V = np.array([-0.5, 0.05, 0.5]) * FULL_SCALE_GUESS_V
 
@@ -34,7 +34,7 @@ def driver_sources(schedule, vdd):
 
 
 def deck(corner, inputs_v, words, timing):
-    """Track each input for the logic's 4.5 cycles, then drive two P words and read the residues."""
+    """Track each input for the logic's 4 cycles, then drive two P words and read the residues."""
     vdd = corner.vdd
     starts = [(FIRST_EDGE + CYCLES_PER_INPUT * index) * PERIOD for index in range(len(inputs_v))]
     end = starts[-1] + CYCLES_PER_INPUT * PERIOD
@@ -64,12 +64,30 @@ def deck(corner, inputs_v, words, timing):
                 f"meas tran short{index} when v(sample)={0.1 * vdd:.6g} fall=1 {window}",
                 f"meas tran rejoin{index} when v(rejoin)={0.1 * vdd:.6g} rise=1 {window}",
             ]
+            # the switch's own bulk against its source on the input side at its turn-off, and the first time in
+            # the window at which its bulk lies under a tenth of the input held there. The falling gate kicks
+            # the floating well 50 to 130 mV below the input after the switch is off, so a tenth is only reached
+            # once the well is pulled to vss. A bulk that never gets there reads 1 s, one already there reads
+            # the window's start, and neither is a failed measure
+            begin, end = start + 4 * PERIOD, start + 5.5 * PERIOD
+            for side in "pn":
+                measures += [
+                    f"meas tran well_{side}{index} find well_{side} when gate_drive_{side}=0.2 fall=1 {window}",
+                    f"meas tran input_{side}{index} find v(vin{side}) when gate_drive_{side}=0.2 fall=1 {window}",
+                    f"let above_{side}{index} = time + 1 * ((bulk_{side} gt input_{side}{index} / 10) "
+                    f"+ (time lt {begin:.6g}) + (time gt {end:.6g}))",
+                    f"let release_{side}{index} = vecmin(above_{side}{index})",
+                    f"print release_{side}{index}",
+                ]
 
     logic_dac = " ".join(f"ld{side}{bit}" for side in "pn" for bit in range(BITS - 1, -1, -1))
     load_bottom = " ".join(f"lb{side}{bit}" for side in "pn" for bit in range(BITS - 1, -1, -1))
-    timing_lets = """let gate_drive_p = v(xsample_p.g) - v(top_p)
-let gate_drive_n = v(xsample_n.g) - v(top_n)""" if timing else ""
-    saves = "v(top_p) v(top_n)" + (" v(xsample_p.g) v(xsample_n.g) v(sample) v(rejoin)" if timing else "")
+    switch = "@m.xsample_{side}.xm1.msky130_fd_pr__nfet_01v8[vbs]"
+    timing_lets = "\n".join(f"""let gate_drive_{side} = v(xsample_{side}.g) - v(top_{side})
+let well_{side} = {switch.format(side=side)}
+let bulk_{side} = well_{side} + v(vin{side})""" for side in "pn") if timing else ""
+    saves = "v(top_p) v(top_n)" + (" v(xsample_p.g) v(xsample_n.g) v(sample) v(rejoin) v(vinp) v(vinn) "
+                                   + " ".join(switch.format(side=side) for side in "pn") if timing else "")
     return f"""
 * supplies and reference
 vdda vdda 0 {vdd}
@@ -103,10 +121,10 @@ xdriver_n {" ".join(f"dn{bit}" for bit in range(BITS - 1, -1, -1))} {" ".join(f"
 
 * comparator and bias on the top plates
 xbias ibias pd vdda 0 bias_gen
-xcomparator top_p top_n ibias latch_clk sample rejoin pd cmp_p cmp_n vdda 0 comparator
+xcomparator top_p top_n ibias latch_clk sample rejoin compare pd cmp_p cmp_n vdda 0 comparator
 
 * the logic makes the sampling edges; its own words drive a spare pair of drivers as their load
-xlogic clk start rst_n pd cmp_p cmp_n sample sample_b rejoin {logic_dac} latch_clk
+xlogic clk start rst_n pd cmp_p cmp_n sample sample_b rejoin compare {logic_dac} latch_clk
 + {" ".join(f"q{bit}" for bit in range(BITS - 1, -1, -1))} done vddd 0 sar_logic
 xload_p {" ".join(f"ldp{bit}" for bit in range(BITS - 1, -1, -1))} {" ".join(f"lbp{bit}" for bit in range(BITS - 1, -1, -1))} vref 0 dac_driver
 xload_n {" ".join(f"ldn{bit}" for bit in range(BITS - 1, -1, -1))} {" ".join(f"lbn{bit}" for bit in range(BITS - 1, -1, -1))} vref 0 dac_driver
@@ -137,7 +155,8 @@ def measure(corner, name, inputs_v, full_scale_v=FULL_SCALE_GUESS_V, timing=Fals
         words = trial_words(inputs_v, full_scale_v)
     except HeldSampleError as error:
         raise BenchError(str(error)) from None
-    kinds = ("hold", "low", "high") + (("off_p", "off_n", "short", "rejoin") if timing else ())
+    kinds = ("hold", "low", "high") + (("off_p", "off_n", "short", "rejoin", "well_p", "well_n", "release_p",
+                                        "release_n") if timing else ())
     bounds = np.linspace(0, len(inputs_v), parts + 1).round().astype(int)
     slices = [range(start, stop) for start, stop in zip(bounds[:-1], bounds[1:])]
 

@@ -29,10 +29,12 @@ vsample sample_src vss 0
 rsample sample_src sample 50
 vrejoin rejoin_src vss {vdd}
 rrejoin rejoin_src rejoin 50
+vcompare compare_src vss {vdd}
+rcompare compare_src compare 50
 vpd pd_src vss 0
 rpd pd_src pd 50
 
-xcomp inp inn ibias clk sample rejoin pd outp outn vdd vss comparator
+xcomp inp inn ibias clk sample rejoin compare pd outp outn vdd vss comparator
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__inv_1
 xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__inv_1
 

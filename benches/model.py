@@ -11,8 +11,9 @@ from analysis.held_sample import HeldSampleError, fit
 from analysis.model_parameters import ParameterError, balance_from_held
 from analysis.spectrum import analyse_distortion, analyse_sine, coherent_frequency, enob
 
-# held-sample inputs: fractions of the assumed full scale, then volts near zero, in a fixed shuffled order
-SPREAD = np.linspace(-0.95, 0.95, 11)
+# held-sample inputs: fractions of the assumed full scale, then volts near zero, in a fixed shuffled order.
+# the ends reach 0.95 of a full scale up to 1.536 V, above every one measured
+SPREAD = np.linspace(-0.96, 0.96, 11)
 NEAR_ZERO_V = [-0.15, -0.06, 0.04, 0.13]
 ORDER = [7, 2, 12, 0, 9, 14, 4, 11, 1, 6, 13, 3, 10, 5, 8]
 
@@ -30,11 +31,13 @@ def main():
     inputs_v = np.array([values[index] for index in ORDER])
     # two decks at once, since this deck is the longest of the bench
     _, record, events = held_record(corner, "held_sample", inputs_v, timing=True, parts=2)
-    release, rejoin = [], []
+    release, rejoin, well = [], [], []
     for index in range(len(inputs_v)):
         off = max(events[f"off_p{index}"], events[f"off_n{index}"])
-        release.append(events[f"rejoin{index}"] - off)
         rejoin.append(events[f"rejoin{index}"] - max(off, events[f"short{index}"]))
+        for side in "pn":
+            release.append(events[f"release_{side}{index}"] - events[f"off_{side}{index}"])
+            well.append(events[f"well_{side}{index}"])
 
     parameter_path = corner.folder / "model_parameters.txt"
     model = parameters(corner, record, parameter_path)
@@ -66,7 +69,11 @@ def main():
     for index, (value, error) in enumerate(zip(curve_v, line.error_lsb)):
         print(f"curve{index}_input_v = {value:.6g}")
         print(f"curve{index}_error_lsb = {error:.6g}")
+    print(f"curve_span = {min(curve_v[-1], -curve_v[0]) / line.full_scale_v:.6g}")
+    print(f"well_to_input_min_v = {min(well):.6g}")
+    print(f"well_to_input_max_v = {max(well):.6g}")
     print(f"release_after_off_ns = {min(release) * 1e9:.6g}")
+    print(f"release_after_off_max_ns = {max(release) * 1e9:.6g}")
     print(f"rejoin_after_off_ns = {min(rejoin) * 1e9:.6g}")
 
     print(f"model_full_scale_v = {model['full_scale_v']:.6g}")

@@ -94,6 +94,7 @@ rinn cm vinn 100
 vsample sample 0 0
 vsample_b sample_b 0 {vdd}
 vrejoin rejoin 0 0
+vcompare compare 0 0
 vclk latch_clk 0 0
 vpd pd 0 0
 
@@ -104,7 +105,7 @@ xdriver_p {inputs['p']} {plates['p']} vref 0 dac_driver
 xdriver_n {inputs['n']} {plates['n']} vref 0 dac_driver
 {chr(10).join(drivers)}
 xbias ibias pd vdda 0 bias_gen
-xcomparator top_p top_n ibias latch_clk sample rejoin pd cmp_p cmp_n vdda 0 comparator
+xcomparator top_p top_n ibias latch_clk sample rejoin compare pd cmp_p cmp_n vdda 0 comparator
 
 rlevel_p cm top_p 1g
 rlevel_n cm top_n 1g

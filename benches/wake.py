@@ -6,9 +6,9 @@ import sys
 from converter import BenchError, Corner, PERIOD, clock, codes_at, converter_deck, read_time
 from held_sample import full_scale
 
-RAMP = 1e-6
-RESET_RELEASE = 1.2e-6
-PD_RELEASE = 2e-6
+RAMP = 0.5e-6
+RESET_RELEASE = 0.6e-6
+PD_RELEASE = 1e-6
 # the middle of code 716, since a code covers one LSB above its own transition (floor, not round)
 OFFSET_CODES = 204.5
 LSB_COUNT = 1024
@@ -21,15 +21,16 @@ def main():
     volts = OFFSET_CODES * lsb
     expected = math.floor(volts / lsb) + LSB_COUNT // 2
 
-    # from the supply ramp: pd falls at 2 us, the first start 1 us later, then two settled conversions
-    first = [edge * PERIOD for edge in (48, 64, 80)]
+    # from the supply ramp: pd falls at 1 us, the first start 1 us later, then two settled conversions
+    first = [edge * PERIOD for edge in (32, 48, 64)]
 
-    # a conversion cut short: pd rises during tracking and the clock stops, both come back later
-    aborted = 96 * PERIOD
+    # a conversion cut short: pd rises during tracking and the clock stops; pd falls again, the clock comes
+    # back two cycles before the restart, and the restart is seen 0.25 us after pd fell
+    aborted = 80 * PERIOD
     pd_rise = aborted + 2.5 * PERIOD
-    clock_stop = (pd_rise + PERIOD / 2, 126 * PERIOD - PERIOD / 4)
-    pd_fall = 7e-6
-    restart = 128 * PERIOD
+    restart = 96 * PERIOD
+    pd_fall = restart - 0.25e-6
+    clock_stop = (pd_rise + PERIOD / 2, restart - 2 * PERIOD - PERIOD / 4)
 
     starts = first + [aborted, restart]
     reads = [read_time(edge) for edge in first + [restart]]
@@ -48,9 +49,10 @@ def main():
     settled = codes[2]
     print(f"full_scale_v = {scale:.6g}")
     print(f"expected_code = {expected}")
-    for name, code in zip(("wake_code", "settled_code_1", "settled_code_2", "abort_code"), codes):
+    for name, code in zip(("wake_code", "settled_code_1", "settled_code_2", "fast_wake_code"), codes):
         print(f"{name} = {code}")
-    print(f"wake_error_lsb = {max(abs(codes[0] - settled), abs(codes[3] - settled))}")
+    print(f"wake_error_lsb = {abs(codes[0] - settled)}")
+    print(f"fast_wake_error_lsb = {abs(codes[3] - settled)}")
     print(f"settled_error_lsb = {abs(settled - expected)}")
     print(f"settled_spread_lsb = {abs(codes[1] - codes[2])}")
     print(f"aborted_done = {int(stray > corner.vdd / 2)}")

@@ -23,14 +23,16 @@ Operation
 ---------
 
 A conversion starts at a rising edge of ``clk`` at which ``start`` is high and
-the converter is idle. The switches track the input for four and a half clock
-cycles and open on the falling edge after edge 4. The preamplifier's gates,
-kept apart from the top plates and shorted together while the switches track,
-join the held plates on edge 5 (``rejoin``), which also pulls the switches'
-p-wells to ground. Ten comparisons follow, one in the low half of each cycle
-from edge 5 to edge 14. The code appears on ``data`` after edge 15, with
-``done`` high for one cycle, and a new conversion can start on edge 16, so
-``start`` held high converts back to back at 1 MS/s with a 16 MHz clock.
+the converter is idle. On that edge (edge 0) the preamplifier's gates leave the
+top plates and are shorted together, and half a cycle later the sampling
+switches close. They track the input for four clock cycles and open on the
+falling edge after edge 4, half a cycle before the gates return. On edge 5
+(``rejoin``) the gates join the held plates, the switches' p-wells are pulled
+to ground and the preamplifier's tail current turns on. Ten comparisons
+follow, one in the low half of each cycle from edge 5 to edge 14. The code
+appears on ``data`` after edge 15, with ``done`` high for one cycle, and the
+tail turns off again on the same edge. A new conversion can start on edge 16,
+so ``start`` held high converts back to back at 1 MS/s with a 16 MHz clock.
 
 The code is offset binary, ``floor(vin / LSB) + 512`` clipped to 0 and 1023,
 where ``vin = vinp - vinn`` at the instant the switches open and the LSB is
@@ -96,18 +98,20 @@ is seen (edge 0).
 
    * - Event
      - Edge
+   * - preamplifier gates leave the top plates
+     - edge 0
    * - tracking (sampling switches on)
-     - edge 0 to the falling edge after edge 4
-   * - preamplifier gates join the top plates, wells to ground
+     - falling edge after edge 0 to the falling edge after edge 4
+   * - preamplifier gates join the top plates, wells to ground, preamplifier tail on
      - edge 5
    * - comparison of bit 9 to bit 0
      - low half of the cycles after edges 5 to 14
-   * - data valid, done high
+   * - data valid, done high, preamplifier tail off
      - edge 15 to edge 16
    * - earliest next start
      - edge 16
 
-The sampling switches turn off 30.76 to 30.82 ns before ``rejoin`` crosses 10 % of the
+The sampling switches turn off @@SWITCH_OFF@@ ns before ``rejoin`` crosses 10 % of the
 supply at every corner (``model`` bench, held-sample deck on the schematic), so
 the plates are held before the gates join them. ``clk`` and the control inputs
 are driven in every bench through 50 ohm with 1 ns edges. The logic's timing

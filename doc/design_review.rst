@@ -123,7 +123,7 @@ short block runs at one corner each and calculations from their curves.
    * - 15
      - The sampling switch's bulk on vss made its threshold and channel charge follow the input (a cubic error of 0.16 to 0.67 LSB), and ``bootstrap_settling`` read the plate before the switch opened.
      - serious
-     - The switch sits in an isolated p-well, held on vin while tracking and pulled to vss by ``rejoin``, at 1.5 um instead of 3 um. Settling is read after the switch opens.
+     - The switch sits in an isolated p-well, held on vin while tracking and pulled to vss by ``rejoin``, at 2.5 um instead of 3 um. Settling is read after the switch opens.
      - ``model`` and ``bootstrap``. Passes: the bend as above; ``bootstrap_settling`` 0.050, 0.030 and 0.069 mV. A planted copy with the bulk back on vss read 0.128 LSB at tt against 0.168 LSB as designed (one held-sample deck, outside CI), so at tt the well does not lower the bend. That copy stays as a listed miss in the pending list.
    * - 16
      - Summed top-plate steps across the whole bit swing read the first section heavy and the full scale 1.2 % off the converter's gain.
@@ -213,3 +213,103 @@ Review of the repaired front end
      - minor
      - Compared with the value held by a second switch after a long track of the same input from its own source.
      - ``bootstrap_settling``. Passes: 0.050, 0.030 and 0.069 mV.
+
+Review of the converter with its model
+--------------------------------------
+
+The converter as built with its model, logic bench, flow and datasheet was
+reviewed from its netlists, benches and results, with short block decks and
+two whole conversions at tt read as waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 31
+     - ``sampling_well_release`` printed the same figure as ``sampling_rejoin``, because it was read from ``rejoin`` at the pull-down's gate. The p-well was never read, so a switch with its bulk on vss passed.
+     - serious
+     - The held-sample deck reads each switch's bulk-source voltage on the device at its turn-off (own rows ``sampling_well_low`` and ``sampling_well_high``, within 0.1 V of the input). ``sampling_well_release`` runs from switch-off until the switch's own bulk has fallen to a tenth of the held input, and ``sampling_well_to_vss`` holds the latest of those within the cycle before the first latch edge. The ``bootstrap`` bench reads the same bulk-source voltage after tracking 1.6 V and 0 V (``bootstrap_well_low``, ``bootstrap_well_high``).
+     - ``model`` and ``bootstrap``. @@R31@@
+   * - 32
+     - ``model_agreement`` compared the transistor DC set with a model built from a 3-input held record and held flat beyond 0.75 V, where four of the eight DC inputs lie.
+     - moderate
+     - ``dc`` measures an 8-input held record over 0.95 of the assumed 1.52 V full scale, which spans the DC set, and builds its model with the same code as the ``model`` bench.
+     - ``dc``. @@R32@@
+   * - 33
+     - The model's comparator outputs returned to 0 and 0 after the latch clock fell, while the SR latch holds its decision.
+     - minor
+     - The model holds each decision until the next latch clock.
+     - ``logic_bench`` and ``model_agreement``. @@R33@@
+   * - 34
+     - The datasheet's DNL, INL and SNDR were those of a matched array.
+     - minor
+     - ``make mismatch`` converts through the model with the weights of each of the 40 fixed-seed mismatch samples of the extracted array and records the spread. The datasheet labels the matched figures as nominal and gives the spread.
+     - ``make mismatch``, recorded in ``sweep/mismatch.md``. @@R34@@
+   * - 35
+     - The review table gave the sampling switch as 1.5 um, and the datasheet gave its on-resistance at full scale and at most 298 ohm.
+     - minor
+     - The table gives 2.5 um. The datasheet gives the on-resistance as the worst over a 0 to 1.6 V input, at the corners and at 1.62 V and 85 C.
+     - Reading. Done.
+   * - 36
+     - ``rejoin`` fell on the edge on which ``sample`` rose, so the gate short and the isolation switches could join the plates, and the well switches could join vin to vss, for a few hundred ps set by gate delays.
+     - minor
+     - ``rejoin`` falls on the start edge and ``sample`` rises on the following falling edge, so tracking lasts four cycles and both ends of it are ordered by the clock.
+     - ``logic_bench`` checks every conversion's ``sample`` window from half a cycle after the start edge; ``bootstrap_settling`` is read after four cycles of tracking. @@R36@@
+   * - 37
+     - ``comparator_noise`` keeps 100 ohm from each input to the common mode, which the floating plates do not have.
+     - minor
+     - Said beside the bench: the two resistors add about 23 uV rms in quadrature at tt (0.2120 mV with them at 1 mohm against 0.2133 mV), so the figure errs high.
+     - ``comparator_noise``, run once at tt with the resistors at 1 mohm, outside CI. Done.
+   * - 38
+     - Real conversions bend as the held-sample curve does, and the curve ended at 0.95 of an assumed 1.5 V, short of the measured full scale.
+     - minor
+     - The held-sample inputs reach 0.96 of an assumed 1.52 V, and the own row ``sampling_curve_span`` holds the curve's smaller end at 0.95 of the full scale that the same bench measures. The bend is measured again once the front end is drawn.
+     - ``model``. @@R38@@
+   * - 44
+     - Of 100 single slips planted in ``analysis/``, 26 that survived let a wrong figure or a bad input through.
+     - moderate
+     - A test for each: a known answer, unequal values in both orders, or a garbled input that must fail. No slip showed a fault in the code itself.
+     - ``tests/``. Each of the 26 slips, planted one at a time in a copy with the whole suite run after it, now fails at least one test (26 of 26).
+
+Review of the drawn front end and the 11-bit mode plan
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 39
+     - In the 11-bit mode a plate held at vcm and kicked upward at ss_cold returns too slowly through a transmission gate.
+     - serious
+     - The vcm switch is an nfet_01v8_lvt with its gate driven from vdda.
+     - A vcm settling row at ss_cold. Not built: it comes with the 11-bit mode.
+   * - 40
+     - The 11-bit transistor rows at every corner would add about 105 CPU-minutes to CI.
+     - moderate
+     - The mode's transistor rows at tt in CI and at ss_cold and ff_hot in a recorded make target.
+     - The CI time. Not built: it comes with the 11-bit mode. @@R40@@
+   * - 41
+     - A tail switched at the mirror's gate would refill 0.7 pF from 7.6 uA at ss_cold in 52 to 65 ns, longer than the 31 ns before the first latch edge.
+     - minor
+     - The switch sits in the tail's drain (4 um nfet), on from ``rejoin`` on edge 5 until edge 15, so the mirror's gate line stays biased.
+     - Before and after the gating, in Design notes: ``active_power``, ``preamp_settle`` from the off state, the held-sample bend, the DC line error, the offset sigma, ``comparator_noise`` and ``sndr``; the own rows ``first_decision`` and ``first_decision_drive`` at every corner. @@R41@@
+   * - 42
+     - The full scale of 1.509 V at ff_hot already puts Cp past 5 % of Cs, and drawn top-plate wiring costs about 2 mV of full scale a fF.
+     - minor
+     - Top-plate nets of the drawn switch and comparator kept short, their extracted capacitance printed beside the full scale.
+     - ``full_scale_v`` at every corner. Not built: it comes with the drawn front end.
+   * - 43
+     - The 11-bit budget left out hold droop.
+     - minor
+     - Droop added to the budget at its measured value; the mode's SNDR row stays at 63 dB.
+     - The mode's SNDR row. Not built: it comes with the 11-bit mode.

@@ -22,7 +22,7 @@ set_max_transition 1.5 [current_design]
 
 set soc_inputs [get_ports {start rst_n pd}]
 set comparator [get_ports {cmp_p cmp_n}]
-set outputs [get_ports {sample sample_b rejoin dac_p[*] dac_n[*] data[*] done}]
+set outputs [get_ports {sample sample_b rejoin compare dac_p[*] dac_n[*] data[*] done}]
 
 # soc side, 0.1 ns of hold at the receiving registers
 set outside [at_mean_arrival clk]

@@ -16,7 +16,7 @@ module converter_tb #(
   logic start = 1'b0;
   logic rst_n = 1'b0;
   logic pd = 1'b0;
-  logic cmp_p, cmp_n, sample, sample_b, rejoin, latch_clk, done;
+  logic cmp_p, cmp_n, sample, sample_b, rejoin, compare, latch_clk, done;
   logic [9:0] dac_p, dac_n, data;
   real vin = 0.0;
 

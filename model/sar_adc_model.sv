@@ -22,8 +22,6 @@ module sar_adc_model #(
   localparam integer MAX_POINTS = 32;
   localparam real HALF_SCALE_CODES = 512.0;
   localparam real BOLTZMANN = 1.380649e-23;
-  // the latch's outputs return to reset after its clock falls, after the logic has taken the decision
-  localparam real RESET_DELAY_NS = 1.0;
 
   real weight[BITS];
   real curve_input_v[MAX_POINTS];
@@ -154,17 +152,12 @@ module sar_adc_model #(
     return sum;
   endfunction
 
+  // the SR latch behind the comparator holds each decision until the next clock
   real residue_lsb;
   always @(posedge latch_clk) begin
     residue_lsb = held_lsb + array_lsb() - (comparator_offset_v + gaussian(comparator_noise_v)) / top_plate_lsb_v;
     cmp_p <= residue_lsb > 0.0;
     cmp_n <= !(residue_lsb > 0.0);
-  end
-
-  always @(negedge latch_clk) begin
-    #(RESET_DELAY_NS);
-    cmp_p <= 1'b0;
-    cmp_n <= 1'b0;
   end
 
   initial begin

@@ -8,6 +8,7 @@ module sar_logic (
     output logic       sample,
     output logic       sample_b,
     output logic       rejoin,
+    output logic       compare,
     output logic [9:0] dac_p,
     output logic [9:0] dac_n,
     output logic       latch_clk,
@@ -24,9 +25,6 @@ module sar_logic (
   assign state_rst_n = rst_n & ~pd;
 
   logic       busy;
-  logic       track;
-  logic       track_end;
-  logic       compare;
   logic [3:0] cycle;
   logic [9:0] code_p;
   logic       decision;
@@ -36,7 +34,6 @@ module sar_logic (
   always_ff @(posedge clk or negedge state_rst_n) begin
     if (!state_rst_n) begin
       busy    <= 1'b0;
-      track   <= 1'b0;
       rejoin  <= 1'b1;
       compare <= 1'b0;
       cycle   <= 4'd0;
@@ -44,7 +41,6 @@ module sar_logic (
     end else if (!busy) begin
       if (start) begin
         busy   <= 1'b1;
-        track  <= 1'b1;
         rejoin <= 1'b0;
         cycle  <= 4'd1;
       end
@@ -52,7 +48,6 @@ module sar_logic (
       cycle <= cycle + 4'd1;
 
       if (cycle == LAST_TRACK) begin
-        track   <= 1'b0;
         rejoin  <= 1'b1;
         compare <= 1'b1;
       end
@@ -74,14 +69,13 @@ module sar_logic (
     end
   end
 
-  // tracking ends on the falling edge before rejoin, so the switches are off half a cycle before the
-  // preamplifier's gates join the top plates
+  // tracking runs from the falling edge after the start edge to the falling edge before rejoin, so the
+  // switches close half a cycle after the preamplifier's gates leave the top plates and open half a
+  // cycle before they join them again
   always_ff @(negedge clk or negedge state_rst_n) begin
-    if (!state_rst_n) track_end <= 1'b0;
-    else track_end <= busy && !compare && cycle == LAST_TRACK;
+    if (!state_rst_n) sample <= 1'b0;
+    else sample <= busy && !compare && cycle != LAST_TRACK;
   end
-
-  assign sample = track & ~track_end;
 
   // data keeps the last code through power-down, only rst_n clears it
   always_ff @(posedge clk or negedge rst_n) begin

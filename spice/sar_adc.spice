@@ -29,10 +29,10 @@ xdriver_n
 
 * comparator and its bias
 xbias ibias pd vdda vssa bias_gen
-xcomparator top_p top_n ibias latch_clk sample rejoin pd cmp_p cmp_n vdda vssa comparator
+xcomparator top_p top_n ibias latch_clk sample rejoin compare pd cmp_p cmp_n vdda vssa comparator
 
 * conversion control
-xlogic clk start rst_n pd cmp_p cmp_n sample sample_b rejoin
+xlogic clk start rst_n pd cmp_p cmp_n sample sample_b rejoin compare
 + dac_p[9] dac_p[8] dac_p[7] dac_p[6] dac_p[5] dac_p[4] dac_p[3] dac_p[2] dac_p[1] dac_p[0]
 + dac_n[9] dac_n[8] dac_n[7] dac_n[6] dac_n[5] dac_n[4] dac_n[3] dac_n[2] dac_n[1] dac_n[0]
 + latch_clk data[9] data[8] data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0] done

@@ -12,6 +12,7 @@ module logic_bench_top #(
     output logic       sample,
     output logic       sample_b,
     output logic       rejoin,
+    output logic       compare,
     output logic [9:0] dac_p,
     output logic [9:0] dac_n,
     output logic       latch_clk,

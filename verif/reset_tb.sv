@@ -8,7 +8,7 @@ module reset_tb;
   logic pd = 1'bx;
   logic cmp_p = 1'bx;
   logic cmp_n = 1'bx;
-  logic sample, sample_b, rejoin, latch_clk, done;
+  logic sample, sample_b, rejoin, compare, latch_clk, done;
   logic [9:0] dac_p, dac_n, data;
 
   sar_logic dut (.*);
@@ -17,8 +17,8 @@ module reset_tb;
 
   // every output bit that is x or z, counted at each check
   function automatic int unknown_bits();
-    logic [34:0] outputs;
-    outputs = {sample, sample_b, rejoin, latch_clk, done, dac_p, dac_n, data};
+    logic [35:0] outputs;
+    outputs = {sample, sample_b, rejoin, compare, latch_clk, done, dac_p, dac_n, data};
     unknown_bits = 0;
     foreach (outputs[i]) if ($isunknown(outputs[i])) unknown_bits++;
   endfunction

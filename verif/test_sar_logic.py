@@ -12,9 +12,12 @@ from verif.expected import MID_CODE, expected_code, read_parameters
 PERIOD_PS = 62500
 HALF_PS = PERIOD_PS // 2
 
-# half cycles from the start edge to the fall of sample, then cycles to the rise of rejoin and to done
+# half cycles from the start edge to the rise and the fall of sample, then cycles to the rise of rejoin and
+# compare, to the fall of compare and to done
+SAMPLE_RISE_HALVES = 1
 SAMPLE_FALL_HALVES = 9
 REJOIN_EDGE = 5
+COMPARE_END_EDGE = 15
 DONE_EDGE = 15
 
 # a done later than this many cycles after its start counts as missing
@@ -37,6 +40,7 @@ class Bench:
         self.sample_rises = 0
         self.sample_window = None
         self.rejoin_window = None
+        self.compare_window = None
         self.feed = None
         self.fed = []
         self.clock = None
@@ -95,6 +99,13 @@ class Bench:
             await RisingEdge(self.dut.rejoin)
             self.rejoin_window = (fall, now())
 
+    async def watch_compare(self):
+        while True:
+            await RisingEdge(self.dut.compare)
+            rise = now()
+            await FallingEdge(self.dut.compare)
+            self.compare_window = (rise, now())
+
     async def begin(self):
         dut = self.dut
         dut.start.value = 0
@@ -105,6 +116,7 @@ class Bench:
         cocotb.start_soon(self.watch_done())
         cocotb.start_soon(self.watch_sample())
         cocotb.start_soon(self.watch_rejoin())
+        cocotb.start_soon(self.watch_compare())
         await self.falling(3)
         dut.rst_n.value = 1
         await self.falling(2)
@@ -136,7 +148,7 @@ class Bench:
     async def convert(self, vin, gap=0):
         await self.falling(gap)
         seen = len(self.dones)
-        self.sample_window = self.rejoin_window = None
+        self.sample_window = self.rejoin_window = self.compare_window = None
         self.dut.vin.value = vin
         self.dut.start.value = 1
         start_edge = now() + HALF_PS
@@ -153,10 +165,12 @@ class Bench:
         rise, data = self.dones[-1]
         if rise - start_edge != DONE_EDGE * PERIOD_PS:
             self.fail(f"done {(rise - start_edge) / PERIOD_PS} cycles after start")
-        if self.sample_window != (start_edge, start_edge + SAMPLE_FALL_HALVES * HALF_PS):
+        if self.sample_window != (start_edge + SAMPLE_RISE_HALVES * HALF_PS, start_edge + SAMPLE_FALL_HALVES * HALF_PS):
             self.fail(f"sample high over {self.window(self.sample_window, start_edge)} cycles from start")
         if self.rejoin_window != (start_edge, start_edge + REJOIN_EDGE * PERIOD_PS):
             self.fail(f"rejoin low over {self.window(self.rejoin_window, start_edge)} cycles from start")
+        if self.compare_window != (start_edge + REJOIN_EDGE * PERIOD_PS, start_edge + COMPARE_END_EDGE * PERIOD_PS):
+            self.fail(f"compare high over {self.window(self.compare_window, start_edge)} cycles from start")
         self.check(f"code of {vin:.6f} V", data, self.code(vin))
         return data
 
@@ -292,9 +306,10 @@ async def power_down(dut):
 
             dut.pd.value = 1
             await Timer(2, "ns")
-            if str(dut.sample.value) != "0" or str(dut.rejoin.value) != "1" or str(dut.latch_clk.value) != "0":
+            if (str(dut.sample.value) != "0" or str(dut.rejoin.value) != "1" or str(dut.latch_clk.value) != "0"
+                    or str(dut.compare.value) != "0"):
                 bench.fail(f"conversion not aborted by pd after {halves} half cycles: sample {dut.sample.value}, "
-                           f"rejoin {dut.rejoin.value}, latch_clk {dut.latch_clk.value}")
+                           f"rejoin {dut.rejoin.value}, latch_clk {dut.latch_clk.value}, compare {dut.compare.value}")
             if bench.read(dut.dac_n) != MID_CODE:
                 bench.fail(f"dac_n {dut.dac_n.value} in power-down")
             await Timer(500, "ns")
@@ -321,8 +336,8 @@ async def reset_mid_conversion(dut):
             await Timer(5, "ns")
             dut.rst_n.value = 0
             await Timer(2, "ns")
-            if str(dut.done.value) != "0" or str(dut.sample.value) != "0":
-                bench.fail(f"done {dut.done.value}, sample {dut.sample.value} in reset")
+            if str(dut.done.value) != "0" or str(dut.sample.value) != "0" or str(dut.compare.value) != "0":
+                bench.fail(f"done {dut.done.value}, sample {dut.sample.value}, compare {dut.compare.value} in reset")
             bench.check(f"data in reset after {halves} half cycles", bench.read(dut.data), 0)
             await Timer(10, "ns")
             dut.rst_n.value = 1

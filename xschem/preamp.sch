@@ -11,6 +11,7 @@ C {opin.sym} -400 120 0 0 {name=p3 lab=outn}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=ibias}
 C {ipin.sym} -400 200 0 0 {name=p5 lab=sample}
 C {ipin.sym} -400 220 0 0 {name=p9 lab=rejoin}
+C {ipin.sym} -400 230 0 0 {name=p10 lab=tail_on}
 C {ipin.sym} -400 240 0 0 {name=p6 lab=pd}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=vss}
@@ -52,7 +53,7 @@ C {lab_pin.sym} 520 0 0 1 {name=l24 lab=vdd}
 T {cross-coupled load, matches M5} 560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M7 L=1 W=60 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 200 0 0 {name=l25 lab=ibias}
-C {lab_pin.sym} 520 170 0 1 {name=l26 lab=tail}
+C {lab_pin.sym} 520 170 0 1 {name=l26 lab=mirror}
 C {lab_pin.sym} 520 230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 520 200 0 1 {name=l28 lab=vss}
 T {tail, four times M8 for 40 uA, wide for a low vdsat} 560 180 0 0 0.2 0.2 {}
@@ -148,3 +149,21 @@ C {lab_pin.sym} 2020 570 0 1 {name=lm21d lab=vdd}
 C {lab_pin.sym} 2020 630 0 1 {name=lm21s lab=rejoin_b}
 C {lab_pin.sym} 2020 600 0 1 {name=lm21b lab=vdd}
 T {rejoin inverter, hvt against leakage} 2060 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=M22 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 0 0 0 {name=lm22g lab=tail_on}
+C {lab_pin.sym} 2520 -30 0 1 {name=lm22d lab=tail}
+C {lab_pin.sym} 2520 30 0 1 {name=lm22s lab=mirror}
+C {lab_pin.sym} 2520 0 0 1 {name=lm22b lab=vss}
+T {tail switch, on only while the converter compares. In the drain so that the mirror's gate line stays biased; 4 um drops under 10 mV at 40 uA} 2560 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 200 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2480 200 0 0 {name=lm23g lab=tail_on}
+C {lab_pin.sym} 2520 170 0 1 {name=lm23d lab=outp}
+C {lab_pin.sym} 2520 230 0 1 {name=lm23s lab=vdd}
+C {lab_pin.sym} 2520 200 0 1 {name=lm23b lab=vdd}
+T {holds outp at vdd while the tail is off; with no load current the kick of the equalizer's turn-off left the outputs floating above vdd} 2560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 400 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2480 400 0 0 {name=lm24g lab=tail_on}
+C {lab_pin.sym} 2520 370 0 1 {name=lm24d lab=outn}
+C {lab_pin.sym} 2520 430 0 1 {name=lm24s lab=vdd}
+C {lab_pin.sym} 2520 400 0 1 {name=lm24b lab=vdd}
+T {holds outn at vdd, matches M23} 2560 380 0 0 0.2 0.2 {}

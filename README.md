@@ -183,7 +183,10 @@ into the top plates and section nodes in LSB, and `make cdac-png` renews the
 layout picture. `make crossings` runs the block benches at the crossing corners,
 outside CI, and writes `crossings/results.md`. `make sweep` runs the `model`
 bench at the three corners and then the model on a fine ramp and on sines over
-frequency and level, outside CI, and writes `sweep/results.md`. `make plots`
+frequency and level, outside CI, and writes `sweep/results.md`. `make mismatch`
+converts through the model at tt with the bit weights of each of the 40 mismatch
+samples of the `cdac_dnl` bench, outside CI, and writes the spread of DNL, INL
+and SNDR against the matched array to `sweep/mismatch.md`. `make plots`
 draws the datasheet's plots into `doc/img/` from the sweep's outputs.
 
 The logic's benches run alone as well: `python3 verif/logic_bench.py` is the
