@@ -69,13 +69,13 @@ def deck(corner, inputs_v, words, timing):
             # the floating well 50 to 130 mV below the input after the switch is off, so a tenth is only reached
             # once the well is pulled to vss. A bulk that never gets there reads 1 s, one already there reads
             # the window's start, and neither is a failed measure
-            begin, end = start + 4 * PERIOD, start + 5.5 * PERIOD
+            opens, closes = start + 4 * PERIOD, start + 5.5 * PERIOD
             for side in "pn":
                 measures += [
                     f"meas tran well_{side}{index} find well_{side} when gate_drive_{side}=0.2 fall=1 {window}",
                     f"meas tran input_{side}{index} find v(vin{side}) when gate_drive_{side}=0.2 fall=1 {window}",
                     f"let above_{side}{index} = time + 1 * ((bulk_{side} gt input_{side}{index} / 10) "
-                    f"+ (time lt {begin:.6g}) + (time gt {end:.6g}))",
+                    f"+ (time lt {opens:.6g}) + (time gt {closes:.6g}))",
                     f"let release_{side}{index} = vecmin(above_{side}{index})",
                     f"print release_{side}{index}",
                 ]
