@@ -232,11 +232,17 @@ is one block's own bench on its schematic.
      - block
      - ``comparator_noise``, estimate from .noise over the latch window
    * - Sampling switch on-resistance
-     - 269 ohm
-     - 267 ohm
-     - 298 ohm
+     - @@RON_TT@@
+     - @@RON_SS@@
+     - @@RON_FF@@
      - block
-     - ``bootstrap_ron``, input at full scale
+     - ``bootstrap_ron``, largest over a 0 to 1.6 V input
+   * - Sampling switch on-resistance at 1.62 V and 85 C
+     - @@RONH_TT@@
+     - @@RONH_SS@@
+     - @@RONH_FF@@
+     - block
+     - ``bootstrap_ron`` on each corner's models, largest over a 0 to 1.6 V input
    * - Analog power
      - 0.130 mW
      -
@@ -287,12 +293,24 @@ is shown for the three corners after it.
    :alt: held-sample error at the three corners
 
 Over input frequency from 9 to 500 kHz at -1 dBFS, the model's SNDR stays
-within 0.35 dB of its near-Nyquist figure at every corner. The model holds the
+within @@FREQ_SPREAD@@ dB of its near-Nyquist figure at every corner. The model holds the
 input as it stands when the switches open and has no tracking bandwidth of its
 own, so this figure does not show the tracking bandwidth. Tracking lasts four
-and a half cycles (281 ns) through at most 298 ohm onto about 1 pF. At -3 and
--6 dBFS the SNDR is 58.0 to 58.2 dB and 55.4 to 55.6 dB. The full tables are
+cycles (250 ns) through at most 423 ohm (1.62 V and 85 C) onto about 1 pF. At
+-3 and -6 dBFS the SNDR is @@LEVEL3@@ dB and @@LEVEL6@@ dB. The full tables are
 in the recorded results of the sweep.
+
+Mismatch of the array
+---------------------
+
+The figures above are nominal: the array's capacitors match. ``make mismatch``
+converts through the model at tt with the bit weights of each of the 40
+fixed-seed mismatch samples of the extracted array (the samples that
+``dnl_yield`` judges) and every other parameter of the tt ``model`` bench. Its
+run on commit @@MM_COMMIT@@ (``sweep/mismatch.md``) gave the spread below.
+Percentiles interpolate linearly between the sorted samples.
+
+@@MM_TABLE@@
 
 Comparator offset
 -----------------
@@ -307,21 +325,26 @@ inside the margin that the DC set leaves before the code range clips.
 Power and power-down
 --------------------
 
-The analog blocks draw 0.130 mW from the analog supply and the reference at
-1 MS/s and tt, and the logic 0.015 mW (``power``, the whole converter on
-transistors over two conversions). The bias generator and the preamplifier
-run whenever ``pd`` is low, between conversions too. With ``pd`` high
-the analog blocks draw 0.31 uA at ff_hot, the worst case for leakage
-(``powerdown``). The clock can be stopped in power-down.
+The analog blocks draw @@POWER_TT@@ mW from the analog supply and the reference at
+1 MS/s and tt, and the logic @@LOGIC_TT@@ mW (``power``, the whole converter on
+transistors over two conversions). The preamplifier's tail conducts only from
+edge 5 to edge 15 of each conversion, 10 of its 16 cycles, and is off while
+the switches track, while idle and in power-down. The bias generator runs
+whenever ``pd`` is low, between conversions too, because it takes 60 to 94 ns
+to start. With ``pd`` high the analog blocks draw @@PD_FF@@ uA at ff_hot, the worst
+case for leakage (``powerdown``). The clock can be stopped in power-down.
 
 Wake-up
 -------
 
 After ``pd`` falls, the bias generator settles to 1 % of its current within
-0.27 us at every corner (``bias_startup``). A conversion started 1 us after
+@@BIAS_REL@@ us at every corner (``bias_release``). A conversion started 1 us after
 ``pd`` falls, following a supply ramp with ``pd`` high, gives the settled code
-of the same input at every corner (``wake``: 0 LSB, and the settled code 0
-LSB from the code that the measured full scale gives). A conversion cut short
+of the same input at every corner (``wake``: @@WAKE@@, and the settled code
+@@WAKE_SETTLED@@ from the code that the measured full scale gives). A conversion
+started 0.25 us after ``pd`` falls, after a power-down that cut a conversion
+short with the clock stopped, gives @@WAKE_FAST@@ (``wake_fast``), so the SoC
+can start converting 0.25 us after it releases ``pd``. A conversion cut short
 by ``pd`` gives no ``done``.
 
 Logic implementation
@@ -364,6 +387,6 @@ margin at the fast corner was read once, from the gate's pin arrivals in an
 OpenROAD session on the first routed run, at about 0.5 ns.
 
 The real-number model has no tracking bandwidth and no jitter, and its
-held-sample curve is measured from -1.425 to 1.425 V and held at its end
-values beyond. The comparator noise is an estimate from a small-signal noise
+held-sample curve is measured from -1.459 to 1.459 V, at least 0.95 of the
+full scale at every corner, and held at its end values beyond. The comparator noise is an estimate from a small-signal noise
 analysis, since the simulator's devices are silent in transient.

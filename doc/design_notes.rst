@@ -531,3 +531,87 @@ CI over its 30-minute aim
    the same three-input held-sample deck took 81 s with three decks at once in
    the morning and 137 s alone two hours later.
 
+
+Preamplifier gating and the sampling edges
+------------------------------------------
+
+The preamplifier's tail now conducts only while the converter compares. A 4 um
+nfet in the tail's drain, between the 60/1 um mirror device and the input
+pair, is driven by ``compare`` from ``sar_logic``, which is high from edge 5
+(``rejoin``) to edge 15. The mirror's gate line stays biased, because refilling
+its 0.7 pF from the generator would take longer than the 31 ns before the
+first latch edge. In the same change ``sample`` became a register on the
+falling clock edge: ``rejoin`` falls on the start edge and the switches close
+half a cycle later, so both ends of tracking are ordered by the clock and
+tracking lasts four cycles. The two changes went in together, and the figures
+below compare the design before them (the CI run of commit e6b760e, whose
+design is that of commit 312fbfa, and ``power`` at ss_cold and ff_hot on a
+clean clone of 312fbfa) with the design after them (@@AFTER_RUN@@).
+
+@@GATING_TABLE@@
+
+Outputs above the supply with the tail off
+   With the tail switched off and nothing else on the preamplifier's outputs,
+   the turn-off of the equalizer kicked both outputs up to 2.05 V at tt, 0.25 V
+   over the supply, where they floated until the tail came back (probed in the
+   off-state settling transient of ``comparator_op``). Two 0.42 um hvt pfets,
+   driven by the same ``compare``, now hold the outputs at vdd while the tail
+   is off. The outputs then sit at 1.80 V before ``rejoin``, and the settling
+   from the off state takes 1.15 ns at tt.
+
+First decision read in a nominal deck
+   The first cut of ``first_decision`` checked only that the four decisions
+   came out right. On a copy whose tail never turns on it still passed at
+   ss_cold, because the nominal latch decides on picovolts. The bench now also
+   reads the preamplifier's differential output at the latch's clock edge in
+   the two half-LSB decisions, held at the least gain of ``preamp_gain`` times
+   the input (own row ``first_decision_drive``, 7.25 mV): 12.36 mV at ss_cold
+   as built, 1.8e-9 mV on the copy without the tail (``signoff sim
+   signoff/adc.toml first_decision --corner ss_cold``, both on 2026-12-25).
+
+Well release read as a fraction of the input
+   The first release measure on the switch's own bulk took the time at which
+   the bulk fell to half the held input. For the lowest input (0.07 V a side)
+   that crossing came 19 ps before the switch was off at tt, because the well
+   sits 38 mV under the input at turn-off and the falling gate kicks the
+   floating well down by a further 50 to 130 mV afterwards (probed at
+   -1.459, 0.02 and 1.459 V at tt: 17.5 mV, 0.69 V and 1.37 V just before
+   ``rejoin``). The measure now takes a tenth of the held input, which only the
+   pull-down at ``rejoin`` reaches. A well that never reaches it, or one
+   already there before the switch turns off, gives a figure that fails rather
+   than a failed measure.
+
+Held-sample deck cut short
+   The release window's end time was first given the name of the deck's own
+   end time, so every held-sample deck stopped 1.5 cycles early and its last
+   residue was read outside the transient. The bulk-on-vss run below showed
+   it; the two names are now apart.
+
+Planted switch bulk against the well rows
+   With the sampling switch's bulk on vss (``tests/faults/
+   sampling_switch_bulk_on_vss.patch``), ``bootstrap`` at tt read
+   ``well_to_input_min_v`` -1.573 V against -0.034 V as built, and the
+   ``model`` bench at tt read ``well_to_input_min_v`` -1.499 V and
+   ``release_after_off_ns`` -32.6 ns, so ``sampling_well_low`` and
+   ``sampling_well_release`` both fail on it (``signoff sim signoff/adc.toml
+   model --corner tt`` on the patched copy, 2026-12-25; 0.128 LSB of bend and
+   60.61 dB against 0.138 LSB and 60.58 dB as built). The patch is now a ``[[fault]]``
+   on ``bootstrap_well_low``, whose bench takes about a minute a corner, since
+   a fault on the ``model`` bench would rerun its held-sample decks at every
+   corner. The other planted slip on the held sample, the gates joined as the
+   switches open, is still not caught on this design: 0.131 LSB of bend and
+   60.70 dB at tt (same command on its patched copy, 2026-12-25).
+
+Faster wake
+   The ``wake`` bench now restarts the cut conversion 0.25 us after ``pd``
+   falls (own row ``wake_fast``), in place of 1 us, and its supply ramp and
+   power-down were shortened, which took the deck from 9.06 to 7.03 us of
+   simulated time. @@FAST_WAKE@@
+
+CI time-outs under load
+   A clean clone of commit 312fbfa, run through ``.ci/run`` while other
+   simulations shared the machine (load average 13 to 14 on 8 cores), failed:
+   every ``dc`` and ``wake`` run passed the 40-minute time-out that signoff
+   gives a command bench. The whole-converter benches now have 90 minutes, so
+   that a machine with two cores, which runs two benches at once and so
+   several decks a core, still finishes them.

@@ -5,8 +5,7 @@ The plan was reviewed before design work; that review worked concrete cases
 from the kit's models and Liberty, without simulation. A second review of the
 plan and the specification followed, also without simulation. Every finding is listed
 below with the fix that went into the design and the run that covers it. The
-status column gives the result of that run in the CI run of commit e6b760e on 2026-12-25 (a
-clean clone, ``make check``), whose figures the project overview gives under
+status column gives the result of that run in @@CI_RUN@@, whose figures the project overview gives under
 Results. A run that is not built yet says so.
 
 First review
@@ -192,7 +191,7 @@ Review of the repaired front end
      - Rejoin, gate short and well release keyed to ``sample`` let an isolation switch close 0.1 to 0.4 ns before the sampling switch was off, refilling 20 to 65 % of the gates' nonlinear charge.
      - serious
      - The clock sets the order: ``sample`` falls on falling edge 4, and ``rejoin`` from ``sar_logic`` rises on rising edge 5, joining the gates and pulling the switch wells to vss. The gate short opens with ``sample``.
-     - ``model`` drives the switches and the preamplifier from the synthesised logic in its held-sample deck and prints the time from switch-off to the well's pull-down and from switch-off and short opening to rejoin (own rows ``sampling_well_release`` and ``sampling_rejoin``, above zero). Passes: 30.76, 30.78 and 30.82 ns from switch-off to rejoin at tt, ss_cold and ff_hot. A planted copy whose gates join as the switches open read a bend of 0.094 LSB at tt (outside CI), so at tt the half-cycle delay does not lower the bend. That copy stays as a listed miss in the pending list.
+     - ``model`` drives the switches and the preamplifier from the synthesised logic in its held-sample deck. It prints the time from switch-off and short opening to rejoin (own row ``sampling_rejoin``) and reads each switch's own bulk on the device: its bulk-source voltage at turn-off (``sampling_well_low``, ``sampling_well_high``) and the time from switch-off until the bulk has fallen to a tenth of the held input (``sampling_well_release`` above zero, ``sampling_well_to_vss`` within a cycle). @@R25@@
    * - 26
      - With the gates off the plates at sampling the input-referred full scale is 1.6 V x Cs/(Cs + Cp) without the preamplifier, and a top-plate step after rejoin reads 3 to 10 % low.
      - serious

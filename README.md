@@ -17,21 +17,24 @@ units for a split array and 1024 units for a single binary section of the same
                                      +---> preamp -> strongarm_latch ---> sar_logic ---> data[9:0], done
  bias_gen -> ibias -> preamp                         bot_p[9:0], bot_n[9:0] <- dac_driver x2 <- sar_logic
  vref -> dac_driver x2          clk, start, rst_n, pd -> sar_logic          pd -> bias_gen, preamp
-                                sample, rejoin <- sar_logic -> bootstrap_switch, preamp
+                                sample, rejoin, compare <- sar_logic -> bootstrap_switch, preamp
 ```
 
 The input is sampled on the top plates by bootstrapped NMOS switches during four
-and a half cycles of a 16 MHz clock. Each switch sits in its own p-well, which is
-held on the input while the switch tracks, so that its threshold and channel
-charge do not follow the input. The preamplifier's gates are kept off the top
-plates and shorted to each other while the switches track. Tracking ends on a
-falling clock edge, and on the next rising edge `rejoin` joins the gates to the
-held plates and pulls the switch wells to ground. Ten comparisons follow, each by
-a preamplifier with lvt devices into a StrongARM latch, and a conversion takes 16
-cycles. The bottom plates are switched between vref and ground by inverters
-supplied from vref. A beta-multiplier generator biases the preamplifier. While
-`pd` is high every analog block is off, and a conversion in progress is abandoned
-without `done`.
+cycles of a 16 MHz clock. Each switch sits in its own p-well, which is held on
+the input while the switch tracks, so that its threshold and channel charge do
+not follow the input. The preamplifier's gates leave the top plates on the
+start edge and are shorted to each other, and the switches close half a cycle
+later. Tracking ends on a falling clock edge, and on the next rising edge
+`rejoin` joins the gates to the held plates, pulls the switch wells to ground
+and turns on the preamplifier's tail current. Ten comparisons follow, each by a
+preamplifier with lvt devices into a StrongARM latch, and a conversion takes 16
+cycles. The tail is off again from the edge that loads the code until the next
+conversion's `rejoin`, so the preamplifier draws current only while the
+converter compares. The bottom plates are switched between vref and ground by
+inverters supplied from vref. A beta-multiplier generator biases the
+preamplifier. While `pd` is high every analog block is off, and a conversion in
+progress is abandoned without `done`.
 
 The array is drawn by a Magic script (`make layout`): P and N units
 common-centroid inside a ring of dummies, each bit's bottom plate on its own
