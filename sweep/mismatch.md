@@ -6,16 +6,16 @@ The real-number model (`model/sar_adc_model.sv`) converts through `rtl/sar_logic
 
 Every parameter file converts a ramp of 40 samples a code that runs 8 LSB past either end of the bench's full scale, with the model's noise on and off, and the `model` bench's own sine (2048 samples at 1 MS/s, -1 dBFS of the full scale that the bench measured, near Nyquist) with the noise on. The noise of the sampling capacitors and the comparator is drawn from seed 1 for every file, so the files differ in their weights alone. DNL and end-point INL come from the histogram of the ramp's codes (`analysis/linearity.py`) and SNDR from the sine's spectrum (`analysis/spectrum.py`). The \|DNL\|max of the bit weights is the figure that the `dnl_yield` row judges, from the weights alone.
 
-The run was started on 2026-12-25 15:01 UTC and took 59.9 minutes of wall time, with at most two simulations at once.
+The run was started on 2026-12-25 16:10 UTC and took 47.1 minutes of wall time, with at most two simulations at once.
 
 ## Runs
 
 | Run | Command | Started | signoff exit | Minutes | Status |
 |---|---|---|---|---|---|
-| `cdac_dnl`, 40 samples | `signoff sim signoff/adc.toml cdac_dnl --corner tt --samples 40 -j 2 --out build/mismatch/cdac_dnl` | 2026-12-25 15:01 UTC | 0 | 0.53 | ran |
-| `cdac_dnl`, no mismatch | `signoff sim signoff/adc.toml cdac_dnl --corner tt --samples 0 -j 1 --out build/mismatch/cdac_dnl_matched` | 2026-12-25 15:01 UTC | 0 | 0.0849 | ran |
-| `model` | `signoff sim signoff/adc.toml model --corner tt -j 1 --out build/mismatch/tt` | 2026-12-25 15:01 UTC | 0 | 15.1 | ran |
-| model conversions | `python3 sweep/mismatch.py --jobs 2 --output sweep/mismatch.md` | | | 44.1 | measured |
+| `cdac_dnl`, 40 samples | `signoff sim signoff/adc.toml cdac_dnl --corner tt --samples 40 -j 2 --out build/mismatch/cdac_dnl` | 2026-12-25 16:10 UTC | 0 | 0.573 | ran |
+| `cdac_dnl`, no mismatch | `signoff sim signoff/adc.toml cdac_dnl --corner tt --samples 0 -j 1 --out build/mismatch/cdac_dnl_matched` | 2026-12-25 16:11 UTC | 0 | 0.0628 | ran |
+| `model` | `signoff sim signoff/adc.toml model --corner tt -j 1 --out build/mismatch/tt` | 2026-12-25 16:11 UTC | 0 | 12.3 | ran |
+| model conversions | `python3 sweep/mismatch.py --jobs 2 --output sweep/mismatch.md` | | | 34.2 | measured |
 
 Netlists of `cdac_dnl`, 40 samples: cdac_array (extracted), dac_driver.
 
@@ -25,20 +25,24 @@ Netlists of `cdac_dnl`, no mismatch: cdac_array (extracted), dac_driver.
 
 Netlists of `model`: bias_gen, bootstrap_switch, cdac_array (extracted), dac_driver, preamp, sar_logic, strongarm_latch.
 
-- signoff in `model`: row sndr, met on the schematic: 60.6011 dB (at least 57) at tt
-- signoff in `model`: row sndr_stretch, met on the schematic: 60.6011 dB (at least 59) at tt
-- signoff in `model`: row sampling_linearity, met on the schematic: 0.173532 LSB (at most 0.25) at tt
-- signoff in `model`: row sampling_well_release, met on the schematic: 30.777 ns (at least 0.01) at tt
-- signoff in `model`: row sampling_rejoin, met on the schematic: 30.777 ns (at least 0.01) at tt
+- signoff in `model`: row sndr, met on the schematic: 60.5767 dB (at least 57) at tt
+- signoff in `model`: row sndr_stretch, met on the schematic: 60.5767 dB (at least 59) at tt
+- signoff in `model`: row sampling_linearity, met on the schematic: 0.137973 LSB (at most 0.25) at tt
+- signoff in `model`: row sampling_well_release, met on the schematic: 30.9283 ns (at least 0.01) at tt
+- signoff in `model`: row sampling_well_to_vss, met on the schematic: 31.306 ns (at most 62.5) at tt
+- signoff in `model`: row sampling_well_low, met on the schematic: -0.0433366 V (at least -0.1, at most 0.1) at tt
+- signoff in `model`: row sampling_well_high, met on the schematic: -0.00729141 V (at least -0.1, at most 0.1) at tt
+- signoff in `model`: row sampling_curve_span, met on the schematic: 0.959837 (at least 0.95) at tt
+- signoff in `model`: row sampling_rejoin, met on the schematic: 30.773 ns (at least 0.01) at tt
 
 ## Nominal
 
-The `model` bench measured a full scale of 1.52038 V and printed sndr_db = 60.6 dB. Its sine has 1023 cycles (499.51 kHz) and an amplitude of 1355.04 mV, and converts here to exactly the bench's codes with the nominal file. The ramp has 41600 samples.
+The `model` bench measured a full scale of 1.52026 V and printed sndr_db = 60.58 dB. Its sine has 1023 cycles (499.51 kHz) and an amplitude of 1354.93 mV, and converts here to exactly the bench's codes with the nominal file. The ramp has 41600 samples.
 
 | Weights | \|DNL\|max of the weights (LSB) | \|DNL\|max, noise on / off (LSB) | \|INL\|max, noise on / off (LSB) | Missing codes, noise on / off | SNDR (dB) | ENOB (bits) | SFDR (dBc) | THD (dBc) |
 |---|---|---|---|---|---|---|---|---|
-| `model` bench, nominal | 0.065 | 0.200 / 0.075 | 0.303 / 0.239 | 0 / 0 | 60.60 | 9.77 | 75.75 | -75.54 |
-| `cdac_dnl` without mismatch | 0.069 | 0.200 / 0.075 | 0.337 / 0.253 | 0 / 0 | 60.58 | 9.77 | 75.57 | -75.45 |
+| `model` bench, nominal | 0.065 | 0.200 / 0.075 | 0.339 / 0.258 | 0 / 0 | 60.58 | 9.77 | 76.47 | -76.32 |
+| `cdac_dnl` without mismatch | 0.069 | 0.200 / 0.075 | 0.319 / 0.258 | 0 / 0 | 60.55 | 9.76 | 75.84 | -75.73 |
 
 Bit weights scaled to 1023 LSB:
 
@@ -63,11 +67,11 @@ Bit weights scaled to 1023 LSB:
 |---|---|---|---|---|---|---|---|
 | \|DNL\|max of the bit weights | LSB | 0.065 | 0.146 | 0.076 | 0.371 | 0.405 | 30 |
 | \|DNL\|max, ramp, noise on | LSB | 0.200 | 0.200 | 0.175 | 0.425 | 0.425 | 30 |
-| \|INL\|max, ramp, noise on | LSB | 0.303 | 0.357 | 0.295 | 0.457 | 0.474 | 1 |
+| \|INL\|max, ramp, noise on | LSB | 0.339 | 0.351 | 0.300 | 0.485 | 0.509 | 30 |
 | \|DNL\|max, ramp, noise off | LSB | 0.075 | 0.150 | 0.075 | 0.375 | 0.400 | 30 |
-| \|INL\|max, ramp, noise off | LSB | 0.239 | 0.296 | 0.232 | 0.384 | 0.401 | 1 |
-| SNDR | dB | 60.60 | 60.43 | 59.60 | 60.60 | 59.48 | 30 |
-| SNDR loss against nominal | dB | 0.00 | 0.17 | -0.00 | 1.00 | 1.12 | 30 |
+| \|INL\|max, ramp, noise off | LSB | 0.258 | 0.306 | 0.230 | 0.382 | 0.417 | 1 |
+| SNDR | dB | 60.58 | 60.42 | 59.59 | 60.60 | 59.53 | 40 |
+| SNDR loss against nominal | dB | 0.00 | 0.16 | -0.02 | 0.99 | 1.04 | 40 |
 
 Samples with a missing code: 0. Samples with a code out of order: 0.
 
@@ -75,44 +79,44 @@ Samples with a missing code: 0. Samples with a code out of order: 0.
 
 | Sample | Seed | \|DNL\|max of the weights (LSB) | \|DNL\|max, noise on / off (LSB) | \|INL\|max, noise on / off (LSB) | Missing codes, noise on / off | SNDR (dB) | Loss (dB) |
 |---|---|---|---|---|---|---|---|
-| 1 | 1 | 0.362 | 0.425 / 0.350 | 0.474 / 0.401 | 0 / 0 | 59.73 | 0.88 |
-| 2 | 2 | 0.091 | 0.200 / 0.075 | 0.359 / 0.268 | 0 / 0 | 60.50 | 0.10 |
-| 3 | 3 | 0.244 | 0.250 / 0.250 | 0.465 / 0.383 | 0 / 0 | 60.06 | 0.54 |
-| 4 | 4 | 0.147 | 0.175 / 0.150 | 0.388 / 0.348 | 0 / 0 | 60.42 | 0.18 |
-| 5 | 5 | 0.112 | 0.175 / 0.125 | 0.355 / 0.240 | 0 / 0 | 60.45 | 0.15 |
-| 6 | 6 | 0.119 | 0.175 / 0.100 | 0.401 / 0.324 | 0 / 0 | 60.45 | 0.16 |
-| 7 | 7 | 0.172 | 0.200 / 0.175 | 0.382 / 0.324 | 0 / 0 | 60.29 | 0.31 |
-| 8 | 8 | 0.066 | 0.200 / 0.075 | 0.290 / 0.240 | 0 / 0 | 60.60 | 0.00 |
-| 9 | 9 | 0.117 | 0.200 / 0.100 | 0.351 / 0.289 | 0 / 0 | 60.43 | 0.17 |
-| 10 | 10 | 0.078 | 0.200 / 0.100 | 0.306 / 0.264 | 0 / 0 | 60.48 | 0.12 |
-| 11 | 11 | 0.233 | 0.250 / 0.225 | 0.396 / 0.348 | 0 / 0 | 60.42 | 0.18 |
-| 12 | 12 | 0.187 | 0.200 / 0.175 | 0.388 / 0.304 | 0 / 0 | 60.53 | 0.07 |
-| 13 | 13 | 0.230 | 0.275 / 0.225 | 0.371 / 0.308 | 0 / 0 | 60.06 | 0.54 |
-| 14 | 14 | 0.081 | 0.200 / 0.100 | 0.334 / 0.275 | 0 / 0 | 60.52 | 0.08 |
-| 15 | 15 | 0.135 | 0.175 / 0.150 | 0.295 / 0.190 | 0 / 0 | 60.60 | -0.00 |
-| 16 | 16 | 0.214 | 0.250 / 0.200 | 0.421 / 0.351 | 0 / 0 | 60.01 | 0.59 |
-| 17 | 17 | 0.190 | 0.200 / 0.175 | 0.383 / 0.348 | 0 / 0 | 60.16 | 0.44 |
-| 18 | 18 | 0.076 | 0.175 / 0.100 | 0.315 / 0.240 | 0 / 0 | 60.59 | 0.01 |
-| 19 | 19 | 0.146 | 0.225 / 0.150 | 0.388 / 0.348 | 0 / 0 | 60.28 | 0.32 |
-| 20 | 20 | 0.108 | 0.200 / 0.125 | 0.326 / 0.233 | 0 / 0 | 60.59 | 0.01 |
-| 21 | 21 | 0.145 | 0.200 / 0.150 | 0.345 / 0.234 | 0 / 0 | 60.53 | 0.07 |
-| 22 | 22 | 0.173 | 0.200 / 0.175 | 0.407 / 0.349 | 0 / 0 | 60.16 | 0.45 |
-| 23 | 23 | 0.099 | 0.175 / 0.100 | 0.323 / 0.299 | 0 / 0 | 60.52 | 0.08 |
-| 24 | 24 | 0.244 | 0.325 / 0.225 | 0.353 / 0.299 | 0 / 0 | 60.05 | 0.55 |
-| 25 | 25 | 0.341 | 0.400 / 0.325 | 0.402 / 0.382 | 0 / 0 | 59.67 | 0.93 |
-| 26 | 26 | 0.088 | 0.200 / 0.100 | 0.362 / 0.274 | 0 / 0 | 60.46 | 0.14 |
-| 27 | 27 | 0.107 | 0.200 / 0.125 | 0.315 / 0.279 | 0 / 0 | 60.52 | 0.08 |
-| 28 | 28 | 0.083 | 0.200 / 0.100 | 0.277 / 0.223 | 0 / 0 | 60.61 | -0.01 |
-| 29 | 29 | 0.282 | 0.275 / 0.300 | 0.352 / 0.293 | 0 / 0 | 60.31 | 0.29 |
-| 30 | 30 | 0.405 | 0.425 / 0.400 | 0.457 / 0.400 | 0 / 0 | 59.48 | 1.12 |
-| 31 | 31 | 0.371 | 0.425 / 0.375 | 0.419 / 0.373 | 0 / 0 | 59.60 | 1.00 |
-| 32 | 32 | 0.096 | 0.175 / 0.100 | 0.387 / 0.324 | 0 / 0 | 60.38 | 0.22 |
-| 33 | 33 | 0.173 | 0.200 / 0.175 | 0.346 / 0.283 | 0 / 0 | 60.14 | 0.46 |
-| 34 | 34 | 0.130 | 0.200 / 0.125 | 0.326 / 0.273 | 0 / 0 | 60.43 | 0.17 |
-| 35 | 35 | 0.156 | 0.200 / 0.175 | 0.390 / 0.332 | 0 / 0 | 60.22 | 0.38 |
-| 36 | 36 | 0.146 | 0.200 / 0.150 | 0.326 / 0.239 | 0 / 0 | 60.48 | 0.12 |
-| 37 | 37 | 0.117 | 0.175 / 0.125 | 0.326 / 0.233 | 0 / 0 | 60.57 | 0.03 |
-| 38 | 38 | 0.073 | 0.200 / 0.075 | 0.295 / 0.232 | 0 / 0 | 60.61 | -0.01 |
-| 39 | 39 | 0.173 | 0.225 / 0.175 | 0.313 / 0.249 | 0 / 0 | 60.52 | 0.08 |
-| 40 | 40 | 0.372 | 0.425 / 0.375 | 0.416 / 0.376 | 0 / 0 | 59.49 | 1.11 |
+| 1 | 1 | 0.362 | 0.425 / 0.350 | 0.484 / 0.417 | 0 / 0 | 59.72 | 0.86 |
+| 2 | 2 | 0.091 | 0.200 / 0.075 | 0.318 / 0.268 | 0 / 0 | 60.49 | 0.09 |
+| 3 | 3 | 0.244 | 0.225 / 0.250 | 0.470 / 0.382 | 0 / 0 | 60.07 | 0.51 |
+| 4 | 4 | 0.147 | 0.200 / 0.150 | 0.427 / 0.352 | 0 / 0 | 60.47 | 0.11 |
+| 5 | 5 | 0.112 | 0.175 / 0.125 | 0.362 / 0.249 | 0 / 0 | 60.41 | 0.17 |
+| 6 | 6 | 0.119 | 0.175 / 0.100 | 0.380 / 0.332 | 0 / 0 | 60.42 | 0.16 |
+| 7 | 7 | 0.172 | 0.200 / 0.175 | 0.346 / 0.328 | 0 / 0 | 60.26 | 0.32 |
+| 8 | 8 | 0.066 | 0.200 / 0.075 | 0.339 / 0.238 | 0 / 0 | 60.56 | 0.01 |
+| 9 | 9 | 0.117 | 0.200 / 0.100 | 0.338 / 0.288 | 0 / 0 | 60.45 | 0.13 |
+| 10 | 10 | 0.078 | 0.200 / 0.100 | 0.353 / 0.262 | 0 / 0 | 60.46 | 0.12 |
+| 11 | 11 | 0.233 | 0.250 / 0.225 | 0.407 / 0.352 | 0 / 0 | 60.42 | 0.16 |
+| 12 | 12 | 0.187 | 0.200 / 0.175 | 0.417 / 0.332 | 0 / 0 | 60.59 | -0.02 |
+| 13 | 13 | 0.230 | 0.275 / 0.225 | 0.382 / 0.308 | 0 / 0 | 60.11 | 0.47 |
+| 14 | 14 | 0.081 | 0.200 / 0.100 | 0.342 / 0.268 | 0 / 0 | 60.51 | 0.07 |
+| 15 | 15 | 0.135 | 0.150 / 0.150 | 0.256 / 0.212 | 0 / 0 | 60.62 | -0.05 |
+| 16 | 16 | 0.214 | 0.250 / 0.200 | 0.407 / 0.362 | 0 / 0 | 60.06 | 0.51 |
+| 17 | 17 | 0.190 | 0.200 / 0.175 | 0.373 / 0.352 | 0 / 0 | 60.14 | 0.44 |
+| 18 | 18 | 0.076 | 0.225 / 0.100 | 0.300 / 0.239 | 0 / 0 | 60.55 | 0.03 |
+| 19 | 19 | 0.146 | 0.175 / 0.150 | 0.377 / 0.352 | 0 / 0 | 60.32 | 0.26 |
+| 20 | 20 | 0.108 | 0.175 / 0.125 | 0.307 / 0.238 | 0 / 0 | 60.55 | 0.02 |
+| 21 | 21 | 0.145 | 0.200 / 0.150 | 0.347 / 0.257 | 0 / 0 | 60.49 | 0.09 |
+| 22 | 22 | 0.173 | 0.175 / 0.175 | 0.398 / 0.377 | 0 / 0 | 60.19 | 0.39 |
+| 23 | 23 | 0.099 | 0.225 / 0.100 | 0.349 / 0.304 | 0 / 0 | 60.52 | 0.06 |
+| 24 | 24 | 0.244 | 0.325 / 0.225 | 0.351 / 0.308 | 0 / 0 | 60.09 | 0.49 |
+| 25 | 25 | 0.341 | 0.400 / 0.325 | 0.409 / 0.368 | 0 / 0 | 59.77 | 0.81 |
+| 26 | 26 | 0.088 | 0.200 / 0.100 | 0.349 / 0.302 | 0 / 0 | 60.47 | 0.11 |
+| 27 | 27 | 0.107 | 0.175 / 0.125 | 0.333 / 0.307 | 0 / 0 | 60.55 | 0.02 |
+| 28 | 28 | 0.083 | 0.200 / 0.100 | 0.300 / 0.217 | 0 / 0 | 60.61 | -0.03 |
+| 29 | 29 | 0.282 | 0.275 / 0.300 | 0.375 / 0.293 | 0 / 0 | 60.26 | 0.31 |
+| 30 | 30 | 0.405 | 0.425 / 0.400 | 0.509 / 0.393 | 0 / 0 | 59.57 | 1.01 |
+| 31 | 31 | 0.371 | 0.425 / 0.375 | 0.464 / 0.377 | 0 / 0 | 59.59 | 0.99 |
+| 32 | 32 | 0.096 | 0.175 / 0.100 | 0.377 / 0.352 | 0 / 0 | 60.42 | 0.16 |
+| 33 | 33 | 0.173 | 0.175 / 0.175 | 0.351 / 0.305 | 0 / 0 | 60.19 | 0.38 |
+| 34 | 34 | 0.130 | 0.200 / 0.125 | 0.298 / 0.277 | 0 / 0 | 60.38 | 0.19 |
+| 35 | 35 | 0.156 | 0.175 / 0.150 | 0.345 / 0.330 | 0 / 0 | 60.20 | 0.38 |
+| 36 | 36 | 0.146 | 0.200 / 0.150 | 0.325 / 0.238 | 0 / 0 | 60.50 | 0.08 |
+| 37 | 37 | 0.117 | 0.200 / 0.125 | 0.307 / 0.238 | 0 / 0 | 60.56 | 0.02 |
+| 38 | 38 | 0.073 | 0.200 / 0.075 | 0.300 / 0.230 | 0 / 0 | 60.59 | -0.02 |
+| 39 | 39 | 0.173 | 0.225 / 0.175 | 0.326 / 0.254 | 0 / 0 | 60.53 | 0.05 |
+| 40 | 40 | 0.372 | 0.425 / 0.375 | 0.506 / 0.363 | 0 / 0 | 59.53 | 1.04 |
 
