@@ -177,16 +177,16 @@ is one block's own bench on its schematic.
      - -72.0 dBc
      - model
      - as SNDR
-   * - DNL, largest
-     - 0.18 LSB
-     - 0.18 LSB
+   * - DNL, largest, nominal
      - 0.20 LSB
+     - 0.15 LSB
+     - 0.22 LSB
      - model
-     - ``make sweep`` of 11:26 UTC, ramp of 40 samples a code, noise on
-   * - INL, largest (end point)
-     - 0.32 LSB
-     - 0.38 LSB
-     - 0.41 LSB
+     - ``make sweep`` of 16:27 UTC, ramp of 40 samples a code, noise on, matched array
+   * - INL, largest (end point), nominal
+     - 0.34 LSB
+     - 0.28 LSB
+     - 0.42 LSB
      - model
      - as DNL
    * - Missing codes
@@ -272,7 +272,8 @@ Linearity and spectrum
 ----------------------
 
 The plots in this section come from the ``make sweep`` run that started at
-11:26 UTC on 2026-12-25, on the design of the CI run, drawn by ``make plots``.
+16:27 UTC on 2026-12-25 on commit 92d10bb, whose circuits are those of the CI
+run, drawn by ``make plots``. They are nominal: the array's capacitors match.
 The spectrum is the model's record at the corner with the lowest SNDR
 (ff_hot). Quantization sets the noise floor. The sampling and comparator noise
 take 0.3 dB off the SNDR (60.51 dB with the model's noise off in the CI run),
@@ -293,11 +294,11 @@ is shown for the three corners after it.
    :alt: held-sample error at the three corners
 
 Over input frequency from 9 to 500 kHz at -1 dBFS, the model's SNDR stays
-within @@FREQ_SPREAD@@ dB of its near-Nyquist figure at every corner. The model holds the
+within 0.25 dB of its near-Nyquist figure at every corner. The model holds the
 input as it stands when the switches open and has no tracking bandwidth of its
 own, so this figure does not show the tracking bandwidth. Tracking lasts four
 cycles (250 ns) through at most 423 ohm (1.62 V and 85 C) onto about 1 pF. At
--3 and -6 dBFS the SNDR is @@LEVEL3@@ dB and @@LEVEL6@@ dB. The full tables are
+-3 and -6 dBFS the SNDR is 58.0 to 58.4 dB and 55.5 to 55.7 dB. The full tables are
 in the recorded results of the sweep.
 
 Mismatch of the array
@@ -307,10 +308,52 @@ The figures above are nominal: the array's capacitors match. ``make mismatch``
 converts through the model at tt with the bit weights of each of the 40
 fixed-seed mismatch samples of the extracted array (the samples that
 ``dnl_yield`` judges) and every other parameter of the tt ``model`` bench. Its
-run on commit @@MM_COMMIT@@ (``sweep/mismatch.md``) gave the spread below.
+run on commit 92d10bb, started at 16:10 UTC on 2026-12-25 (``sweep/mismatch.md``), gave the spread below.
 Percentiles interpolate linearly between the sorted samples.
 
-@@MM_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure, tt
+     - Nominal
+     - Median
+     - 5th percentile
+     - 95th percentile
+     - Worst
+     - Unit
+   * - \|DNL\|max of the bit weights
+     - 0.065
+     - 0.146
+     - 0.076
+     - 0.371
+     - 0.405
+     - LSB
+   * - \|DNL\|max, ramp, noise on
+     - 0.200
+     - 0.200
+     - 0.175
+     - 0.425
+     - 0.425
+     - LSB
+   * - \|INL\|max, ramp, noise on
+     - 0.339
+     - 0.351
+     - 0.300
+     - 0.485
+     - 0.509
+     - LSB
+   * - SNDR, 499.5 kHz at -1 dBFS
+     - 60.58
+     - 60.42
+     - 59.59
+     - 60.60
+     - 59.53
+     - dB
+
+No sample has a missing code. The worst sample loses 1.04 dB of SNDR against
+the matched array, and the ``dnl_yield`` row, which judges the same weights at
+0.7 LSB, passes all 40.
 
 Comparator offset
 -----------------
