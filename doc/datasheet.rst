@@ -15,7 +15,7 @@ real-number model, from the schematic or from the extracted array. The array is
 the extracted netlist of its drawing in every simulation. The other analog
 blocks are schematics with estimated wire loads, and the model takes its
 parameters from simulations of those blocks at the same corner. The figures come
-from the CI run of commit e6b760e (``make check`` on a clean clone), unless a
+from the CI run of commit 0679a8d (``make check`` on a clean clone), unless a
 table says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C)
 and ff_hot (fast, 1.98 V, 85 C).
 
@@ -111,7 +111,7 @@ is seen (edge 0).
    * - earliest next start
      - edge 16
 
-The sampling switches turn off @@SWITCH_OFF@@ ns before ``rejoin`` crosses 10 % of the
+The sampling switches turn off 30.77 to 30.85 ns before ``rejoin`` crosses 10 % of the
 supply at every corner (``model`` bench, held-sample deck on the schematic), so
 the plates are held before the gates join them. ``clk`` and the control inputs
 are driven in every bench through 50 ohm with 1 ns edges. The logic's timing
@@ -149,32 +149,32 @@ is one block's own bench on its schematic.
      - 16 MHz clk, 16 cycles a conversion
    * - Full scale (differential peak)
      - 1.520 V
-     - 1.531 V
+     - 1.530 V
      - 1.509 V
      - transistors
      - ``model``, 15 held inputs brought to balance
    * - SNDR
-     - 60.52 dB
-     - 60.33 dB
-     - 60.21 dB
+     - 60.58 dB
+     - 60.60 dB
+     - 60.22 dB
      - model
-     - ``model``, 499.5 kHz, -1 dBFS, 2048 samples
+     - ``model``, 499.5 kHz, -1 dBFS, 2048 samples, matched array
    * - ENOB
-     - 9.76
-     - 9.73
+     - 9.77
+     - 9.77
      - 9.71
      - model
      - as SNDR
    * - SFDR
-     - 75.1 dBc
-     - 71.7 dBc
-     - 72.3 dBc
+     - 76.5 dBc
+     - 77.7 dBc
+     - 72.2 dBc
      - model
      - as SNDR
    * - THD (harmonics 2 to 5)
-     - -75.0 dBc
-     - -71.6 dBc
-     - -72.0 dBc
+     - -76.3 dBc
+     - -77.3 dBc
+     - -71.9 dBc
      - model
      - as SNDR
    * - DNL, largest, nominal
@@ -196,9 +196,9 @@ is one block's own bench on its schematic.
      - model
      - as DNL
    * - DC line error, eight inputs
-     - 0.42 LSB
-     - 0.31 LSB
-     - 0.42 LSB
+     - 0.39 LSB
+     - 0.39 LSB
+     - 0.39 LSB
      - transistors
      - ``dc``, 5 to 95 % of full scale, back to back
    * - Model against transistors, DC set
@@ -208,9 +208,9 @@ is one block's own bench on its schematic.
      - model and transistors
      - ``dc``, model with noise off
    * - Held-sample bend
-     - 0.16 LSB
-     - 0.23 LSB
-     - 0.18 LSB
+     - 0.14 LSB
+     - 0.11 LSB
+     - 0.19 LSB
      - transistors
      - ``model``, distance from the best line
    * - Sampling capacitance, each side
@@ -226,31 +226,31 @@ is one block's own bench on its schematic.
      - model
      - from the sampling capacitance and temperature
    * - Comparator noise (input rms)
-     - 0.214 mV
+     - 0.213 mV
      - 0.211 mV
      - 0.242 mV
      - block
      - ``comparator_noise``, estimate from .noise over the latch window
    * - Sampling switch on-resistance
-     - @@RON_TT@@
-     - @@RON_SS@@
-     - @@RON_FF@@
+     - 269 ohm
+     - 267 ohm
+     - 298 ohm
      - block
      - ``bootstrap_ron``, largest over a 0 to 1.6 V input
    * - Sampling switch on-resistance at 1.62 V and 85 C
-     - @@RONH_TT@@
-     - @@RONH_SS@@
-     - @@RONH_FF@@
+     - 383 ohm
+     - 423 ohm
+     - 400 ohm
      - block
      - ``bootstrap_ron`` on each corner's models, largest over a 0 to 1.6 V input
    * - Analog power
-     - 0.130 mW
+     - 0.107 mW
      -
      -
      - transistors
      - ``power``, 1 MS/s, supply and reference
    * - Logic power
-     - 0.015 mW
+     - 0.014 mW
      -
      -
      - transistors
@@ -276,7 +276,7 @@ The plots in this section come from the ``make sweep`` run that started at
 run, drawn by ``make plots``. They are nominal: the array's capacitors match.
 The spectrum is the model's record at the corner with the lowest SNDR
 (ff_hot). Quantization sets the noise floor. The sampling and comparator noise
-take 0.3 dB off the SNDR (60.51 dB with the model's noise off in the CI run),
+take 0.3 to 0.4 dB off the SNDR (60.55 to 60.89 dB with the model's noise off in the CI run),
 and the harmonics come from the INL, which follows the bend of the held
 sample.
 
@@ -360,33 +360,33 @@ Comparator offset
 
 The comparator's offset is not trimmed. Over 30 fixed-seed mismatch samples
 at tt, the differential input at which the decision flips has a standard
-deviation of 4.45 mV (``comparator_offset``, through the sampling switches, the
+deviation of 4.27 mV (``comparator_offset``, through the sampling switches, the
 comparator and bias_gen, read by bisection to 0.1 mV). An offset moves every
-code alike, so it costs no linearity. At 5 sigma (22 mV, about 8 LSB) it stays
+code alike, so it costs no linearity. At 5 sigma (21 mV, about 7 LSB) it stays
 inside the margin that the DC set leaves before the code range clips.
 
 Power and power-down
 --------------------
 
-The analog blocks draw @@POWER_TT@@ mW from the analog supply and the reference at
-1 MS/s and tt, and the logic @@LOGIC_TT@@ mW (``power``, the whole converter on
+The analog blocks draw 0.107 mW from the analog supply and the reference at
+1 MS/s and tt, and the logic 0.014 mW (``power``, the whole converter on
 transistors over two conversions). The preamplifier's tail conducts only from
 edge 5 to edge 15 of each conversion, 10 of its 16 cycles, and is off while
 the switches track, while idle and in power-down. The bias generator runs
 whenever ``pd`` is low, between conversions too, because it takes 60 to 94 ns
-to start. With ``pd`` high the analog blocks draw @@PD_FF@@ uA at ff_hot, the worst
+to start. With ``pd`` high the analog blocks draw 0.31 uA at ff_hot, the worst
 case for leakage (``powerdown``). The clock can be stopped in power-down.
 
 Wake-up
 -------
 
 After ``pd`` falls, the bias generator settles to 1 % of its current within
-@@BIAS_REL@@ us at every corner (``bias_release``). A conversion started 1 us after
+0.094 us at every corner (``bias_release``). A conversion started 1 us after
 ``pd`` falls, following a supply ramp with ``pd`` high, gives the settled code
-of the same input at every corner (``wake``: @@WAKE@@, and the settled code
-@@WAKE_SETTLED@@ from the code that the measured full scale gives). A conversion
+of the same input at every corner (``wake``: 0 LSB, and the settled code
+0 LSB from the code that the measured full scale gives). A conversion
 started 0.25 us after ``pd`` falls, after a power-down that cut a conversion
-short with the clock stopped, gives @@WAKE_FAST@@ (``wake_fast``), so the SoC
+short with the clock stopped, gives the settled code too (0 LSB at every corner) (``wake_fast``), so the SoC
 can start converting 0.25 us after it releases ``pd``. A conversion cut short
 by ``pd`` gives no ``done``.
 
@@ -396,8 +396,8 @@ Logic implementation
 The SAR logic is synthesised onto ``sky130_fd_sc_hd`` by Yosys for the
 simulations and put through the PDK's stock OpenROAD flow for timing (``flow``
 bench, ``bash flow/run.sh``). It routes with no violations on a 70 x 70 um
-die. With a 5 % derate the worst setup slack is 3.57 ns at the slow corner and
-the worst hold slack 0.20 ns at the fast corner (ss 100 C 1.60 V and ff -40 C
+die. With a 5 % derate the worst setup slack is 3.55 ns at the slow corner and
+the worst hold slack 0.21 ns at the fast corner (ss 100 C 1.60 V and ff -40 C
 1.95 V Liberty). ``latch_clk`` is constrained as a clock forwarded to the
 latch, and the comparator outputs are timed against it.
 
@@ -405,7 +405,10 @@ A cocotb testbench runs the RTL around the real-number model in Icarus and
 checks every code against the code that the model's equations give, over
 random inputs, a ramp through every code, back-to-back conversions, ``start``
 while converting, ``pd`` with the clock stopped and ``rst_n`` during a
-conversion (``logic_bench``: 3262 conversions checked, 0 failures). A reset
+conversion (``logic_bench``: 3262 conversions checked, 0 failures). In every
+conversion it also checks the edges on which ``sample``, ``rejoin`` and
+``compare`` (the preamplifier's tail) rise and fall, and that ``compare`` is
+low in power-down and reset. A reset
 test in Icarus finds no unknown output after reset (``logic_reset``).
 
 Known limits

@@ -546,9 +546,68 @@ half a cycle later, so both ends of tracking are ordered by the clock and
 tracking lasts four cycles. The two changes went in together, and the figures
 below compare the design before them (the CI run of commit e6b760e, whose
 design is that of commit 312fbfa, and ``power`` at ss_cold and ff_hot on a
-clean clone of 312fbfa) with the design after them (@@AFTER_RUN@@).
+clean clone of 312fbfa) with the design after them (the CI run of commit 0679a8d, and ``power``
+at ss_cold and ff_hot on the same circuits).
 
-@@GATING_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Bench
+     - tt, before / after
+     - ss_cold, before / after
+     - ff_hot, before / after
+   * - Analog power (mW)
+     - ``power``
+     - 0.130 / 0.107
+     - 0.083 / 0.074
+     - 0.191 / 0.154
+   * - Preamplifier settling (ns)
+     - ``comparator_op``
+     - 6.09 / 6.15
+     - 11.07 / 11.15
+     - 4.73 / 4.75
+   * - Settling from the off state (ns)
+     - ``comparator_op``
+     - none / 1.15
+     - none / 1.85
+     - none / 1.01
+   * - Held-sample bend (LSB)
+     - ``model``
+     - 0.164 / 0.138
+     - 0.226 / 0.115
+     - 0.178 / 0.186
+   * - DC line error (LSB)
+     - ``dc``
+     - 0.417 / 0.393
+     - 0.310 / 0.393
+     - 0.417 / 0.393
+   * - Offset sigma, 30 samples (mV)
+     - ``comparator_offset``
+     - 4.45 / 4.27
+     -
+     -
+   * - Comparator noise (mV)
+     - ``comparator_noise``
+     - 0.214 / 0.213
+     - 0.211 / 0.211
+     - 0.242 / 0.242
+   * - SNDR (dB)
+     - ``model``
+     - 60.52 / 60.58
+     - 60.33 / 60.60
+     - 60.21 / 60.22
+
+The analog power falls by 23, 10 and 37 uW, close to 6/16 of the tail's
+share. ``preamp_settle`` now takes the worse of the settling after a DAC step
+and the settling from the off state, which at 1.0 to 1.9 ns is the shorter;
+the step figures moved by under 0.1 ns with the tail switch's drop. The
+preamplifier's headroom at ss_cold fell from 0.097 to 0.092 V for the same
+reason. The DC codes are the same at every corner after the change, so the
+line error is one figure. The bend at ss_cold halved, from both changes
+together, and the offset's trip point of the nominal comparator read from the
+off state stays within 0.05 mV of zero.
 
 Outputs above the supply with the tail off
    With the tail switched off and nothing else on the preamplifier's outputs,
@@ -606,7 +665,11 @@ Faster wake
    The ``wake`` bench now restarts the cut conversion 0.25 us after ``pd``
    falls (own row ``wake_fast``), in place of 1 us, and its supply ramp and
    power-down were shortened, which took the deck from 9.06 to 7.03 us of
-   simulated time. @@FAST_WAKE@@
+   simulated time. The restarted conversion gave the settled code at every
+   corner in the CI run of commit 0679a8d (``wake_fast`` 0 LSB), with the bias
+   generator's release at 0.05 to 0.09 us, so no further attempt was needed.
+   The row holds the code to 2 LSB, and a mid-code input leaves half an LSB
+   either side, so a wake error under about 0.5 LSB does not show in it.
 
 CI time-outs under load
    A clean clone of commit 312fbfa, run through ``.ci/run`` while other

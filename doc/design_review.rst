@@ -5,7 +5,7 @@ The plan was reviewed before design work; that review worked concrete cases
 from the kit's models and Liberty, without simulation. A second review of the
 plan and the specification followed, also without simulation. Every finding is listed
 below with the fix that went into the design and the run that covers it. The
-status column gives the result of that run in @@CI_RUN@@, whose figures the project overview gives under
+status column gives the result of that run in the CI run of commit 0679a8d on 2026-12-25 (a clean clone, ``make check``), whose figures the project overview gives under
 Results. A run that is not built yet says so.
 
 First review
@@ -24,7 +24,7 @@ First review
      - Full scale shrinks with the top-plate parasitic to 1.6 V x Cs/(Cs + Cp). With inputs placed on a nominal 1.6 V, the DC set's top point clips and a -1 dBFS sine clips by about 40 LSB.
      - serious
      - Inputs are placed from the full scale measured at the same corner. Cp is budgeted under 5 % of Cs.
-     - The held-sample measurement of the ``model`` bench prints ``full_scale_v`` at every corner, and ``dc`` and ``wake`` place their inputs from the same measurement. Every row placed from it is met. The figure is 1.520 V at tt, 1.531 V at ss_cold and 1.509 V at ff_hot, under the 1.52 V floor of the Cp budget at ff_hot after one recorded attempt to cut the drawn array's top-plate parasitic; it stands in the pending list.
+     - The held-sample measurement of the ``model`` bench prints ``full_scale_v`` at every corner, and ``dc`` and ``wake`` place their inputs from the same measurement. Every row placed from it is met. The figure is 1.520 V at tt, 1.530 V at ss_cold and 1.509 V at ff_hot, under the 1.52 V floor of the Cp budget at ff_hot after one recorded attempt to cut the drawn array's top-plate parasitic; it stands in the pending list.
    * - 2
      - With tracking as the idle state the bootstrap capacitor is empty after power-up or a long idle, and the first sample is wrong by up to full scale.
      - serious
@@ -34,12 +34,12 @@ First review
      - pfet_01v8 diode loads leave the preamplifier outputs at 0.19 to 0.36 V at ss_cold, the lvt pair in triode and the latch below threshold.
      - serious
      - pfet_01v8_lvt loads, an lvt latch pair, 50 mV of Vds - Vdsat on every device.
-     - ``comparator_op`` prints the least Vds - Vdsat at ss_cold and ff_hot (row ``preamp_headroom``), ``latch_delay`` the decision time at 0.5 LSB from the real preamplifier at ss_cold, ``comparator_noise`` runs at every corner, all with the bias from bias_gen. Passes: headroom 0.097 V at ss_cold and 0.162 V at ff_hot, latch delay 0.90 ns at ss_cold with both decisions correct, noise 0.21 to 0.24 mV.
+     - ``comparator_op`` prints the least Vds - Vdsat at ss_cold and ff_hot (row ``preamp_headroom``), ``latch_delay`` the decision time at 0.5 LSB from the real preamplifier at ss_cold, ``comparator_noise`` runs at every corner, all with the bias from bias_gen. Passes: headroom 0.092 V at ss_cold and 0.162 V at ff_hot, latch delay 0.90 ns at ss_cold with both decisions correct, noise 0.21 to 0.24 mV.
    * - 4
      - Whole-converter decks with the logic on transistors take 6 to 15 minutes each, and a planted fault on ``dc_linearity`` would add 45 minutes.
      - serious
      - Circuit faults aim at short benches. The time of each whole-converter deck at ss_cold is recorded.
-     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 1622 s; at ss_cold ``dc`` took 22.2 and ``wake`` 16.6 minutes, each after about 3.6 minutes of full-scale measurement, and the two held-sample decks of ``model``, run at once, 22.0 minutes of deck time between them. The circuit faults aim at ``bias_startup`` and ``preamp_gain``, the logic fault at ``logic_bench`` and the layout fault at the array's LVS; all four are caught.
+     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 2413 s; at ss_cold ``dc`` took 28.8 minutes after 18.2 minutes of held-sample decks, ``wake`` 21.9 minutes after 7.7 minutes of full-scale measurement, and ``model`` 31.2 minutes of deck time, with every bench sharing the machine. The circuit faults aim at ``bias_startup``, ``preamp_gain`` and ``bootstrap_well_low``, the logic fault at ``logic_bench`` and the layout fault at the array's LVS; all five are caught.
    * - 5
      - A ``start`` seen while tracking either cut tracking short or was dropped.
      - minor
@@ -49,7 +49,7 @@ First review
      - The boosted gate sits about 3.4 V above the grounded bulk, so "at most vdd across any two terminals" cannot hold.
      - minor
      - Gate-source, gate-drain and drain-source within vdd, junctions reverse-biased.
-     - ``bootstrap`` prints the settled and peak terminal stress and the junction margin. Settled stress passes (margin 0 V: one device holds exactly vdd). The peak within 50 ns of a full-scale step misses by up to 0.92 V (stretch row), and the junction margin misses by 47 to 82 mV after three recorded attempts; both stand in the pending list.
+     - ``bootstrap`` prints the settled and peak terminal stress and the junction margin. Settled stress passes (margin 0 V: one device holds exactly vdd). The peak within 50 ns of a full-scale step misses by up to 0.91 V (stretch row), and the junction margin misses by 47 to 82 mV after three recorded attempts; both stand in the pending list.
    * - 7
      - A 150 ohm switch leaks enough to droop 0.8 LSB over a conversion at ff_hot.
      - minor
@@ -59,7 +59,7 @@ First review
      - Cs at ff_hot is 0.73 pF, so kT/C rises to 0.12 mV.
      - minor
      - Budget restated.
-     - The ``model`` bench measures the top plate's capacitance with the switch open and takes kT/C from it at the corner's temperature. Passes: 941, 1074 and 820 fF a side at tt, ss_cold and ff_hot, 0.094, 0.077 and 0.110 mV differential, SNDR 60.52, 60.33 and 60.21 dB.
+     - The ``model`` bench measures the top plate's capacitance with the switch open and takes kT/C from it at the corner's temperature. Passes: 941, 1074 and 820 fF a side at tt, ss_cold and ff_hot, 0.094, 0.077 and 0.110 mV differential, SNDR 60.58, 60.60 and 60.22 dB.
    * - 9
      - Bridges of another shape than the unit drift from it by 0.5 to 1.3 % at the capacitance corners.
      - minor
@@ -69,7 +69,7 @@ First review
      - The bias generator draws 36 uW, not 20 uW.
      - minor
      - Budget restated.
-     - ``active_power`` and the own row ``bias_power``. Passes: 0.130 mW active at tt, generator core 35.5 uW.
+     - ``active_power`` and the own row ``bias_power``. Passes: 0.107 mW active at tt, generator core 35.5 uW.
 
 Second review
 -------------
@@ -87,17 +87,17 @@ Second review
      - pd raised during tracking with the clock stopped is never seen by a logic that runs only from clk, so the switch stays on, the bootstrap capacitor drains, and after release the stale conversion finishes with done.
      - serious
      - pd resets the state registers asynchronously, keeps ``data`` and gives no ``done`` for the cut conversion.
-     - ``wake`` raises pd during tracking, stops the clock, releases pd and converts 1 us later. The row ``wake`` takes the worse of the two wake cases, the own row ``wake_no_stale_done`` counts done pulses from the cut start to half a cycle before the restarted conversion's done. Passes: no done pulse and a wake error of 0 LSB at all three corners.
+     - ``wake`` raises pd during tracking, stops the clock, releases pd and converts 0.25 us later (own row ``wake_fast``), and the own row ``wake_no_stale_done`` counts done pulses from the cut start to half a cycle before the restarted conversion's done. Passes: no done pulse and a restarted code 0 LSB from the settled one at all three corners.
    * - 12
      - A bias generator stuck at zero current passes ``bias_startup`` at once, and a dead converter passes ``wake`` and the DC rows with constant codes.
      - serious
      - Own rows hold the generator's final current to 7 to 14 uA after release and after two supply ramps, the settled wake code to 4 LSB of the code that the measured full scale gives, and the slope of the DC fit to 0.9 to 1.1.
-     - ``bias_current``, ``bias_current_ramp``, ``bias_current_slow_ramp``, ``wake_settled``, ``dc_slope``, the last two since tightened to 1 LSB and 0.995 to 1.005. Passes: bias current 7.56 to 13.6 uA, settled wake code 0 LSB from the expected code, DC slope 0.9990 to 0.9994, at all three corners.
+     - ``bias_current``, ``bias_current_ramp``, ``bias_current_slow_ramp``, ``wake_settled``, ``dc_slope``, the last two since tightened to 1 LSB and 0.995 to 1.005. Passes: bias current 7.56 to 13.6 uA, settled wake code 0 LSB from the expected code, DC slope 0.9999, at all three corners.
    * - 13
      - The preamplifier's drains swing from steered to balanced between sampling and the end of a conversion and put about 1 fC (0.9 LSB) on the top plates through Cgd. The model has no such term and would still print 59 dB.
      - serious
      - The preamplifier outputs are shorted while ``sample`` is high. The model carries what rejoin leaves on the plates as a term of its own.
-     - With the gates isolated and shorted while tracking (finding 14), the drains no longer reach the sampled plates, and ``comparator_op``'s residual across the outputs while tracking is 0 mV at every corner. The model's rejoin term comes from the held sample just before and after rejoin in the ``model`` bench: at most 0.015, 0.105 and 0.041 LSB at tt, ss_cold and ff_hot. Charge that the drains put on the plates during the comparisons is not in the term, and ``model_agreement`` covers it with the rest. Passes: 0 LSB at every corner.
+     - With the gates isolated and shorted while tracking (finding 14), the drains no longer reach the sampled plates, and ``comparator_op``'s residual across the outputs while tracking is 0 mV at every corner. The model's rejoin term comes from the held sample just before and after rejoin in the ``model`` bench: at most 0.037, 0.030 and 0.063 LSB at tt, ss_cold and ff_hot, with the preamplifier's tail turning on at rejoin. Charge that the drains put on the plates during the comparisons is not in the term, and ``model_agreement`` covers it with the rest. Passes: 0 LSB at every corner.
 
 Review of the first converter
 -----------------------------
@@ -118,17 +118,17 @@ short block runs at one corner each and calculations from their curves.
      - The preamplifier's input pair sat on the top plates while they tracked, and its gate capacitance drops by about 12 fF a side once one device is cut off. The held charge bent near mid scale by 0.5 to 0.7 LSB, which neither the DC set nor a model of bit weights and noise sees.
      - serious
      - The pair's gates sit behind isolation switches, off the plates and shorted to each other while ``sample`` is high, and join the plates on ``rejoin``.
-     - ``model``: 15 held inputs over the full scale at every corner, brought to balance through the extracted array's weights, error less the best line, own row ``sampling_linearity`` at most 0.25 LSB. Passes: 0.164, 0.226 and 0.178 LSB at tt, ss_cold and ff_hot, against 0.651 LSB at tt on the first front end.
+     - ``model``: 15 held inputs over the full scale at every corner, brought to balance through the extracted array's weights, error less the best line, own row ``sampling_linearity`` at most 0.25 LSB. Passes: 0.138, 0.115 and 0.186 LSB at tt, ss_cold and ff_hot, against 0.651 LSB at tt on the first front end.
    * - 15
      - The sampling switch's bulk on vss made its threshold and channel charge follow the input (a cubic error of 0.16 to 0.67 LSB), and ``bootstrap_settling`` read the plate before the switch opened.
      - serious
      - The switch sits in an isolated p-well, held on vin while tracking and pulled to vss by ``rejoin``, at 2.5 um instead of 3 um. Settling is read after the switch opens.
-     - ``model`` and ``bootstrap``. Passes: the bend as above; ``bootstrap_settling`` 0.050, 0.030 and 0.069 mV. A planted copy with the bulk back on vss read 0.128 LSB at tt against 0.168 LSB as designed (one held-sample deck, outside CI), so at tt the well does not lower the bend. That copy stays as a listed miss in the pending list.
+     - ``model`` and ``bootstrap``. Passes: the bend as above; ``bootstrap_settling`` 0.050, 0.029 and 0.069 mV. A planted copy with the bulk back on vss read 0.128 LSB at tt against 0.138 LSB as built (one ``model`` run, outside CI), so at tt the well barely moves the bend. Its wiring is now read on the device and the copy is a ``[[fault]]`` (finding 31).
    * - 16
      - Summed top-plate steps across the whole bit swing read the first section heavy and the full scale 1.2 % off the converter's gain.
      - serious
      - The full scale comes from the input side: the held-sample measurement of the ``model`` bench brings each held input to balance with the array and fits input against code plus residue. ``dc`` and ``wake`` place their inputs from it (three inputs within half the full scale). Bit-weight ratios come from the array alone.
-     - ``dc_slope`` tightened to 0.995 to 1.005 and ``wake_settled`` to 1 LSB. Passes: DC slope 0.9994, 0.9990 and 0.9994, settled wake code 0 LSB from the expected code at every corner.
+     - ``dc_slope`` tightened to 0.995 to 1.005 and ``wake_settled`` to 1 LSB. Passes: DC slope 0.9999, settled wake code 0 LSB from the expected code at every corner.
    * - 17
      - ``cdac_dnl`` took the magnitude of each step, so a swapped bit-0 pair passed while the converter lost half its codes.
      - serious
@@ -143,7 +143,7 @@ short block runs at one corner each and calculations from their curves.
      - The comparator benches took 10 uA from an ideal source, not from bias_gen (7.55 uA at ss_cold, 13.6 uA at ff_hot).
      - minor
      - Bias from bias_gen in every comparator bench.
-     - ``comparator_op``, ``comparator_noise``, ``latch_delay``, ``comparator_offset``. Passes: headroom 0.097 V at ss_cold, noise 0.21 to 0.24 mV, latch delay 0.90 ns, offset sigma 4.45 mV.
+     - ``comparator_op``, ``comparator_noise``, ``latch_delay``, ``comparator_offset``. Passes: headroom 0.092 V at ss_cold, noise 0.21 to 0.24 mV, latch delay 0.90 ns, offset sigma 4.27 mV.
    * - 20
      - ``bias_startup`` was loaded by a 2/1 um diode, not by the preamplifier's mirror.
      - minor
@@ -153,7 +153,7 @@ short block runs at one corner each and calculations from their curves.
      - DC inputs rising in equal steps let memory of the previous conversion hide in the line fit as an offset.
      - minor
      - A fixed shuffled order.
-     - ``dc``. Passes: line error 0.417, 0.310 and 0.417 LSB.
+     - ``dc``. Passes: line error 0.393 LSB at every corner.
    * - 22
      - The noise window started at the clock's 50 % crossing.
      - minor
@@ -163,12 +163,12 @@ short block runs at one corner each and calculations from their curves.
      - ``preamp_gain`` took the magnitude, so a load with loop gain above 1 passed.
      - minor
      - Signed gain.
-     - ``comparator_op``. Passes: gain 9.16, 9.46 and 8.39; a copy with cross-coupled loads wider than the diodes reads negative and fails.
+     - ``comparator_op``. Passes: gain 9.16, 9.46 and 8.38; a copy with cross-coupled loads wider than the diodes reads negative and fails.
    * - 24
      - Planted slips in the analysis code were missed: abs() dropped from the worst DNL and INL from codes, a garbled line beside valid ones, a spread signal, the coherent-frequency gcd, the percentile method, the bridges' share of mismatch, ``<`` for ``<=``, and a truncated SNDR record read as a low figure.
      - minor
      - Tests for each of those cases.
-     - ``tests/``. Passes: 290 tests, the new cases among them; one of them showed a truncated record read as a low SNDR, which now fails.
+     - ``tests/``. Passes: 352 tests, the new cases among them; one of them showed a truncated record read as a low SNDR, which now fails.
    * - 30
      - The drivers of bits 4, 2 and 0 were sized and labelled for 2 units, while those bits hold 1 unit each.
      - minor
@@ -191,12 +191,12 @@ Review of the repaired front end
      - Rejoin, gate short and well release keyed to ``sample`` let an isolation switch close 0.1 to 0.4 ns before the sampling switch was off, refilling 20 to 65 % of the gates' nonlinear charge.
      - serious
      - The clock sets the order: ``sample`` falls on falling edge 4, and ``rejoin`` from ``sar_logic`` rises on rising edge 5, joining the gates and pulling the switch wells to vss. The gate short opens with ``sample``.
-     - ``model`` drives the switches and the preamplifier from the synthesised logic in its held-sample deck. It prints the time from switch-off and short opening to rejoin (own row ``sampling_rejoin``) and reads each switch's own bulk on the device: its bulk-source voltage at turn-off (``sampling_well_low``, ``sampling_well_high``) and the time from switch-off until the bulk has fallen to a tenth of the held input (``sampling_well_release`` above zero, ``sampling_well_to_vss`` within a cycle). @@R25@@
+     - ``model`` drives the switches and the preamplifier from the synthesised logic in its held-sample deck. It prints the time from switch-off and short opening to rejoin (own row ``sampling_rejoin``) and reads each switch's own bulk on the device: its bulk-source voltage at turn-off (``sampling_well_low``, ``sampling_well_high``) and the time from switch-off until the bulk has fallen to a tenth of the held input (``sampling_well_release`` above zero, ``sampling_well_to_vss`` within a cycle). Passes: rejoin 30.77, 30.80 and 30.85 ns after switch-off at tt, ss_cold and ff_hot, the bulk at a tenth of the input 30.93 to 31.40 ns after it, and the bulk-source voltage at turn-off between -0.047 and -0.005 V. A planted copy whose gates join as the switches open read a bend of 0.131 LSB at tt against 0.138 LSB as built (outside CI), so at tt the half-cycle delay does not lower the bend. That copy stays as a listed miss in the pending list.
    * - 26
      - With the gates off the plates at sampling the input-referred full scale is 1.6 V x Cs/(Cs + Cp) without the preamplifier, and a top-plate step after rejoin reads 3 to 10 % low.
      - serious
      - Full scale from the input side (finding 16); the held gain is a model parameter.
-     - ``dc_slope`` and ``wake_settled`` at every corner; ``full_scale_v`` from ``model``. Passes as finding 16; ``full_scale_v`` is 1.520, 1.531 and 1.509 V.
+     - ``dc_slope`` and ``wake_settled`` at every corner; ``full_scale_v`` from ``model``. Passes as finding 16; ``full_scale_v`` is 1.520, 1.530 and 1.509 V.
    * - 27
      - A bottom-plate track's coupling adds straight to its bit's weight on the top plate, about 1.2 LSB a fF.
      - moderate
@@ -211,7 +211,7 @@ Review of the repaired front end
      - Settling read against vin fails a correct switch, whose constant pedestal is 1.3 to 2.2 mV.
      - minor
      - Compared with the value held by a second switch after a long track of the same input from its own source.
-     - ``bootstrap_settling``. Passes: 0.050, 0.030 and 0.069 mV.
+     - ``bootstrap_settling``. Passes: 0.050, 0.029 and 0.069 mV.
 
 Review of the converter with its model
 --------------------------------------
@@ -233,22 +233,22 @@ two whole conversions at tt read as waveforms.
      - ``sampling_well_release`` printed the same figure as ``sampling_rejoin``, because it was read from ``rejoin`` at the pull-down's gate. The p-well was never read, so a switch with its bulk on vss passed.
      - serious
      - The held-sample deck reads each switch's bulk-source voltage on the device at its turn-off (own rows ``sampling_well_low`` and ``sampling_well_high``, within 0.1 V of the input). ``sampling_well_release`` runs from switch-off until the switch's own bulk has fallen to a tenth of the held input, and ``sampling_well_to_vss`` holds the latest of those within the cycle before the first latch edge. The ``bootstrap`` bench reads the same bulk-source voltage after tracking 1.6 V and 0 V (``bootstrap_well_low``, ``bootstrap_well_high``).
-     - ``model`` and ``bootstrap``. @@R31@@
+     - ``model`` and ``bootstrap``. Passes: bulk-source voltage -0.047 to -0.005 V in ``model`` and -0.036 to -0.013 V in ``bootstrap``, release 30.93 to 31.40 ns after switch-off. The copy with the bulk on vss is now a ``[[fault]]`` caught by ``bootstrap_well_low`` (-1.573 V at tt); on the ``model`` bench at tt it read -1.499 V and a release 32.6 ns before switch-off, so ``sampling_well_low`` and ``sampling_well_release`` fail on it as well (outside CI).
    * - 32
      - ``model_agreement`` compared the transistor DC set with a model built from a 3-input held record and held flat beyond 0.75 V, where four of the eight DC inputs lie.
      - moderate
      - ``dc`` measures an 8-input held record over 0.95 of the assumed 1.52 V full scale, which spans the DC set, and builds its model with the same code as the ``model`` bench.
-     - ``dc``. @@R32@@
+     - ``dc``. Passes: ``model_agreement`` 0 LSB at every corner, the DC line error 0.393 LSB.
    * - 33
      - The model's comparator outputs returned to 0 and 0 after the latch clock fell, while the SR latch holds its decision.
      - minor
      - The model holds each decision until the next latch clock.
-     - ``logic_bench`` and ``model_agreement``. @@R33@@
+     - ``logic_bench`` and ``model_agreement``. Passes: 3262 conversions checked with 0 failures, ``model_agreement`` 0 LSB.
    * - 34
      - The datasheet's DNL, INL and SNDR were those of a matched array.
      - minor
      - ``make mismatch`` converts through the model with the weights of each of the 40 fixed-seed mismatch samples of the extracted array and records the spread. The datasheet labels the matched figures as nominal and gives the spread.
-     - ``make mismatch``, recorded in ``sweep/mismatch.md``. @@R34@@
+     - ``make mismatch``, recorded in ``sweep/mismatch.md``. Done on commit 92d10bb: over the 40 samples, 95th-percentile \|DNL\|max 0.43 LSB on a ramp with noise on (0.37 LSB from the weights alone), \|INL\|max at most 0.51 LSB, SNDR from 59.53 to 60.60 dB against 60.58 dB matched (5th percentile 59.59 dB), no missing code.
    * - 35
      - The review table gave the sampling switch as 1.5 um, and the datasheet gave its on-resistance at full scale and at most 298 ohm.
      - minor
@@ -258,7 +258,7 @@ two whole conversions at tt read as waveforms.
      - ``rejoin`` fell on the edge on which ``sample`` rose, so the gate short and the isolation switches could join the plates, and the well switches could join vin to vss, for a few hundred ps set by gate delays.
      - minor
      - ``rejoin`` falls on the start edge and ``sample`` rises on the following falling edge, so tracking lasts four cycles and both ends of it are ordered by the clock.
-     - ``logic_bench`` checks every conversion's ``sample`` window from half a cycle after the start edge; ``bootstrap_settling`` is read after four cycles of tracking. @@R36@@
+     - ``logic_bench`` checks every conversion's ``sample`` window from half a cycle after the start edge; ``bootstrap_settling`` is read after four cycles of tracking. Passes: 3262 conversions checked; ``bootstrap_settling`` 0.050, 0.029 and 0.069 mV; the bend as under finding 14.
    * - 37
      - ``comparator_noise`` keeps 100 ohm from each input to the common mode, which the floating plates do not have.
      - minor
@@ -268,7 +268,7 @@ two whole conversions at tt read as waveforms.
      - Real conversions bend as the held-sample curve does, and the curve ended at 0.95 of an assumed 1.5 V, short of the measured full scale.
      - minor
      - The held-sample inputs reach 0.96 of an assumed 1.52 V, and the own row ``sampling_curve_span`` holds the curve's smaller end at 0.95 of the full scale that the same bench measures. The bend is measured again once the front end is drawn.
-     - ``model``. @@R38@@
+     - ``model``. Passes: the curve spans 0.960, 0.954 and 0.967 of the measured full scale, and the bend is 0.138, 0.115 and 0.186 LSB at tt, ss_cold and ff_hot.
    * - 44
      - Of 100 single slips planted in ``analysis/``, 26 that survived let a wrong figure or a bad input through.
      - moderate
@@ -296,12 +296,12 @@ Review of the drawn front end and the 11-bit mode plan
      - The 11-bit transistor rows at every corner would add about 105 CPU-minutes to CI.
      - moderate
      - The mode's transistor rows at tt in CI and at ss_cold and ff_hot in a recorded make target.
-     - The CI time. Not built: it comes with the 11-bit mode. @@R40@@
+     - The CI time. Not built: it comes with the 11-bit mode. Today's CI took 2413 s and 305 CPU-minutes on 8 cores, over both the 30-minute aim and the 200 CPU-minutes of the budget (pending ``ci_time``).
    * - 41
      - A tail switched at the mirror's gate would refill 0.7 pF from 7.6 uA at ss_cold in 52 to 65 ns, longer than the 31 ns before the first latch edge.
      - minor
      - The switch sits in the tail's drain (4 um nfet), on from ``rejoin`` on edge 5 until edge 15, so the mirror's gate line stays biased.
-     - Before and after the gating, in Design notes: ``active_power``, ``preamp_settle`` from the off state, the held-sample bend, the DC line error, the offset sigma, ``comparator_noise`` and ``sndr``; the own rows ``first_decision`` and ``first_decision_drive`` at every corner. @@R41@@
+     - Before and after the gating, in Design notes: ``active_power``, ``preamp_settle`` from the off state, the held-sample bend, the DC line error, the offset sigma, ``comparator_noise`` and ``sndr``; the own rows ``first_decision`` and ``first_decision_drive`` at every corner. Passes: analog power 0.130 to 0.107 mW at tt, settling from off 1.15, 1.85 and 1.01 ns, ``first_decision`` correct with 11.7, 12.4 and 10.5 mV of drive at the latch edge.
    * - 42
      - The full scale of 1.509 V at ff_hot already puts Cp past 5 % of Cs, and drawn top-plate wiring costs about 2 mV of full scale a fF.
      - minor

@@ -8,10 +8,8 @@ import json
 import math
 import re
 import shlex
-import subprocess
 import sys
 import time
-import types
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
@@ -87,23 +85,6 @@ def matched_folder(runs):
     return runs / MATCHED_RUN / "spec" / DNL_BENCH / CORNER
 
 
-def run_signoff(name, command, runs):
-    """Runs one signoff command and keeps its output beside the run folder, which signoff empties."""
-    record = {"name": name, "command": shlex.join(command),
-              "started": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
-    began = time.monotonic()
-    with (runs / f"{name}.signoff.log").open("w") as handle:
-        try:
-            done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-            record["exit"] = done.returncode
-        except OSError as error:
-            record["exit"] = None
-            record["error"] = str(error)
-    record["minutes"] = (time.monotonic() - began) / 60
-    (runs / f"{name}.bench.json").write_text(json.dumps(record, indent=1) + "\n")
-    return record
-
-
 def bench_runs(runs, samples, skip_bench):
     records = []
     for name, command in commands(samples).items():
@@ -111,7 +92,7 @@ def bench_runs(runs, samples, skip_bench):
             if skip_bench:
                 record = json.loads((runs / f"{name}.bench.json").read_text())
             else:
-                record = run_signoff(name, command, runs)
+                record = run.run_signoff(command, runs, name=name)
         except (OSError, ValueError) as error:
             record = {"name": name, "command": shlex.join(command), "failed": f"no record of the run: {error}"}
         else:
@@ -274,12 +255,8 @@ def convert_set(label, parameters, ramp_v, sine, runs):
     from model_blocks import convert
 
     sine_inputs, _, cycles, amplitude_v = sine
-    folder = runs / "measure" / label
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.iterdir():
-        if old.is_file():
-            old.unlink()
-    place = types.SimpleNamespace(folder=folder, minutes={})
+    place = run.measure_place(runs, label)
+    folder = place.folder
     try:
         noisy = run.linearity_record(convert(place, "ramp_noise_on", parameters, ramp_v, True, run.SEED))
         quiet = run.linearity_record(convert(place, "ramp_noise_off", parameters, ramp_v, False))

@@ -132,13 +132,28 @@ def netlists(runs, corner):
     return ", ".join(cells)
 
 
+def measure_place(runs, label):
+    """An emptied folder for the conversions of one parameter file, as model_blocks.convert takes it."""
+    folder = runs / "measure" / label
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.iterdir():
+        if old.is_file():
+            old.unlink()
+    return types.SimpleNamespace(folder=folder, minutes={})
+
+
 def run_bench(corner, runs):
     """Runs the model bench through signoff and keeps its output beside the run folder, which signoff empties."""
-    command = bench_command(corner)
-    record = {"corner": corner, "command": shlex.join(command),
+    return run_signoff(bench_command(corner), runs, corner=corner)
+
+
+def run_signoff(command, runs, **label):
+    """Runs one signoff command, keeps its output in runs under the label's value and records how it went."""
+    (name,) = label.values()
+    record = {**label, "command": shlex.join(command),
               "started": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
     began = time.monotonic()
-    log = runs / f"{corner}.signoff.log"
+    log = runs / f"{name}.signoff.log"
     with log.open("w") as handle:
         try:
             done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
@@ -147,7 +162,7 @@ def run_bench(corner, runs):
             record["exit"] = None
             record["error"] = str(error)
     record["minutes"] = (time.monotonic() - began) / 60
-    (runs / f"{corner}.bench.json").write_text(json.dumps(record, indent=1) + "\n")
+    (runs / f"{name}.bench.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
 
 
@@ -179,12 +194,8 @@ def measure(corner, runs, figures, parameters):
     from converter import BenchError
     from model_blocks import convert
 
-    folder = runs / "measure" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.iterdir():
-        if old.is_file():
-            old.unlink()
-    place = types.SimpleNamespace(folder=folder, minutes={})
+    place = measure_place(runs, corner)
+    folder = place.folder
     full_scale_v = figures["full_scale_v"]
     began = time.monotonic()
     result = {"corner": corner, "full_scale_v": full_scale_v, "seed": SEED}

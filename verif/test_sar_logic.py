@@ -92,19 +92,12 @@ class Bench:
             await FallingEdge(self.dut.sample)
             self.sample_window = (rise, now())
 
-    async def watch_rejoin(self):
+    async def watch_window(self, signal, opens, closes, attribute):
         while True:
-            await FallingEdge(self.dut.rejoin)
-            fall = now()
-            await RisingEdge(self.dut.rejoin)
-            self.rejoin_window = (fall, now())
-
-    async def watch_compare(self):
-        while True:
-            await RisingEdge(self.dut.compare)
-            rise = now()
-            await FallingEdge(self.dut.compare)
-            self.compare_window = (rise, now())
+            await opens(signal)
+            opened = now()
+            await closes(signal)
+            setattr(self, attribute, (opened, now()))
 
     async def begin(self):
         dut = self.dut
@@ -115,8 +108,8 @@ class Bench:
         self.run_clock(start_high=False)
         cocotb.start_soon(self.watch_done())
         cocotb.start_soon(self.watch_sample())
-        cocotb.start_soon(self.watch_rejoin())
-        cocotb.start_soon(self.watch_compare())
+        cocotb.start_soon(self.watch_window(self.dut.rejoin, FallingEdge, RisingEdge, "rejoin_window"))
+        cocotb.start_soon(self.watch_window(self.dut.compare, RisingEdge, FallingEdge, "compare_window"))
         await self.falling(3)
         dut.rst_n.value = 1
         await self.falling(2)

@@ -44,81 +44,102 @@ nodes (`make cdac-bridges`, which writes `layout/cdac_bridges.json`).
 ## Results
 
 Every figure in the two tables below comes from one CI run: `.ci/run` on a clean
-clone of main at commit e6b760e on 2026-12-25 (`make check`, 8 cores, wall time
-1622 s against the 30-minute aim, verdicts `SIGNOFF PASS` for `cdac_array` and
-`SIGNOFF OPEN` for `adc`, where everything that failed is on the pending list).
-The array is the extracted netlist of its drawing in every bench; every other
-block is its schematic with estimated wire loads, so "met" below means met on
-those schematics, and the pending list names these rows under its `schematic_`
-keys. The model takes its parameters from block simulations at the same
-corner. Corners: tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one
-corner is judged only there.
+clone of main at commit 0679a8d on 2026-12-25, with the locked limits beside it
+and an empty HOME (`make check`, 8 cores, verdicts `SIGNOFF PASS` for
+`cdac_array` and `SIGNOFF OPEN` for `adc`, where the one failure,
+`bootstrap_junction`, is on the pending list). Its wall time was 2413 s against
+the 30-minute aim, and its user time 305 CPU-minutes against the 200 of the
+budget for a machine with two cores; both are missed and listed under
+`ci_time` in the pending list, with the reasons given below the tables. The
+later commits change documents only. The array is the extracted netlist of its
+drawing in every bench. Every other block is its schematic with estimated wire
+loads, so "met" below means met on those schematics, and the pending list names
+these rows under its `schematic_` keys. The model takes its parameters from
+block simulations at the same corner. Corners: tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is judged
+only there.
 
 Rows of the specification:
 
 | Row | Run | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
 | dnl_yield | `cdac_dnl`, 40 mismatch samples, extracted array | 1.00 | | | at least 0.95 | met |
-| comparator_noise | `comparator_noise`, bias from bias_gen | 0.214 mV | 0.211 mV | 0.242 mV | at most 0.6 mV (stretch 0.4) | met, stretch met |
-| dc_typical | `dc` | 0.417 LSB | | | at most 1 LSB | met |
-| dc_linearity | `dc` | 0.417 LSB | 0.310 LSB | 0.417 LSB | at most 2 LSB | met |
+| comparator_noise | `comparator_noise`, bias from bias_gen; its two 100 ohm input resistors add about 23 uV at tt | 0.213 mV | 0.211 mV | 0.242 mV | at most 0.6 mV (stretch 0.4) | met, stretch met |
+| dc_typical | `dc` | 0.393 LSB | | | at most 1 LSB | met |
+| dc_linearity | `dc` | 0.393 LSB | 0.393 LSB | 0.393 LSB | at most 2 LSB | met |
 | wake | `wake` | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
 | bias_startup | `bias_startup`, loaded by the preamplifier's mirror | 0.245 us | 0.274 us | 0.222 us | at most 1 us | met |
 | powerdown_current | `powerdown` | | | 0.306 uA | at most 2 uA | met |
-| active_power | `power` | 0.130 mW | | | at most 0.8 mW | met |
-| logic_power | `power` | 0.0148 mW | | | reported | reported |
-| sndr | `model`, 499.5 kHz at -1 dBFS, 2048 samples | 60.52 dB | 60.33 dB | 60.21 dB | at least 57 dB (stretch 59 dB) | met, stretch met |
-| model_agreement | `dc`, model with its noise off | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
+| active_power | `power` | 0.107 mW | | | at most 0.8 mW | met |
+| logic_power | `power` | 0.0145 mW | | | reported | reported |
+| sndr | `model`, 499.5 kHz at -1 dBFS, 2048 samples | 60.58 dB | 60.60 dB | 60.22 dB | at least 57 dB (stretch 59 dB) | met, stretch met |
+| model_agreement | `dc`, model with its noise off, from an 8-input held record | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
 | logic_bench, logic_bench_checked | `logic_bench` (cocotb, Icarus) | 0 failures, 3262 checked | | | 0 failures, at least 1000 | met |
 | logic_reset | `logic_reset` (Icarus) | 0 unknown outputs | | | at most 0 | met |
 | flow_route | `flow` (OpenROAD) | 0 violations | | | at most 0 | met |
-| flow_setup, flow_hold | `flow`, slow and fast Liberty, 5 % derate | 3.57 ns, 0.20 ns | | | at least 0 | met |
+| flow_setup, flow_hold | `flow`, slow and fast Liberty, 5 % derate | 3.55 ns, 0.21 ns | | | at least 0 | met |
 
 The project's own rows:
 
 | Row | Run | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
 | dnl_extracted | `cdac_weights` (`signoff/cdac_array.toml`), extracted array, no mismatch | 0.065 LSB | 0.066 LSB | 0.096 LSB | at most 0.2 LSB | met |
-| sampling_linearity | `model`, 15 held inputs | 0.164 LSB | 0.226 LSB | 0.178 LSB | at most 0.25 LSB | met |
-| sampling_well_release | `model` | 30.76 ns | 30.78 ns | 30.82 ns | above zero | met |
-| sampling_rejoin | `model` | 30.76 ns | 30.78 ns | 30.82 ns | above zero | met |
-| full_scale_v (printed) | `model` | 1.520 V | 1.531 V | 1.509 V | 1.52 V floor of the Cp budget | under the floor at ff_hot (pending `full_scale_budget`) |
-| dc_slope | `dc` | 0.9994 | 0.9990 | 0.9994 | 0.995 to 1.005 | met |
+| sampling_linearity | `model`, 15 held inputs | 0.138 LSB | 0.115 LSB | 0.186 LSB | at most 0.25 LSB | met |
+| sampling_curve_span | `model`, held inputs against the measured full scale | 0.960 | 0.954 | 0.967 | at least 0.95 | met |
+| sampling_well_low, sampling_well_high | `model`, switch bulk-source voltage at turn-off, least and most | -0.043 V, -0.007 V | -0.040 V, -0.013 V | -0.047 V, -0.005 V | -0.1 to 0.1 V | met |
+| sampling_well_release | `model`, switch-off to the bulk at a tenth of the input, least | 30.93 ns | 31.01 ns | 30.99 ns | above zero | met |
+| sampling_well_to_vss | `model`, as above, most | 31.31 ns | 31.40 ns | 31.26 ns | at most 62.5 ns | met |
+| sampling_rejoin | `model` | 30.77 ns | 30.80 ns | 30.85 ns | above zero | met |
+| full_scale_v (printed) | `model` | 1.520 V | 1.530 V | 1.509 V | 1.52 V floor of the Cp budget | under the floor at ff_hot (pending `full_scale_budget`) |
+| dc_slope | `dc` | 0.9999 | 0.9999 | 0.9999 | 0.995 to 1.005 | met |
 | wake_settled | `wake` | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
+| wake_fast | `wake`, start 0.25 us after pd falls | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
 | wake_no_stale_done | `wake` | 0 | 0 | 0 | at most 0 | met |
 | power_converting | `power` | 2.00 | | | at least 1.9 | met |
-| comparator_offset | `comparator_offset`, 30 mismatch samples, untrimmed | 4.45 mV sigma | | | at most 30 mV | met |
-| preamp_headroom | `comparator_op` | | 0.097 V | 0.162 V | at least 0.05 V | met |
-| preamp_gain | `comparator_op` | 9.16 | 9.46 | 8.39 | at least 5 | met |
-| preamp_settle | `comparator_op` | 6.09 ns | 11.07 ns | 4.73 ns | at most 25 ns | met |
+| comparator_offset | `comparator_offset`, 30 mismatch samples, untrimmed | 4.27 mV sigma | | | at most 30 mV | met |
+| preamp_headroom | `comparator_op` | | 0.092 V | 0.162 V | at least 0.05 V | met |
+| preamp_gain | `comparator_op` | 9.16 | 9.46 | 8.38 | at least 5 | met |
+| preamp_settle | `comparator_op`, worse of a step and the start from off | 6.15 ns | 11.15 ns | 4.75 ns | at most 25 ns | met |
 | latch_delay | `latch_delay` | | 0.90 ns | | at most 20 ns | met |
 | latch_decision | `latch_delay` | 1 | 1 | 1 | at least 1 | met |
+| first_decision | `first_decision`, 0.5 LSB right after rejoin from the tail's off state | 1 | 1 | 1 | at least 1 | met |
+| first_decision_drive | `first_decision`, preamplifier output at the latch edge | 11.73 mV | 12.36 mV | 10.54 mV | at least 7.25 mV | met |
 | bias_current (and after a fast and a slow supply ramp) | `bias_startup` | 10.3 uA | 7.56 uA | 13.6 uA | 7 to 14 uA | met |
 | bias_release | `bias_startup` | 0.064 us | 0.094 us | 0.051 us | at most 0.5 us | met |
 | bias_powerdown | `bias_startup` | | | 0.0072 uA | at most 0.05 uA | met |
 | bias_power | `bias_startup` | 35.5 uW | | | at most 36 uW | met |
 | bootstrap_ron | `bootstrap_ron` | 269 ohm | 267 ohm | 298 ohm | at most 500 ohm | met |
 | bootstrap_ron_hot_low_supply | `bootstrap_ron` at 1.62 V and 85 C | 383 ohm | 423 ohm | 400 ohm | at most 500 ohm | met |
-| bootstrap_settling | `bootstrap` | 0.050 mV | 0.030 mV | 0.069 mV | at most 0.39 mV | met |
+| bootstrap_settling | `bootstrap`, four cycles of tracking | 0.050 mV | 0.029 mV | 0.069 mV | at most 0.39 mV | met |
 | bootstrap_droop | `bootstrap` | 0.003 mV | 0.002 mV | 0.056 mV | at most 0.39 mV | met |
 | bootstrap_stress | `bootstrap` | 0 V | 0 V | 0 V | at least 0 V | met |
-| bootstrap_stress_peak | `bootstrap` | -0.893 V | -0.915 V | -0.804 V | at least 0 V (stretch) | missed (pending) |
+| bootstrap_well_low, bootstrap_well_high | `bootstrap`, bulk-source voltage at turn-off after 1.6 V and 0 V | -0.034 V, -0.013 V | -0.036 V, -0.016 V | -0.032 V, -0.013 V | -0.1 to 0.1 V | met |
+| bootstrap_stress_peak | `bootstrap` | -0.893 V | -0.914 V | -0.802 V | at least 0 V (stretch) | missed (pending) |
 | bootstrap_junction | `bootstrap` | -0.059 V | -0.047 V | -0.082 V | at least 0 V | missed after three recorded attempts (pending) |
 | driver_settling | `dac_driver` | 2.74 ns | 4.12 ns | 2.07 ns | at most 20 ns | met |
 
-The `model` bench in the same run printed 9.76, 9.73 and 9.71 effective bits, an SFDR of
-75.1, 71.7 and 72.3 dBc and a THD of -75.0, -71.6 and -72.0 dBc (tt, ss_cold, ff_hot). The planted faults (the
-start-up sink's gate, the preamplifier's loads wired as diodes, a unit of the
-drawn array on a neighbouring track, and bit 0 of the data inverted) were each
-caught. Two planted slips on the held sample are not caught by any row and are
-listed in the pending list. Each whole-converter deck printed its time on one
-ngspice thread, with the benches sharing the machine: at ss_cold `dc` took
-22.2 minutes after 3.6 minutes of full-scale measurement, `wake`
-16.6 minutes after 3.7 minutes, and the two held-sample decks of
-`model`, run at once, 22.0 minutes of deck time between them. The crossing corners are
-recorded in `crossings/results.md` and the model's longer sweep in
-`sweep/results.md`. The drawn array is shown in `doc/img/cdac_array.png`.
+The `model` bench in the same run printed 9.77, 9.77 and 9.71 effective bits, an
+SFDR of 76.5, 77.7 and 72.2 dBc and a THD of -76.3, -77.3 and -71.9 dBc (tt,
+ss_cold, ff_hot). The planted faults (the start-up sink's gate, the
+preamplifier's loads wired as diodes, the sampling switch's bulk on vss, a unit
+of the drawn array on a neighbouring track, and bit 0 of the data inverted)
+were each caught. One planted slip on the held sample, the preamplifier's gates
+joined as the switches open, is not caught by any row and is listed in the
+pending list.
+
+Each whole-converter deck printed its time on one ngspice thread, with every
+bench of the run sharing the machine's 8 cores. At ss_cold `dc` took 28.8
+minutes after 18.2 minutes of held-sample decks (two at once), `wake` 21.9
+minutes after 7.7 minutes of full-scale measurement, and `model` 31.2 minutes
+of deck time in all. Under that load the decks ran about twice as slowly as
+alone: the three-input full-scale deck of `wake` at tt took 7.1 minutes in the
+run and 3.7 minutes on the otherwise idle machine afterwards, where the same
+deck of commit 312fbfa took 3.7 minutes too. @@CI2@@
+
+The crossing corners are recorded in `crossings/results.md`, from the design
+before the preamplifier's tail was gated, the model's longer sweep in
+`sweep/results.md` and the model over the array's mismatch set in
+`sweep/mismatch.md`. The drawn array is shown in `doc/img/cdac_array.png`.
 
 ## Ports
 
@@ -153,7 +174,7 @@ electrical figures.
 | `model/` | the real-number model `sar_adc_model.sv` and the harness that converts a file of inputs through it and `sar_logic` |
 | `signoff/` | the sign-off configurations (`adc.toml`, and `cdac_array.toml` for the drawn array), the locked limits and the pending list |
 | `crossings/` | the crossing corners run outside CI, and their recorded results |
-| `sweep/` | the model's longer sweep run outside CI, and its recorded results |
+| `sweep/` | the model's longer sweep and the model over the array's mismatch set, run outside CI, and their recorded results |
 | `flow/` | the OpenROAD flow of `sar_logic`: settings, constraints and the script that prints route violations and slack |
 | `tests/` | Python tests, their cases and the planted faults |
 | `verif/` | the cocotb bench of the logic around the model, and the Icarus reset test |
