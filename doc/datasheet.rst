@@ -15,7 +15,7 @@ real-number model, from the schematic or from the extracted array. The array is
 the extracted netlist of its drawing in every simulation. The other analog
 blocks are schematics with estimated wire loads, and the model takes its
 parameters from simulations of those blocks at the same corner. The figures come
-from the CI run of commit 0679a8d (``make check`` on a clean clone), unless a
+from the CI run of commit eb2b0d3 (``make check`` on a clean clone), unless a
 table says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C)
 and ff_hot (fast, 1.98 V, 85 C).
 

@@ -546,8 +546,9 @@ half a cycle later, so both ends of tracking are ordered by the clock and
 tracking lasts four cycles. The two changes went in together, and the figures
 below compare the design before them (the CI run of commit e6b760e, whose
 design is that of commit 312fbfa, and ``power`` at ss_cold and ff_hot on a
-clean clone of 312fbfa) with the design after them (the CI run of commit 0679a8d, and ``power``
-at ss_cold and ff_hot on the same circuits).
+clean clone of 312fbfa) with the design after them (the CI runs of commits 0679a8d and eb2b0d3,
+equal figure for figure, and ``power`` at ss_cold and ff_hot on the same
+circuits).
 
 .. list-table::
    :header-rows: 1
@@ -607,7 +608,8 @@ preamplifier's headroom at ss_cold fell from 0.097 to 0.092 V for the same
 reason. The DC codes are the same at every corner after the change, so the
 line error is one figure. The bend at ss_cold halved, from both changes
 together, and the offset's trip point of the nominal comparator read from the
-off state stays within 0.05 mV of zero.
+off state stays within 0.05 mV of zero. ``make crossings`` was not run again
+after the change, so ``crossings/results.md`` still holds the earlier design.
 
 Outputs above the supply with the tail off
    With the tail switched off and nothing else on the preamplifier's outputs,
@@ -669,7 +671,12 @@ Faster wake
    corner in the CI run of commit 0679a8d (``wake_fast`` 0 LSB), with the bias
    generator's release at 0.05 to 0.09 us, so no further attempt was needed.
    The row holds the code to 2 LSB, and a mid-code input leaves half an LSB
-   either side, so a wake error under about 0.5 LSB does not show in it.
+   either side, so a wake error under about 0.5 LSB does not show in it. On a
+   copy with the bias generator's start-up sink on the wrong gate
+   (``tests/faults/startup_sink_gate.patch``), whose generator does not start
+   after ``pd`` falls, ``wake`` at tt read a fast-wake error of 224 LSB and a
+   wake error of 737 LSB (``signoff sim signoff/adc.toml wake --corner tt`` on
+   the patched copy, 2026-12-25).
 
 CI time-outs under load
    A clean clone of commit 312fbfa, run through ``.ci/run`` while other
@@ -678,3 +685,24 @@ CI time-outs under load
    gives a command bench. The whole-converter benches now have 90 minutes, so
    that a machine with two cores, which runs two benches at once and so
    several decks a core, still finishes them.
+
+CI time over the aim and the CPU budget
+   The CI run of commit 0679a8d on 8 cores took 2413 s of wall time and 305
+   CPU-minutes of user time, over the 30-minute aim and the 200 CPU-minutes
+   that a machine with two cores can give it. Against commit 312fbfa (156
+   CPU-minutes in the run that last measured it) the simulated work changed
+   little: the ``wake`` deck lost 2.03 us of its 9.06 us (supply ramp,
+   power-down and the second wake case shortened), while the held-sample record
+   of ``dc`` grew from three inputs to eight so that ``model_agreement`` sees a
+   model built like the one behind ``sndr``, which adds 39 cycles of the
+   converter at each corner. Most of the rise is the machine. The three-input
+   full-scale deck of ``wake`` at tt took 7.1 minutes inside that run and 3.7
+   minutes on the otherwise idle machine afterwards, where the same deck of
+   commit 312fbfa also took 3.7 minutes, so with every core busy each deck ran
+   and was charged about twice its own time. The same code held to 4 cores
+   (commit eb2b0d3, every figure equal) took 3767 s and 246 CPU-minutes. At that
+   rate a machine with two cores would need about 125 minutes, past the 120
+   after which a run does not land, so the CI time stays listed with these
+   figures. The next cuts
+   are in the held-sample decks, which cost about a fifth more a cycle than the
+   conversions.

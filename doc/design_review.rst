@@ -5,7 +5,7 @@ The plan was reviewed before design work; that review worked concrete cases
 from the kit's models and Liberty, without simulation. A second review of the
 plan and the specification followed, also without simulation. Every finding is listed
 below with the fix that went into the design and the run that covers it. The
-status column gives the result of that run in the CI run of commit 0679a8d on 2026-12-25 (a clean clone, ``make check``), whose figures the project overview gives under
+status column gives the result of that run in the CI run of commit eb2b0d3 on 2026-12-25 (a clean clone, ``make check``, every figure equal to the run of commit 0679a8d), whose figures the project overview gives under
 Results. A run that is not built yet says so.
 
 First review
@@ -296,7 +296,7 @@ Review of the drawn front end and the 11-bit mode plan
      - The 11-bit transistor rows at every corner would add about 105 CPU-minutes to CI.
      - moderate
      - The mode's transistor rows at tt in CI and at ss_cold and ff_hot in a recorded make target.
-     - The CI time. Not built: it comes with the 11-bit mode. Today's CI took 2413 s and 305 CPU-minutes on 8 cores, over both the 30-minute aim and the 200 CPU-minutes of the budget (pending ``ci_time``).
+     - The CI time. Not built: it comes with the 11-bit mode. The CI of this design took 2413 s and 305 CPU-minutes on 8 cores, and 3767 s and 246 CPU-minutes held to 4 cores, over both the 30-minute aim and the 200 CPU-minutes of the budget (pending ``ci_time``).
    * - 41
      - A tail switched at the mirror's gate would refill 0.7 pF from 7.6 uA at ss_cold in 52 to 65 ns, longer than the 31 ns before the first latch edge.
      - minor

@@ -43,21 +43,24 @@ nodes (`make cdac-bridges`, which writes `layout/cdac_bridges.json`).
 
 ## Results
 
-Every figure in the two tables below comes from one CI run: `.ci/run` on a clean
-clone of main at commit 0679a8d on 2026-12-25, with the locked limits beside it
-and an empty HOME (`make check`, 8 cores, verdicts `SIGNOFF PASS` for
-`cdac_array` and `SIGNOFF OPEN` for `adc`, where the one failure,
-`bootstrap_junction`, is on the pending list). Its wall time was 2413 s against
-the 30-minute aim, and its user time 305 CPU-minutes against the 200 of the
-budget for a machine with two cores; both are missed and listed under
-`ci_time` in the pending list, with the reasons given below the tables. The
-later commits change documents only. The array is the extracted netlist of its
-drawing in every bench. Every other block is its schematic with estimated wire
-loads, so "met" below means met on those schematics, and the pending list names
-these rows under its `schematic_` keys. The model takes its parameters from
-block simulations at the same corner. Corners: tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is judged
-only there.
+Every figure in the two tables below comes from the CI run of commit eb2b0d3 on
+2026-12-25: `.ci/run` on a clean clone of main with the locked limits beside it
+and an empty HOME, held to 4 of the machine's 8 cores (`make check`, verdicts
+`SIGNOFF PASS` for `cdac_array` and `SIGNOFF OPEN` for `adc`, where the one
+failure, `bootstrap_junction`, is on the pending list). The later commits
+change documents and the pending list only. A run of commit 0679a8d on all 8
+cores, whose circuits and benches are the same, gave every figure of the
+tables equal. The 8-core run took 2413 s of wall time and 305 CPU-minutes of
+user time, and the 4-core run 3767 s and 246 CPU-minutes, so the 30-minute aim
+and the 200 CPU-minutes of the budget for a machine with two cores are both
+missed. They are listed under `ci_time` in the pending list, with the reasons
+given below the tables. The array is the extracted netlist of its drawing in
+every bench. Every other block is its schematic with estimated wire loads, so
+"met" below means met on those schematics, and the pending list names these
+rows under its `schematic_` keys. The model takes its parameters from block
+simulations at the same corner. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is judged only
+there.
 
 Rows of the specification:
 
@@ -127,14 +130,20 @@ were each caught. One planted slip on the held sample, the preamplifier's gates
 joined as the switches open, is not caught by any row and is listed in the
 pending list.
 
-Each whole-converter deck printed its time on one ngspice thread, with every
-bench of the run sharing the machine's 8 cores. At ss_cold `dc` took 28.8
-minutes after 18.2 minutes of held-sample decks (two at once), `wake` 21.9
-minutes after 7.7 minutes of full-scale measurement, and `model` 31.2 minutes
-of deck time in all. Under that load the decks ran about twice as slowly as
-alone: the three-input full-scale deck of `wake` at tt took 7.1 minutes in the
-run and 3.7 minutes on the otherwise idle machine afterwards, where the same
-deck of commit 312fbfa took 3.7 minutes too. @@CI2@@
+Each whole-converter deck printed its time on one ngspice thread. In the 8-core
+run, with every bench sharing the machine, `dc` at ss_cold took 28.8 minutes
+after 18.2 minutes of held-sample decks (two at once), `wake` 21.9 minutes
+after 7.7 minutes of full-scale measurement, and `model` 31.2 minutes of deck
+time in all. In the 4-core run the same `dc` deck took 21.9 minutes after 12.6
+minutes, and `wake` 13.9 minutes after 4.0 minutes. The decks run about twice
+as slowly with every core busy as alone: the three-input full-scale deck of
+`wake` at tt took 7.1 minutes in the 8-core run and 3.7 minutes on the
+otherwise idle machine afterwards, where the same deck of commit 312fbfa took
+3.7 minutes too. The simulated work is close to that of commit 312fbfa, whose
+CI was measured at 156 CPU-minutes in an earlier session: the `wake` deck is
+2.03 us shorter, and the held-sample record of `dc` has eight inputs in place
+of three, so that `model_agreement` compares with a model built like the one
+behind `sndr`.
 
 The crossing corners are recorded in `crossings/results.md`, from the design
 before the preamplifier's tail was gated, the model's longer sweep in
