@@ -157,10 +157,11 @@ Settling reference with a drooped gate
    A reference that tracked for 1.28 us against the 0.28 us of the switch
    under test read 1.22 mV of settling error at ff_hot, because its boosted
    gate droops about 70 mV/us and the pedestal follows the gate. The plates
-   had settled. The reference now tracks for 4.5 cycles to the new level
-   first, then takes the same 4.5-cycle track as the switch under test, and
-   the error is 0.069 mV at ff_hot (``signoff sim signoff/adc.toml bootstrap
-   --corner ff_hot``, 2026-12-25).
+   had settled. The reference then tracked for 4.5 cycles to the new level
+   first, then took the same 4.5-cycle track as the switch under test, and
+   the error was 0.069 mV at ff_hot (``signoff sim signoff/adc.toml bootstrap
+   --corner ff_hot``, 2026-12-25). Both tracks are four cycles since tracking
+   starts half a cycle after ``rejoin`` falls, with the same 0.069 mV.
 
 Bootstrap bench stalled at -40 C
    At every -40 C corner, the locked ss_cold among them, the bootstrap bench
