@@ -104,9 +104,6 @@ let unsettled = time * (abs(diff - settled_off_v) gt $gain_s * 0.78125e-3)
 let settle_off_ns = (vecmax(unsettled) - 36.25n) * 1e9
 let settle_ns = max($settle_step_s, settle_off_ns)
 print settled_off_v settle_off_ns settle_ns
-alter vsample pwl = [ 0 0 1 0 ]
-alter vrejoin pwl = [ 0 $supply_s 1 $supply_s ]
-alter vcompare pwl = [ 0 $supply_s 1 $supply_s ]
 
 * equalizer with the input 0.8 V apart, gates off the plates and the tail off as while tracking
 alter vsample pwl = [ 0 $supply_s 1 $supply_s ]

@@ -630,6 +630,12 @@ First decision read in a nominal deck
    the input (own row ``first_decision_drive``, 7.25 mV): 12.36 mV at ss_cold
    as built, 1.8e-9 mV on the copy without the tail (``signoff sim
    signoff/adc.toml first_decision --corner ss_cold``, both on 2026-12-25).
+   A copy whose tail switch is 0.42/4 um in place of 4/0.15 um fails
+   ``preamp_headroom`` (-0.054 V) and ``preamp_settle`` (30.6 ns) at ss_cold
+   but passes ``first_decision_drive`` (11.0 mV), so the drive row sees a tail
+   that never turns on, not a starved one. ``sampling_curve_span`` was not run
+   on a broken copy: with the former inputs, 0.95 of 1.5 V, it would read
+   0.931 at ss_cold by arithmetic.
 
 Well release read as a fraction of the input
    The first release measure on the switch's own bulk took the time at which

@@ -48,7 +48,9 @@ Every figure in the two tables below comes from the CI run of commit eb2b0d3 on
 and an empty HOME, held to 4 of the machine's 8 cores (`make check`, verdicts
 `SIGNOFF PASS` for `cdac_array` and `SIGNOFF OPEN` for `adc`, where the one
 failure, `bootstrap_junction`, is on the pending list). The later commits
-change documents and the pending list only. A run of commit 0679a8d on all 8
+change documents and the pending list, and drop three repeated lines from the
+`comparator_op` deck, whose figures at tt and ss_cold were equal after it
+(`signoff sim`). A run of commit 0679a8d on all 8
 cores, whose circuits and benches are the same, gave every figure of the
 tables equal. The 8-core run took 2413 s of wall time and 305 CPU-minutes of
 user time, and the 4-core run 3767 s and 246 CPU-minutes, so the 30-minute aim
