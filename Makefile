@@ -3,7 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 TT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LEAVES := bootstrap_switch cdac_array dac_driver preamp strongarm_latch bias_gen
-NETLISTS := $(LEAVES:%=build/netlists/%.spice) build/netlists/sar_logic.spice
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+NETLISTS := $(LEAVES:%=build/netlists/%.spice) build/netlists/sar_logic.spice build/netlists/sar_logic_cosim.spice \
+	build/cosim/sar_logic_core.vvp
 
 .PHONY: all netlists test search check-generated signoff typical check clean
 
@@ -39,6 +41,18 @@ build/synth/sar_logic.json: rtl/sar_logic.sv synth/sar_logic.ys build/synth/tt.l
 build/netlists/sar_logic.spice: build/synth/sar_logic.json scripts/logic_netlist.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/logic_netlist.py $< $(KIT_CELLS) sar_logic $@
+
+# the same gate netlist for d_cosim, cut at the flip-flops' outputs. The flip-flops' unit delay keeps
+# Icarus free of races between registers on one edge and is short against the kit cells' own
+build/cosim/sar_logic_core.v build/netlists/sar_logic_cosim.spice &: build/synth/sar_logic.json scripts/logic_cosim.py \
+		scripts/logic_netlist.py
+	@mkdir -p build/cosim build/netlists
+	$(PYTHON) scripts/logic_cosim.py $< $(KIT_CELLS) sar_logic build/cosim/sar_logic_core.v \
+		build/netlists/sar_logic_cosim.spice build/cosim/sar_logic_core.vvp
+
+build/cosim/sar_logic_core.vvp: build/cosim/sar_logic_core.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s sar_logic_core -o $@ $< \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # the arrangement and the array's schematic must be what their generators give
 check-generated: search xschem/cdac_array.sch

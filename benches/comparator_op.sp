@@ -105,17 +105,10 @@ let settle_off_ns = (vecmax(unsettled) - 36.25n) * 1e9
 let settle_ns = max($settle_step_s, settle_off_ns)
 print settled_off_v settle_off_ns settle_ns
 
-* equalizer with the input 0.8 V apart, gates off the plates and the tail off as while tracking
-alter vsample pwl = [ 0 $supply_s 1 $supply_s ]
-alter vrejoin pwl = [ 0 0 1 0 ]
-alter vcompare pwl = [ 0 0 1 0 ]
-op
-let equalized_mv = (v(xcomp.mid_p) - v(xcomp.mid_n)) * 1e3
-print equalized_mv
-
 * power-down current, from a transient
 alter vsample pwl = [ 0 0 1 0 ]
 alter vrejoin pwl = [ 0 $supply_s 1 $supply_s ]
+alter vcompare pwl = [ 0 0 1 0 ]
 alter vpd dc = $supply_s
 save vsupply#branch
 tran 100p 400n

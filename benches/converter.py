@@ -22,8 +22,19 @@ EDGE = 1e-9
 BITS = 10
 CYCLES_PER_CONVERSION = 16
 LEVELS = [ROOT / "spice/comparator.spice", ROOT / "spice/sar_adc.spice"]
+COSIM_LOGIC = ROOT / "build/netlists/sar_logic_cosim.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# the logic's views: the synthesised netlist of kit cells, or the same gate netlist co-simulated in Icarus
+TRANSISTORS = "transistors"
+COSIM = "cosim"
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"no such vector|unable to open|too (few|many) parameters|failed!", re.I | re.M)
+
+
+# Icarus cannot step back when ngspice rejects a time step, so an input that arrives inside a rejected step
+# reaches the logic late, and the shim says so. Up to LATE_INPUT_S of lateness is accepted
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$", re.M)
+LATE_INPUT_S = 0.1e-9
 
 
 class BenchError(RuntimeError):
@@ -40,6 +51,7 @@ class Corner:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.minutes = {}
+            self.late_input_s = {}
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
@@ -50,17 +62,60 @@ def without_includes(path):
                      if not re.match(r"\s*\.include\b", line, re.I) and line.strip().lower() != ".end")
 
 
-def simulate(corner, name, body, names):
+def kit_cells(corner, body):
+    """The kit's standard cells that a deck instantiates and the netlist does not define."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.I | re.M))
+    wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", body, re.M)) - defined)
+    if not wanted:
+        return ""
+    try:
+        library = KIT_CELLS.read_text()
+    except OSError as error:
+        raise BenchError(f"kit cells: {error}") from None
+    texts = []
+    for cell in wanted:
+        found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b.*?$", library, re.M | re.S)
+        if not found:
+            raise BenchError(f"kit cells: {cell} is not in {KIT_CELLS}")
+        texts.append(found[0])
+    return "\n".join(texts)
+
+
+def with_logic(corner, text, logic):
+    """The deck's text with every instance of sar_logic in the chosen view."""
+    if logic == TRANSISTORS:
+        return text
+    if logic != COSIM:
+        raise BenchError(f"unknown view of the logic: {logic}")
+    try:
+        wrapper = COSIM_LOGIC.read_text()
+    except OSError as error:
+        raise BenchError(f"co-simulated logic: {error}; run make netlists") from None
+    text, count = re.subn(r"^([^.*].*\s)sar_logic\s*$", r"\1sar_logic_cosim", text, flags=re.M)
+    if count == 0:
+        raise BenchError("no instance of sar_logic to co-simulate")
+    return f"{wrapper}\n{kit_cells(corner, wrapper)}\n{text}"
+
+
+def simulate(corner, name, body, names, logic=TRANSISTORS):
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     levels = "\n".join(without_includes(path) for path in LEVELS)
+    circuit = with_logic(corner, f"{levels}\n{body}", logic)
     deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
-                    f"{levels}\n{body}\n.end\n")
+                    f"{circuit}\n.end\n")
     began = time.monotonic()
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=corner.folder)
     log.write_text(done.stdout + done.stderr)
     corner.minutes[name] = (time.monotonic() - began) / 60
-    if done.returncode != 0 or (found := ERROR.search(done.stdout + done.stderr)):
+    output = done.stdout + done.stderr
+    lateness = [float(ahead) - float(target) for ahead, target in REVERSAL.findall(output)]
+    corner.late_input_s[name] = max(lateness, default=0.0)
+    if lateness and max(lateness) > LATE_INPUT_S:
+        raise BenchError(f"an input reached the co-simulated logic {max(lateness) * 1e9:.3g} ns late in {name}; "
+                         f"see {log}")
+    output = REVERSAL.sub("", output)
+    if done.returncode != 0 or (found := ERROR.search(output)):
         problem = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed in {name} ({problem}); see {log}")
     # a max or find measure appends the time at which it was taken
@@ -96,7 +151,7 @@ def clock(end, stops=()):
 
 
 def converter_deck(corner, end, inputs, starts, clock_points, reset=1 * PERIOD, power_down=((0.0, 0),),
-                   supply_ramp=None, reads=()):
+                   supply_ramp=None, reads=(), saves=(), measures=(), input_sources=None):
     """The macro with every pin driven through a real source impedance.
 
     inputs is a list of (time, differential volts); starts the rising edges at
@@ -116,7 +171,8 @@ def converter_deck(corner, end, inputs, starts, clock_points, reset=1 * PERIOD, 
         supplies = [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", f"vref_src vref_src 0 {corner.vref}"]
         analysis = f".tran 0.5n {end:.6g} 0 0.5n"
     measures = [f"meas tran r{index}b{bit} find v(d{bit}) at={time:.6g}"
-                for index, time in enumerate(reads) for bit in range(BITS)]
+                for index, time in enumerate(reads) for bit in range(BITS)] + list(measures)
+    sources = input_sources or (f"vinp_src vinp_src 0 {pwl(positive)}", f"vinn_src vinn_src 0 {pwl(negative)}")
     data = " ".join(f"d{bit}" for bit in range(BITS - 1, -1, -1))
     loads = "\n".join(f"cload{bit} d{bit} 0 5f" for bit in range(BITS))
     return f"""
@@ -125,8 +181,7 @@ def converter_deck(corner, end, inputs, starts, clock_points, reset=1 * PERIOD, 
 rref vref_src vref 20
 
 * input through 100 ohm a side
-vinp_src vinp_src 0 {pwl(positive)}
-vinn_src vinn_src 0 {pwl(negative)}
+{chr(10).join(sources)}
 rinp vinp_src vinp 100
 rinn vinn_src vinn 100
 
@@ -150,7 +205,7 @@ cdone done 0 5f
 * in one step and decided against 0.85 V at its inputs
 .option klu rshunt=1e12 method=gear trtol=1
 {analysis}
-.save {" ".join(f"v(d{bit})" for bit in range(BITS))} v(done)
+.save {" ".join(f"v(d{bit})" for bit in range(BITS))} v(done) {" ".join(saves)}
 
 .control
 set num_threads=1
@@ -160,10 +215,10 @@ run
 """
 
 
-def codes_at(corner, name, deck, reads, extra=()):
+def codes_at(corner, name, deck, reads, extra=(), logic=COSIM):
     """The codes read at each time, and the values of the extra measures."""
     names = [f"r{index}b{bit}" for index in range(len(reads)) for bit in range(BITS)]
-    levels = simulate(corner, name, deck, names + list(extra))
+    levels = simulate(corner, name, deck, names + list(extra), logic)
     return codes_from_levels(levels, len(reads), corner.vdd), {key: levels[key] for key in extra}
 
 

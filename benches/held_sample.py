@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from converter import BITS, PERIOD, BenchError, clock, pwl, simulate
+from converter import BITS, COSIM, PERIOD, BenchError, clock, pwl, simulate
 from analysis.held_sample import HeldSampleError, balance_code, fit, trial_words
 
 CYCLES_PER_INPUT = 7
@@ -145,7 +145,7 @@ let top_diff = v(top_p) - v(top_n)
 """
 
 
-def measure(corner, name, inputs_v, full_scale_v=FULL_SCALE_GUESS_V, timing=False, parts=1):
+def measure(corner, name, inputs_v, full_scale_v=FULL_SCALE_GUESS_V, timing=False, parts=1, logic=COSIM):
     """Balance code of every input, the line through them, and with timing the event times of each.
 
     With parts above 1 the inputs are split into that many decks, run at once on one thread each.
@@ -164,7 +164,7 @@ def measure(corner, name, inputs_v, full_scale_v=FULL_SCALE_GUESS_V, timing=Fals
         label = name if parts == 1 else f"{name}_{part}"
         local = [f"{kind}{index}" for index in range(len(indices)) for kind in kinds]
         text = deck(corner, [inputs_v[index] for index in indices], [words[index] for index in indices], timing)
-        found = simulate(corner, label, text, local)
+        found = simulate(corner, label, text, local, logic)
         return {f"{kind}{index}": found[f"{kind}{position}"]
                 for position, index in enumerate(indices) for kind in kinds}
 
@@ -181,11 +181,11 @@ def measure(corner, name, inputs_v, full_scale_v=FULL_SCALE_GUESS_V, timing=Fals
     return line, words, values
 
 
-def full_scale(corner, name="held_sample"):
+def full_scale(corner, name="held_sample", logic=COSIM):
     """Full scale from three inputs, for benches that place their inputs from it.
 
     The inputs stay within half the full scale, so that a guess 8 % off still leaves each balance within
     the trial codes' reach.
     """
-    line, _, _ = measure(corner, name, FULL_SCALE_INPUTS_V)
+    line, _, _ = measure(corner, name, FULL_SCALE_INPUTS_V, logic=logic)
     return line.full_scale_v

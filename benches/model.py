@@ -1,5 +1,6 @@
 """model: block simulations at the corner, then sar_logic and the real-number model on a near-Nyquist sine."""
 
+import os
 import sys
 
 import numpy as np
@@ -7,6 +8,7 @@ import numpy as np
 from converter import BenchError, Corner
 from held_sample import FULL_SCALE_GUESS_V
 from model_blocks import convert, held_record, ktc_noise_v, parameters, sine
+from sine import convert_sine, figures
 from analysis.held_sample import HeldSampleError, fit
 from analysis.model_parameters import ParameterError, balance_from_held
 from analysis.spectrum import analyse_distortion, analyse_sine, coherent_frequency, enob
@@ -21,6 +23,9 @@ SAMPLES = 2048
 RATE = 1e6
 LEVEL_DBFS = -1.0
 SEED = 1
+# the same sine on transistors; a longer record is a make target that sets SAR_SINE_CONVERSIONS
+TRANSISTOR_SAMPLES = int(os.environ.get("SAR_SINE_CONVERSIONS", "64"))
+TRANSISTOR_DECKS = int(os.environ.get("SAR_SINE_DECKS", "4"))
 
 
 def main():
@@ -63,6 +68,12 @@ def main():
     except ValueError as error:
         raise BenchError(f"spectrum: {error}") from None
 
+    record = convert_sine(corner, parameter_path, line.full_scale_v, TRANSISTOR_SAMPLES, TRANSISTOR_DECKS)
+    np.savetxt(corner.folder / "sine_transistors.txt",
+               np.column_stack([record.instants_s, record.inputs_v, record.codes, record.model_codes]),
+               fmt=["%.12g", "%.9g", "%d", "%d"], header="instant_s input_v transistor_code model_code")
+    transistor = figures(record)
+
     print(f"full_scale_v = {line.full_scale_v:.6g}")
     print(f"bend_lsb = {line.bend_lsb:.6g}")
     print(f"offset_lsb = {line.offset_codes - 512:.6g}")
@@ -91,6 +102,8 @@ def main():
     print(f"sfdr_db = {distortion.sfdr_db:.6g}")
     print(f"thd_db = {distortion.thd_db:.6g}")
     print(f"sndr_noise_off_db = {noiseless.sndr_db:.6g}")
+    for key, value in transistor.items():
+        print(f"{key} = {value:.6g}")
     print(f"deck_minutes = {sum(corner.minutes.values()):.3g}")
 
 

@@ -2,40 +2,18 @@
 
 import math
 import os
-import re
 import subprocess
 import time
-from pathlib import Path
 
 import numpy as np
 
-from converter import BITS, ROOT, BenchError, simulate, without_includes
+from converter import BITS, ROOT, BenchError, kit_cells, simulate, without_includes
 from held_sample import FULL_SCALE_GUESS_V, MID_P, measure
 from analysis import model_parameters
 from analysis.model_parameters import HeldRecord, ParameterError
 
 MODEL_SOURCES = [ROOT / "model/converter_tb.sv", ROOT / "model/sar_adc_model.sv", ROOT / "rtl/sar_logic.sv"]
 CAPACITANCE_FREQUENCY = 1e6
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def kit_cells(corner, body):
-    """The kit's standard cells that a deck loads its outputs with and the netlist does not define."""
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.I | re.M))
-    wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", body, re.M)) - defined)
-    if not wanted:
-        return ""
-    try:
-        library = KIT_CELLS.read_text()
-    except OSError as error:
-        raise BenchError(f"kit cells: {error}") from None
-    texts = []
-    for name in wanted:
-        found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", library, re.M | re.S)
-        if not found:
-            raise BenchError(f"kit cells: {name} is not in {KIT_CELLS}")
-        texts.append(found[0])
-    return "\n".join(texts)
 
 
 def deck_body(corner, path):

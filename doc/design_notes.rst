@@ -508,6 +508,11 @@ Planted faults on the held sample
    tt, limit 5). It raises ``comparator_noise`` from 0.214 to 0.409 mV at tt,
    which the model takes, and the ``model`` bench on the patched copy gave
    59.87 dB against 60.52 dB.
+   With the logic co-simulated, the gates joined as the switches open gave
+   0.113 LSB of bend, 60.69 dB from the model and 60.06 dB from the 64
+   transistor conversions, against 0.139 LSB, 60.58 dB and 59.69 dB as built
+   (same command on the patched copy, 2026-12-25), so it is still a listed
+   miss.
 
 New benches on broken copies
    Each new figure was read once on a copy with a slip in it, outside CI.
@@ -713,3 +718,169 @@ CI time over the aim and the CPU budget
    figures. The next cuts
    are in the held-sample decks, which cost about a fifth more a cycle than the
    conversions.
+
+Logic co-simulated in the whole-converter benches
+-------------------------------------------------
+
+The whole-converter benches that convert many times (``dc``, ``wake``, the
+held record of ``model`` and its transistor sine) now run the synthesised gate
+netlist of ``sar_logic`` in Icarus through ngspice's ``d_cosim``, compiled
+with the kit's Verilog cell models. ``scripts/logic_cosim.py`` cuts the
+netlist at the flip-flops' outputs. The 13 cells between a flip-flop output or
+``clk`` and a port that an analog block sees (the ten inverters that make
+``dac_p``, the inverter of ``sample_b``, and the inverter and nor2 that make
+``latch_clk``) stay kit cells of transistors on ``vddd``. Each of the 13
+flip-flops that feed them reaches them through a kit inverter of its own
+drive, driven by a bridge from the inverted flip-flop output, and the two
+cells that take ``cmp_p`` and ``cmp_n`` are transistors with their outputs
+bridged back in. The other 127 cells are co-simulated. ``power`` and the
+transistor view of the new ``agreement`` bench keep the netlist of 138 kit
+cells, and one argument of the shared deck code picks the view.
+
+Every bridge into the logic has one threshold at half of ``vddd`` and 1 ps of
+delay, every bridge out switches between 0 and ``vddd`` in 0.1 ns, and the
+flip-flops' unit delay is 0.1 ns, which keeps Icarus free of races between
+registers on one edge. With these the events of the two views agree within
+0.38 ns at every corner (``agreement``), against 2.8 ns with the bridges' and
+cells' 1 ns defaults.
+
+The figures below compare the CI run of commit eb2b0d3, with the logic as kit
+cells in every bench, with ``signoff sim`` of each bench at each corner on the
+co-simulated design (2026-12-25). The deck times at ss_cold were taken with
+other simulations on the machine in both cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Bench
+     - tt, before / after
+     - ss_cold, before / after
+     - ff_hot, before / after
+   * - Full scale (V)
+     - ``model``
+     - 1.520 / 1.520
+     - 1.530 / 1.530
+     - 1.509 / 1.509
+   * - Held-sample bend (LSB)
+     - ``model``
+     - 0.138 / 0.139
+     - 0.115 / 0.112
+     - 0.186 / 0.180
+   * - Curve span
+     - ``model``
+     - 0.960 / 0.960
+     - 0.954 / 0.954
+     - 0.967 / 0.967
+   * - Well at turn-off, least and most (V)
+     - ``model``
+     - -0.043, -0.007 / -0.043, -0.007
+     - -0.040, -0.013 / -0.041, -0.012
+     - -0.047, -0.005 / -0.047, -0.005
+   * - Well release, least and most (ns)
+     - ``model``
+     - 30.93, 31.31 / 30.92, 31.37
+     - 31.01, 31.40 / 31.00, 31.51
+     - 30.99, 31.26 / 31.00, 31.32
+   * - Rejoin after switch-off (ns)
+     - ``model``
+     - 30.77 / 30.79
+     - 30.80 / 30.82
+     - 30.85 / 30.87
+   * - SNDR, model (dB)
+     - ``model``
+     - 60.58 / 60.58
+     - 60.60 / 60.62
+     - 60.22 / 60.24
+   * - DC line error (LSB)
+     - ``dc``
+     - 0.393 / 0.393
+     - 0.393 / 0.393
+     - 0.393 / 0.393
+   * - Model agreement (LSB)
+     - ``dc``
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Wake, fast wake and settled error (LSB)
+     - ``wake``
+     - 0, 0, 0 / 0, 0, 0
+     - 0, 0, 0 / 0, 0, 0
+     - 0, 0, 0 / 0, 0, 0
+
+The eight DC codes and the five wake codes are the same in both views at every
+corner. The held-sample figures moved by at most 0.006 LSB and 0.11 ns, within
+what the sampling edges' own cells, now the same as in the transistor netlist,
+and the stand-in inverters leave. At ss_cold the ``dc`` deck took 0.61 minutes
+after 0.43 minutes of held-sample decks (28.8 after 18.2 before), ``wake``
+0.41 minutes after 0.16 minutes of full-scale measurement (21.9 after 7.7),
+and ``model`` 6.4 minutes of deck time in all (31.2), of which 5.0 minutes
+are the four decks of the new transistor sine.
+
+Time reversal in the Icarus shim
+   The first co-simulated held-sample deck stopped on lines such as ``Error:
+   time reversal (2.5067e-07->2.506266044e-07) in Icarus Shim VPI!``. Icarus
+   cannot step back when ngspice rejects a time step, so an input that
+   arrives inside a rejected step reaches the logic late by the difference,
+   22 to 70 ps in these decks. The deck code now reads the lateness from each
+   such line, fails the run above 0.1 ns and passes the rest to its usual
+   error check. ``agreement`` prints the largest lateness of its co-simulated
+   deck: 0.023, 0.050 and 0.014 ns at tt, ss_cold and ff_hot.
+
+Node names with brackets in the bridges
+   XSPICE reads a bracket in a node name as a vector, so the first wrapper,
+   which kept the netlist's names such as ``dac_n[9]``, failed to parse. The
+   wrapper's own nodes carry no brackets, and its ports keep the transistor
+   netlist's order.
+
+Two thresholds in the input bridges
+   On a copy whose input bridges had thresholds at 39 and 61 % of ``vddd``,
+   ``agreement`` at tt failed before its comparison: the full-scale
+   measurement found a balance 139 codes from its trial word, because the
+   unknown state between the thresholds clocked the SAR counter twice (``signoff
+   sim signoff/adc.toml agreement --corner tt`` on the copy, 2026-12-25).
+
+Model input on the transistor sine
+   The model first converted the sine at the switches' turn-off (gate 0.2 V
+   above the top plate). 38 of 64 codes then differed from the transistors'
+   by 1 LSB at tt, correlated with the sine's slope (correlation -0.82),
+   because the top plates lag the source by the tracking time constant of the
+   100 ohm source, the switch and the plates. The bench now reads the top
+   plates 1 ns before the falling edge that ends tracking, takes the median
+   lag over the conversions on the steeper half of the sine (0.35, 0.39 and
+   0.30 ns at tt, ss_cold and ff_hot), and converts the model's input at the
+   turn-off less that lag. At tt 14 of 64 codes then differ, each by 1 LSB
+   (``signoff sim signoff/adc.toml model --corner tt``, before and after,
+   2026-12-25).
+
+Equalizer figure read while held at the supply
+   ``comparator_op`` printed the preamplifier's residual across its outputs
+   with the equalizer on, the gates off the plates and the tail off. The
+   pull-ups hold both outputs at vdd while the tail is off, so the figure read
+   0 mV as built and 2.2e-13 mV on a copy with the equalizer removed
+   (``signoff sim signoff/adc.toml comparator_op --corner tt``, 2026-12-25).
+   The equalizer conducts only while ``sample`` is high, and ``compare`` is low
+   then, so no state of the converter shows it. The figure is dropped, and
+   every other figure of the bench is unchanged at every corner.
+
+Power deck measured twice
+   The runt and order measures need ``let`` arithmetic, so the ``power`` deck
+   gained a ``.control`` block. With its ``.meas`` cards kept, ngspice in batch
+   mode ran the transient a second time, and on that pass every ``param``
+   measure failed. The deck now makes all its measures inside ``.control``
+   after one ``run``. Its power figures and its time are the same
+   as before at every corner. The new runt and order rows read 0.0077, 0.0049
+   and 0.0105 of vdd and 0.067, 0.114 and 0.049 ns at tt, ss_cold and ff_hot.
+   On a copy whose clock reached the latch clock's nor2 through a 3 ns RC and
+   whose ``sample`` port came through an extra inverter pair, the runt read
+   1.00 of vdd and the order -0.039 ns at tt; with a 1 ns RC the runt read
+   0.088, under the row's 0.1.
+
+Bridge writer kept worse bridges
+   With a 3 fF own-node coupling on bit 4, ``write_bridges`` kept refined
+   bridges whose DNL was 1.0 LSB against 0.905 LSB for the drawn ones. The
+   resized-only bridges gave 1.0 LSB as well, so the writer now rounds the
+   refined, the resized-only and the drawn bridges to the drawing grid and
+   keeps the set with the least DNL, the refined one on a tie, so the
+   committed bridge file is unchanged.

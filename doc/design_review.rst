@@ -97,7 +97,7 @@ Second review
      - The preamplifier's drains swing from steered to balanced between sampling and the end of a conversion and put about 1 fC (0.9 LSB) on the top plates through Cgd. The model has no such term and would still print 59 dB.
      - serious
      - The preamplifier outputs are shorted while ``sample`` is high. The model carries what rejoin leaves on the plates as a term of its own.
-     - With the gates isolated and shorted while tracking (finding 14), the drains no longer reach the sampled plates, and ``comparator_op``'s residual across the outputs while tracking is 0 mV at every corner. The model's rejoin term comes from the held sample just before and after rejoin in the ``model`` bench: at most 0.037, 0.030 and 0.063 LSB at tt, ss_cold and ff_hot, with the preamplifier's tail turning on at rejoin. Charge that the drains put on the plates during the comparisons is not in the term, and ``model_agreement`` covers it with the rest. Passes: 0 LSB at every corner.
+     - With the gates isolated and shorted while tracking (finding 14), the drains no longer reach the sampled plates, and while tracking the pull-ups hold both outputs at vdd with the tail off (the residual that ``comparator_op`` once printed read 0 mV whatever the equalizer did, finding 46). The model's rejoin term comes from the held sample just before and after rejoin in the ``model`` bench: at most 0.037, 0.030 and 0.063 LSB at tt, ss_cold and ff_hot, with the preamplifier's tail turning on at rejoin. Charge that the drains put on the plates during the comparisons is not in the term, and ``model_agreement`` covers it with the rest. Passes: 0 LSB at every corner.
 
 Review of the first converter
 -----------------------------
@@ -312,3 +312,67 @@ Review of the drawn front end and the 11-bit mode plan
      - minor
      - Droop added to the budget at its measured value; the mode's SNDR row stays at 63 dB.
      - The mode's SNDR row. Not built: it comes with the 11-bit mode.
+
+Review of the co-simulated logic
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 45
+     - ``comparator_offset`` reads the decision at the first latch edge after ``rejoin``, where the latch's tail node starts about 0.57 V higher than at the nine later edges.
+     - minor
+     - Read the offset over the same samples at a later decision too, once the comparator is drawn.
+     - Both sigmas in the drawing's results. Not built: it comes with the drawn comparator.
+   * - 46
+     - ``equalized_mv`` of ``comparator_op`` reads zero whatever the equalizer does, because the pull-ups hold both outputs at vdd while the tail is off.
+     - minor
+     - The figure is dropped. The equalizer conducts only while ``sample`` is high, when ``compare`` is low and the tail off, so no state of the converter shows it.
+     - ``comparator_op`` on a copy with the equalizer removed read 2.2e-13 mV against 0 mV as built at tt. Done: the figure is gone and the bench's other figures are unchanged at every corner.
+   * - 47
+     - The SDC comment said the latch outputs return to reset after ``latch_clk`` falls, while the SR latch holds them.
+     - minor
+     - The comment is corrected; the hold constraint stays, as a conservative one.
+     - Reading. Done.
+   * - 48
+     - An ``adc_bridge`` with thresholds 0.7 and 1.1 V clocked the SAR counter twice on one input of eight, through the unknown state between them.
+     - serious
+     - One threshold at half of ``vddd`` in every bridge into the logic.
+     - ``agreement`` at every corner: codes equal, residues within 0.013 LSB, events within 0.38 ns. On a copy with thresholds at 39 and 61 % of ``vddd``, ``agreement`` at tt failed in its full-scale measurement with a balance 139 codes from its trial word.
+   * - 49
+     - With functional models, ``sample`` and ``sample_b`` leave through separate bridges at one instant, and their order at the switches depends on the cells chosen.
+     - serious
+     - The co-simulation is cut at the flip-flops' outputs. Every cell between a flip-flop output or ``clk`` and an analog-facing port is a kit cell of transistors wired as in the netlist, and each such flip-flop drives it through a kit inverter of its own drive.
+     - ``agreement`` at every corner (``sample`` and ``sample_b`` within 0.31 ns of the transistor netlist) and ``sampling_linearity`` at every corner. Passes: bend 0.139, 0.112 and 0.180 LSB.
+   * - 50
+     - ``latch_clk = nor2(~compare, clk)`` can pass a runt pulse at rising edges 5 and 15, and with the logic co-simulated no whole-converter bench could show it.
+     - moderate
+     - ``power`` keeps the transistor logic at every corner, with own rows for a runt on ``latch_clk`` around edges 5 and 15 (``latch_clock_runt``, under 0.1 of vdd) and for the order of ``sample`` and ``sample_b`` at the edge that ends tracking (``sample_order``, above zero).
+     - ``power``. Passes: runt 0.0077, 0.0049 and 0.0105 of vdd, order 0.067, 0.114 and 0.049 ns. A copy with the nor2's clock through a 3 ns RC and ``sample`` through an extra inverter pair read 1.00 and -0.039 ns at tt.
+   * - 51
+     - DC inputs placed as in ``dc`` land anywhere within a code, so with the two views 0.014 LSB apart a code flips with no fault in about 8 to 26 % of runs.
+     - moderate
+     - The agreement inputs sit at the centres of codes 61, 517 and 962 of the full scale measured at the corner; codes must be equal and residues within 0.02 LSB.
+     - ``agreement`` (rows ``agreement_codes``, ``agreement_residue``, ``agreement_events``). Passes: every code equal to its expected code in both views at every corner.
+   * - 52
+     - The model sampled a near-Nyquist sine at the RTL's edge, about 2.8 ns before the co-simulated circuit, 3.9 LSB apart at the zero crossings.
+     - moderate
+     - The model takes the switches' turn-off measured in each deck, less the tracking lag measured in the same decks; bridge and unit delays keep events within 1 ns of the transistor netlist.
+     - ``model`` at every corner (rows ``sndr_transistors`` and ``sndr_transistors_model``). Passes: 59.69, 59.96 and 59.75 dB over 64 conversions, every code within 1 LSB of the model. ``make sine`` over 256 conversions: 60.02, 59.78 and 59.79 dB, every code within 1 LSB.
+   * - 53
+     - The plan's CPU estimate assumed an idle machine.
+     - moderate
+     - Budget at loaded rates: 15 minutes on 8 cores and 100 CPU-minutes.
+     - CI's wall and user time with the deck times at ss_cold, in the project overview.
+   * - 54
+     - Six slips in ``analysis/`` survived the tests, and the bridge writer kept refined bridges worse than the drawn ones under a 3 fF own-node coupling on bit 4.
+     - moderate
+     - A test with a known answer for each slip. The bridge writer rounds the refined, resized-only and drawn bridges to the grid and keeps the set with the least DNL.
+     - ``tests/``. Each of the six slips, planted alone in a copy with the whole suite run after it, fails at least one test (6 of 6), and so does the writer's former choice of the refined bridges. No product code but the bridge writer needed mending.
+

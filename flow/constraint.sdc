@@ -31,7 +31,8 @@ set_input_delay {*}$outside -min 0.0 $soc_inputs
 set_output_delay {*}$outside -max [expr {0.2 * $period}] $outputs
 set_output_delay {*}$outside -min -0.1 $outputs
 
-# the latch decides while latch_clk is high and may take most of that half cycle. its outputs return to
-# reset after latch_clk falls, so their hold counts from that edge of the forwarded clock
+# the latch decides while latch_clk is high and may take most of that half cycle. the strongarm resets
+# when latch_clk falls, but the sr latch behind it holds cmp_p and cmp_n until the next decision.
+# their hold is still counted from the falling edge, which is conservative
 set_input_delay -clock latch_clk -max [expr {0.8 * $half}] $comparator
 set_input_delay -clock latch_clk -clock_fall -min 0.15 -add_delay $comparator

@@ -1,4 +1,4 @@
-.PHONY: sweep plots mismatch
+.PHONY: sweep plots mismatch sine
 
 # the model bench at every corner, two at once, then the model on ramps and sines
 sweep: netlists layout
@@ -11,3 +11,8 @@ mismatch: netlists layout
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/img/plots.py build/sweep doc/img
+
+# a longer sine on transistors at every corner, eight decks at once, and its spectrum beside the model's
+sine: netlists layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) sweep/sine.py --conversions 256 --decks 8 --output sweep/sine.md --plot doc/img/sine_transistors.png

@@ -186,6 +186,17 @@ def test_own_node_is_not_the_worst_foreign_coupling(own, foreign):
     assert f"worst foreign coupling: {net} to {node}, {femto:.3f} fF" in out.getvalue()
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_foreign_coupling_is_ranked_in_lsb(order):
+    # 1 fF into section 3 is 1 / UNIT_FF = 0.019 LSB, 0.3 fF into the top plate 0.3 x 64 / UNIT_FF = 0.362 LSB
+    lines = ["Cw0 bot_p[9] p_section3 1f", "Cw1 bot_p[4] top_p 0.3f"]
+    if order:
+        lines.reverse()
+    out = io.StringIO()
+    cdac_extraction.print_coupling(parse_extracted(ideal_netlist(lines)), arrangement(), out=out)
+    assert f"worst foreign coupling: bot_p[4] to top_p, 0.300 fF, {0.3 * 64 / UNIT_FF:.4f} LSB" in out.getvalue()
+
+
 def test_section_figures_sort_own_and_other_bits():
     lines = ["Cw0 p_section1 bot_p[5] 0.3f", "Cw1 bot_p[9] p_section1 0.7f", "Cw2 p_section1 p_section2 0.2f",
              "Cw3 p_section1 vss 0.1f", "Cw4 n_section1 bot_n[4] 0.7f", "Cw5 bot_n[0] n_section1 0.3f"]
@@ -296,3 +307,32 @@ def test_bridge_file_round_trip(tmp_path):
                                           "other_bits": 0.0, "other_nodes": 0.0, "total_ff": 5.0}
     assert [bridge["drawn_ff"] for bridge in record["bridges"]] == [round(mim_ff(5.0, 6.715), 4)] * 3
     assert record["bridges"][0]["resized_ff"] == pytest.approx((4 + 5 / UNIT_FF) / 3 * UNIT_FF, rel=1e-4)
+
+
+def written_dnl(extraction, record):
+    return dnl_max(weights(extraction, [mim_ff(bridge["w_um"], bridge["l_um"]) for bridge in record["bridges"]]))
+
+
+def test_bridge_file_keeps_the_drawn_bridges_when_resizing_loses(tmp_path):
+    # 3 fF from bit 4 onto its own node beside the section 1 load: the resized bridges leave
+    # 16 missing codes (1.0 LSB) that the refinement cannot climb out of, and the drawn ones give 0.905 LSB
+    lines = SECTION1_LOADED + ["Cw2 bot_p[4] p_section1 3f", "Cw3 bot_n[4] n_section1 3f"]
+    extraction = parse_extracted(ideal_netlist(lines))
+    resized = resize_bridges(extraction, arrangement())
+    assert dnl_max(weights(extraction, resized)) == pytest.approx(1.0)
+    record = cdac_extraction.write_bridges(extraction, arrangement(), tmp_path / "bridges.json", "test")
+    assert record["dnl_before_lsb"] == pytest.approx(0.905, abs=1e-3)
+    assert record["dnl_after_lsb"] <= record["dnl_before_lsb"]
+    assert written_dnl(extraction, record) == pytest.approx(record["dnl_after_lsb"], abs=1e-4)
+
+
+def test_bridge_file_keeps_the_resized_bridges_when_refining_loses(tmp_path, monkeypatch):
+    extraction = parse_extracted(ideal_netlist(SECTION1_LOADED))
+    # a refinement that lands 3 fF off on every bridge
+    monkeypatch.setattr(cdac_extraction, "refine_bridges",
+                        lambda extraction, bridges, sections: [value + 3.0 for value in bridges])
+    record = cdac_extraction.write_bridges(extraction, arrangement(), tmp_path / "bridges.json", "test")
+    assert record["bridges"][0]["resized_ff"] == pytest.approx((4 + 5 / UNIT_FF) / 3 * UNIT_FF, rel=1e-4)
+    assert [bridge["resized_ff"] for bridge in record["bridges"][1:]] == pytest.approx(IDEAL_BRIDGES[1:], rel=1e-4)
+    assert record["dnl_after_lsb"] < 0.05
+    assert written_dnl(extraction, record) == pytest.approx(record["dnl_after_lsb"], abs=1e-4)

@@ -149,6 +149,34 @@ def test_negative_worst_inl_from_codes(changes):
     assert result.inl_max == pytest.approx(0.5)
 
 
+def test_skewed_ramp_is_scaled_by_the_mean_count():
+    counts = np.full(1024, 15)
+    counts[601:1023] = 17
+    counts[0] = counts[-1] = 40
+    result = linearity_from_codes(ramp(counts))
+    # mean of the inner codes: (600 x 15 + 422 x 17) / 1022 = 16174 / 1022
+    narrow, wide = -844 / 16174, 1200 / 16174
+    assert result.dnl[0] == pytest.approx(narrow)
+    assert result.dnl[599] == pytest.approx(narrow)
+    assert result.dnl[600] == pytest.approx(wide)
+    assert result.dnl_max == pytest.approx(wide)                 # 0.0742
+    assert result.inl[600] == pytest.approx(600 * narrow)        # transition into code 601
+    assert result.inl[1022] == pytest.approx(0.0, abs=1e-9)
+    assert result.inl_max == pytest.approx(600 * 844 / 16174)    # 31.3
+
+
+def test_one_stray_sample_is_not_an_order_error():
+    codes = ramp(counts_with({}))
+    # one sample near code 900 reads code 300
+    stray = np.searchsorted(codes, 900) + 8
+    codes[stray] = 300
+    result = linearity_from_codes(codes)
+    assert result.order_errors == 0
+    assert result.missing_codes == 0
+    assert result.dnl[299] == pytest.approx(17 / 16 - 1)
+    assert result.dnl[899] == pytest.approx(15 / 16 - 1)
+
+
 def test_limit_is_inclusive():
     counts = counts_with({300: 24, 600: 8})
     result = linearity_from_codes(ramp(counts))

@@ -142,6 +142,37 @@ def test_negative_capacitance_fails():
         parameters(record(UNEVEN_MV), UNEVEN_MV, -1e-12, 27.0, 0.21e-3, 0.0)
 
 
+def test_parameter_file_reads_back_exactly(tmp_path):
+    values = parameters(record(UNEVEN_MV), UNEVEN_MV, 0.94e-12, 27.0, 0.21e-3, -5e-5)
+    path = tmp_path / "model_parameters.txt"
+    write(values, path)
+    read = {name: float(value) for name, value in (line.split() for line in path.read_text().splitlines())}
+    expected = {"sampling_capacitance_f": 0.94e-12, "temperature_c": 27.0, "comparator_noise_v": 0.21e-3,
+                "comparator_offset_v": -5e-5, "curve_points": 5}
+    total = sum(UNEVEN_MV)
+    expected.update({f"weight{bit}": value * 1023 / total for bit, value in enumerate(UNEVEN_MV)})
+    for name in ("full_scale_v", "switch_offset_v", "top_plate_lsb_v"):
+        expected[name] = values[name]
+    for name in ("curve_input_v", "switch_error_v", "rejoin_error_lsb"):
+        expected.update({f"{name}{index}": value for index, value in enumerate(values[name])})
+    assert set(read) == set(expected)
+    for name, value in expected.items():
+        assert read[name] == pytest.approx(value, rel=1e-9, abs=1e-15), name
+
+
+@pytest.mark.parametrize("name", ["temperature_c", "comparator_noise_v", "comparator_offset_v"])
+def test_non_finite_scalar_fails(name):
+    scalars = {"sampling_capacitance_f": 0.94e-12, "temperature_c": 27.0, "comparator_noise_v": 0.21e-3,
+               "comparator_offset_v": -5e-5, name: float("nan")}
+    with pytest.raises(ParameterError, match=f"{name} is not finite"):
+        parameters(record(UNEVEN_MV), UNEVEN_MV, **scalars)
+
+
+def test_zero_capacitance_fails():
+    with pytest.raises(ParameterError, match="capacitance"):
+        parameters(record(UNEVEN_MV), UNEVEN_MV, 0.0, 27.0, 0.21e-3, 0.0)
+
+
 def test_ktc_noise():
     # 2 kT/C at 300 K on 1 pF: 91 uV
     assert ktc_noise_v(1e-12, 26.85) == pytest.approx(91.0e-6, rel=2e-3)
