@@ -42,8 +42,8 @@ build/netlists/sar_logic.spice: build/synth/sar_logic.json scripts/logic_netlist
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/logic_netlist.py $< $(KIT_CELLS) sar_logic $@
 
-# the same gate netlist for d_cosim, cut at the flip-flops' outputs. The flip-flops' unit delay keeps
-# Icarus free of races between registers on one edge and is short against the kit cells' own
+# the same gate netlist for d_cosim, cut at the flip-flops' outputs. The flip-flops' 10 ps unit delay only
+# keeps Icarus free of races between registers on one edge
 build/cosim/sar_logic_core.v build/netlists/sar_logic_cosim.spice &: build/synth/sar_logic.json scripts/logic_cosim.py \
 		scripts/logic_netlist.py
 	@mkdir -p build/cosim build/netlists
@@ -51,7 +51,7 @@ build/cosim/sar_logic_core.v build/netlists/sar_logic_cosim.spice &: build/synth
 		build/netlists/sar_logic_cosim.spice build/cosim/sar_logic_core.vvp
 
 build/cosim/sar_logic_core.vvp: build/cosim/sar_logic_core.v
-	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s sar_logic_core -o $@ $< \
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.01' -s sar_logic_core -o $@ $< \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # the arrangement and the array's schematic must be what their generators give

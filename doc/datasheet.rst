@@ -177,6 +177,24 @@ is one block's own bench on its schematic.
      - -71.9 dBc
      - model
      - as SNDR
+   * - SNDR on transistors
+     - 59.69 dB
+     - 59.96 dB
+     - 59.75 dB
+     - transistors
+     - ``model``, 484.4 kHz, -1 dBFS, 64 conversions, logic co-simulated
+   * - SFDR on transistors
+     - 66.3 dBc
+     - 68.7 dBc
+     - 68.4 dBc
+     - transistors
+     - as SNDR on transistors
+   * - Model against transistors, sine
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - model and transistors
+     - as SNDR on transistors, model with noise off at the measured sampling instants
    * - DNL, largest, nominal
      - 0.20 LSB
      - 0.15 LSB
@@ -282,6 +300,22 @@ sample.
 
 .. image:: img/model_spectrum.png
    :alt: model spectrum at ff_hot
+
+The whole circuit converts the same kind of sine on transistors, with the
+logic co-simulated. ``make sine`` (sweep/sine.py, run at 22:14 UTC on
+2026-12-25 on the circuits of the CI run) converts 256 samples of a
+496.1 kHz sine at -1 dBFS at every corner: 60.02, 59.78 and 59.79 dB of SNDR
+and 70.5, 73.4 and 68.9 dBc of SFDR at tt, ss_cold and ff_hot. The plot shows
+the transistor spectrum at the corner with the lowest of those (ss_cold)
+above the model's 2048-sample spectrum at the same corner from the same run.
+Every transistor code lies within 1 LSB of the model's code for the same
+input, taken at the switches' turn-off less the 0.30 to 0.39 ns by which the
+top plates lag the source while tracking. A record of 256 samples spreads
+the quantization noise over 128 bins, so its floor sits 9 dB above that of
+the model's 2048 samples.
+
+.. image:: img/sine_transistors.png
+   :alt: transistor spectrum at ss_cold above the model's
 
 DNL and INL come from a histogram of a ramp through the model, with its noise
 on and off, at the same corner. The held sample's error against its best line
@@ -410,6 +444,19 @@ conversion it also checks the edges on which ``sample``, ``rejoin`` and
 ``compare`` (the preamplifier's tail) rise and fall, and that ``compare`` is
 low in power-down and reset. A reset
 test in Icarus finds no unknown output after reset (``logic_reset``).
+
+The whole-converter benches that convert many times (``dc``, ``wake`` and
+``model``) run the same gate netlist in Icarus through ngspice's ``d_cosim``,
+cut at the flip-flops' outputs, so that every cell between a flip-flop and an
+analog block (the inverters of ``dac_p`` and ``sample_b`` and the gate of
+``latch_clk``), a stand-in inverter of each such flip-flop's drive, and the
+cells that take the comparator's outputs stay transistors. ``power`` keeps the
+netlist of kit cells, and ``agreement`` converts three DC inputs at code
+centres with both at every corner: equal codes, top-plate residues within
+0.013 LSB and events within 0.38 ns. ``power`` also finds no runt on
+``latch_clk`` at the edges on which ``compare`` rises and falls (at most
+0.011 of vdd) and ``sample`` falling before ``sample_b`` rises (by at least
+0.049 ns).
 
 Known limits
 ------------

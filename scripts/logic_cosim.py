@@ -221,7 +221,9 @@ def spice(netlist, pins, transistors, fed, receivers, inputs, outputs, feeds, to
     lines += [
         ".model cosim_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         ".model cosim_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n",
-        f".model cosim_core d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-12",
+        # the co-simulation's own output delay stands in for the flip-flops' clock-to-output. At 1 ps it left
+        # ngspice breakpoints too close to set, Icarus ran ahead of rejected steps and an output edge was lost
+        f".model cosim_core d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=0.3n",
         f".ends {top}_cosim",
     ]
     return "\n".join(lines) + "\n"
