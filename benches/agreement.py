@@ -80,6 +80,7 @@ def main():
         print(f"{label(node)}_offset_ns = {worst * 1e9:.6g}")
     print(f"event_difference_ns = {abs(offsets[latest]) * 1e9:.6g}")
     print(f"mean_event_offset_ns = {np.mean(list(offsets.values())) * 1e9:.6g}")
+    print(f"cosim_reruns = {sum(corner.reruns.values())}")
     print(f"late_input_ns = {corner.late_input_s[f'agreement_{COSIM}'] * 1e9:.6g}")
     print(f"transistor_minutes = {corner.minutes[f'agreement_{TRANSISTORS}']:.3g}")
     print(f"cosim_minutes = {corner.minutes[f'agreement_{COSIM}']:.3g}")

@@ -35,6 +35,10 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
 # reaches the logic late, and the shim says so. Up to LATE_INPUT_S of lateness is accepted
 REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$", re.M)
 LATE_INPUT_S = 0.1e-9
+# the co-simulation's output delays, the first as the wrapper has it, and its message for an output that did
+# not reach the circuit
+COSIM_DELAYS = ("0.1n", "0.08n", "0.12n")
+LOST = re.compile(r"^cosim lost edge:.*$", re.M)
 
 
 class BenchError(RuntimeError):
@@ -52,6 +56,7 @@ class Corner:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.minutes = {}
             self.late_input_s = {}
+            self.reruns = {}
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
 
@@ -102,13 +107,26 @@ def simulate(corner, name, body, names, logic=TRANSISTORS):
     log = corner.folder / f"{name}.log"
     levels = "\n".join(without_includes(path) for path in LEVELS)
     circuit = with_logic(corner, f"{levels}\n{body}", logic)
-    deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
-                    f"{circuit}\n.end\n")
     began = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=corner.folder)
-    log.write_text(done.stdout + done.stderr)
+    corner.reruns[name] = 0
+    # a deck whose logic lost an output edge on its way into the circuit is run again with the next output
+    # delay of the co-simulation, and fails once every delay has lost one
+    for delay in COSIM_DELAYS if logic == COSIM else (None,):
+        text = circuit if delay is None else circuit.replace(f"delay={COSIM_DELAYS[0]}", f"delay={delay}")
+        deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
+                        f"{text}\n.end\n")
+        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=corner.folder)
+        output = done.stdout + done.stderr
+        lost = LOST.findall(output)
+        if not lost:
+            break
+        (corner.folder / f"{name}.lost_{delay}.log").write_text(output)
+        corner.reruns[name] += 1
+    log.write_text(output)
     corner.minutes[name] = (time.monotonic() - began) / 60
-    output = done.stdout + done.stderr
+    if lost:
+        raise BenchError(f"the co-simulated logic lost an output edge in {name} with every output delay "
+                         f"({lost[0].strip()}); see {log}")
     lateness = [float(ahead) - float(target) for ahead, target in REVERSAL.findall(output)]
     corner.late_input_s[name] = max(lateness, default=0.0)
     if lateness and max(lateness) > LATE_INPUT_S:

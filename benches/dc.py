@@ -51,6 +51,7 @@ def main():
     print(f"line_slope = {fit.slope:.6g}")
     print(f"model_error_lsb = {abs(difference.value):.6g}")
     print(f"model_error_signed_lsb = {difference.value:.6g}")
+    print(f"cosim_reruns = {sum(corner.reruns.values())}")
     print(f"deck_minutes = {corner.minutes['dc']:.3g}")
     held = [name for name in corner.minutes if name.startswith("held_sample")]
     print(f"held_minutes = {sum(corner.minutes[name] for name in held):.3g}")

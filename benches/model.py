@@ -104,6 +104,7 @@ def main():
     print(f"sndr_noise_off_db = {noiseless.sndr_db:.6g}")
     for key, value in transistor.items():
         print(f"{key} = {value:.6g}")
+    print(f"cosim_reruns = {sum(corner.reruns.values())}")
     print(f"deck_minutes = {sum(corner.minutes.values()):.3g}")
 
 

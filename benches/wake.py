@@ -56,6 +56,7 @@ def main():
     print(f"settled_error_lsb = {abs(settled - expected)}")
     print(f"settled_spread_lsb = {abs(codes[1] - codes[2])}")
     print(f"aborted_done = {int(stray > corner.vdd / 2)}")
+    print(f"cosim_reruns = {sum(corner.reruns.values())}")
     print(f"deck_minutes = {corner.minutes['wake']:.3g}")
     print(f"full_scale_minutes = {corner.minutes['held_sample']:.3g}")
 

@@ -738,11 +738,12 @@ transistor view of the new ``agreement`` bench keep the netlist of 138 kit
 cells, and one argument of the shared deck code picks the view.
 
 Every bridge into the logic has one threshold at half of ``vddd`` and 1 ps of
-delay, every bridge out switches between 0 and ``vddd`` in 0.1 ns, and the
-flip-flops' unit delay is 0.1 ns, which keeps Icarus free of races between
-registers on one edge. With these the events of the two views agree within
-0.38 ns at every corner (``agreement``), against 2.8 ns with the bridges' and
-cells' 1 ns defaults.
+delay, and every bridge out switches between 0 and ``vddd`` in 0.1 ns. The
+co-simulation's own output delay of 0.3 ns stands in for the flip-flops'
+clock-to-output, and their unit delay of 10 ps in the kit's Verilog models
+only keeps Icarus free of races between registers on one edge. With these the
+events of the two views agree within EVENTS_NS ns at every corner (``agreement``),
+against 2.8 ns with the bridges' and cells' 1 ns defaults.
 
 The figures below compare the CI run of commit eb2b0d3, with the logic as kit
 cells in every bench, with ``signoff sim`` of each bench at each corner on the
@@ -818,15 +819,25 @@ after 0.43 minutes of held-sample decks (28.8 after 18.2 before), ``wake``
 and ``model`` 6.4 minutes of deck time in all (31.2), of which 5.0 minutes
 are the four decks of the new transistor sine.
 
-Time reversal in the Icarus shim
-   The first co-simulated held-sample deck stopped on lines such as ``Error:
-   time reversal (2.5067e-07->2.506266044e-07) in Icarus Shim VPI!``. Icarus
-   cannot step back when ngspice rejects a time step, so an input that
-   arrives inside a rejected step reaches the logic late by the difference,
-   22 to 70 ps in these decks. The deck code now reads the lateness from each
-   such line, fails the run above 0.1 ns and passes the rest to its usual
-   error check. ``agreement`` prints the largest lateness of its co-simulated
-   deck: 0.023, 0.050 and 0.014 ns at tt, ss_cold and ff_hot.
+Lost output edge with a 1 ps co-simulation delay
+   The first co-simulated decks gave ``d_cosim`` an output delay of 1 ps and
+   the flip-flops a unit delay of 0.1 ns, and stopped on lines such as
+   ``Error: time reversal (2.5067e-07->2.506266044e-07) in Icarus Shim VPI!``.
+   ``d_cosim`` answers an output by cutting ngspice's step to a third of its
+   delay after it, which at 1 ps is too close for a breakpoint, and Icarus,
+   which cannot step back, ran up to 86 ps ahead of steps that ngspice then
+   rejected. The deck code was first made to accept up to 0.1 ns of such
+   lateness, and every bench passed at every corner, but the CI run of commit
+   9461bf8 failed in one held-sample deck at tt: ``rejoin`` stayed high through
+   the first input's tracking, so the gates joined the plates and the wells were
+   pulled to vss (``rejoin0`` not found, held sample 110 mV off). The same deck
+   run alone passed, and 24 copies that differed only by 0.1 to 2.4 mohm in the
+   reference resistor all failed the same way, so the outcome turned on
+   rounding. With an output delay of 0.3 ns and a unit delay of 10 ps, 16 of
+   those copies, and eight copies each of the ``dc`` and ``wake`` decks at
+   ss_cold, ran with no time reversal and gave the codes of the transistor
+   view. A time reversal of more than 0.1 ns still fails a run, and
+   ``agreement`` prints the largest one (``late_input_ns``).
 
 Node names with brackets in the bridges
    XSPICE reads a bracket in a node name as a vector, so the first wrapper,

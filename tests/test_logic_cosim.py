@@ -38,10 +38,12 @@ def test_core_ports_are_inputs_then_inverted_flip_flops_then_digital_outputs():
     cells = netlist()
     transistors, fed, receivers, core = logic_cosim.split(cells)
     text, inputs, outputs, feeds = logic_cosim.verilog(cells, core, fed, receivers, "small")
-    assert inputs == ["clk", "rst_n", "decision"]
+    assert inputs == ["clk", "rst_n", "decision", "echo_sample_b", "echo_state_b", "echo_data"]
     assert outputs == ["sample_b", "state_b", "data"]
     assert "assign sample_b = ~sample;" in text
     assert "sky130_fd_sc_hd__clkinv_1" in text and "sky130_fd_sc_hd__nor2_1" not in text
+    # every output is checked against its echo from the circuit
+    assert text.count("cosim lost edge:") == len(outputs)
 
 
 def test_mixed_receiver_fails():

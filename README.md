@@ -36,6 +36,16 @@ inverters supplied from vref. A beta-multiplier generator biases the
 preamplifier. While `pd` is high every analog block is off, and a conversion in
 progress is abandoned without `done`.
 
+The whole-converter benches that convert many times (`dc`, `wake` and `model`)
+co-simulate the synthesised gate netlist of `sar_logic` in Icarus through
+ngspice's `d_cosim`, compiled with the kit's Verilog cell models and cut at the
+flip-flops' outputs: every cell between a flip-flop and an analog block, a
+stand-in inverter of each such flip-flop's drive, and the cells that take the
+comparator's outputs stay kit cells of transistors. `power` keeps the netlist of
+kit cells, and `agreement` converts with both views at every corner. A
+conversion then costs seconds, so `model` also converts a near-Nyquist sine on
+transistors at every corner.
+
 The array is drawn by a Magic script (`make layout`): P and N units
 common-centroid inside a ring of dummies, each bit's bottom plate on its own
 track, and the bridges resized from the extracted capacitance of their section
@@ -178,14 +188,14 @@ electrical figures.
 |---|---|
 | `xschem/` | leaf schematics; `cdac_array.sch` is typed out by `scripts/cdac_schematic.py` from `analysis/cdac_arrangement.json` and `layout/cdac_bridges.json` |
 | `spice/` | hand-written levels `comparator` and `sar_adc` |
-| `rtl/sar_logic.sv`, `synth/` | SAR logic and its Yosys script; `scripts/logic_netlist.py` writes the transistor netlist from the kit's cells |
+| `rtl/sar_logic.sv`, `synth/` | SAR logic and its Yosys script; `scripts/logic_netlist.py` writes the transistor netlist from the kit's cells, and `scripts/logic_cosim.py` the co-simulated part's Verilog and its SPICE wrapper |
 | `layout/` | the array's Magic script, the bridge readjustment and its generated bridge file |
 | `analysis/` | arrangement search, linearity, held sample, model parameters, extraction reader, spectrum and record reader (Python) |
 | `benches/` | ngspice decks and the command benches `dc`, `wake` and `model` |
 | `model/` | the real-number model `sar_adc_model.sv` and the harness that converts a file of inputs through it and `sar_logic` |
 | `signoff/` | the sign-off configurations (`adc.toml`, and `cdac_array.toml` for the drawn array), the locked limits and the pending list |
 | `crossings/` | the crossing corners run outside CI, and their recorded results |
-| `sweep/` | the model's longer sweep and the model over the array's mismatch set, run outside CI, and their recorded results |
+| `sweep/` | the model's longer sweep, the model over the array's mismatch set and the longer transistor sine, run outside CI, and their recorded results |
 | `flow/` | the OpenROAD flow of `sar_logic`: settings, constraints and the script that prints route violations and slack |
 | `tests/` | Python tests, their cases and the planted faults |
 | `verif/` | the cocotb bench of the logic around the model, and the Icarus reset test |
@@ -222,7 +232,10 @@ frequency and level, outside CI, and writes `sweep/results.md`. `make mismatch`
 converts through the model at tt with the bit weights of each of the 40 mismatch
 samples of the `cdac_dnl` bench, outside CI, and writes the spread of DNL, INL
 and SNDR against the matched array to `sweep/mismatch.md`. `make plots`
-draws the datasheet's plots into `doc/img/` from the sweep's outputs.
+draws the datasheet's plots into `doc/img/` from the sweep's outputs. `make sine`
+runs the `model` bench at every corner with 256 transistor conversions of its
+sine in eight decks at once, outside CI, writes `sweep/sine.md` and draws the
+transistor spectrum beside the model's into `doc/img/sine_transistors.png`.
 
 The logic's benches run alone as well: `python3 verif/logic_bench.py` is the
 cocotb bench around the model, and `bash flow/run.sh` puts `sar_logic` through
