@@ -739,11 +739,14 @@ cells, and one argument of the shared deck code picks the view.
 
 Every bridge into the logic has one threshold at half of ``vddd`` and 1 ps of
 delay, and every bridge out switches between 0 and ``vddd`` in 0.1 ns. The
-co-simulation's own output delay of 0.3 ns stands in for the flip-flops'
+co-simulation's own output delay of 0.1 ns stands in for the flip-flops'
 clock-to-output, and their unit delay of 10 ps in the kit's Verilog models
 only keeps Icarus free of races between registers on one edge. With these the
 events of the two views agree within EVENTS_NS ns at every corner (``agreement``),
-against 2.8 ns with the bridges' and cells' 1 ns defaults.
+against 2.8 ns with the bridges' and cells' 1 ns defaults. Each output of the
+co-simulation also comes back through a bridge of its own, and the logic
+prints an error for any output that disagrees with its echo once it has been
+steady for 2 ns.
 
 The figures below compare the CI run of commit eb2b0d3, with the logic as kit
 cells in every bench, with ``signoff sim`` of each bench at each corner on the
@@ -819,25 +822,39 @@ after 0.43 minutes of held-sample decks (28.8 after 18.2 before), ``wake``
 and ``model`` 6.4 minutes of deck time in all (31.2), of which 5.0 minutes
 are the four decks of the new transistor sine.
 
-Lost output edge with a 1 ps co-simulation delay
+Lost output edges of the co-simulation
    The first co-simulated decks gave ``d_cosim`` an output delay of 1 ps and
    the flip-flops a unit delay of 0.1 ns, and stopped on lines such as
    ``Error: time reversal (2.5067e-07->2.506266044e-07) in Icarus Shim VPI!``.
    ``d_cosim`` answers an output by cutting ngspice's step to a third of its
    delay after it, which at 1 ps is too close for a breakpoint, and Icarus,
    which cannot step back, ran up to 86 ps ahead of steps that ngspice then
-   rejected. The deck code was first made to accept up to 0.1 ns of such
-   lateness, and every bench passed at every corner, but the CI run of commit
-   9461bf8 failed in one held-sample deck at tt: ``rejoin`` stayed high through
-   the first input's tracking, so the gates joined the plates and the wells were
-   pulled to vss (``rejoin0`` not found, held sample 110 mV off). The same deck
-   run alone passed, and 24 copies that differed only by 0.1 to 2.4 mohm in the
-   reference resistor all failed the same way, so the outcome turned on
-   rounding. With an output delay of 0.3 ns and a unit delay of 10 ps, 16 of
-   those copies, and eight copies each of the ``dc`` and ``wake`` decks at
-   ss_cold, ran with no time reversal and gave the codes of the transistor
-   view. A time reversal of more than 0.1 ns still fails a run, and
-   ``agreement`` prints the largest one (``late_input_ns``).
+   rejected. With the lateness accepted up to 0.1 ns every bench passed at
+   every corner, but the CI run of commit 9461bf8 failed in one held-sample
+   deck at tt: ``rejoin`` stayed high through the first input's tracking, so
+   the gates joined the plates and the wells were pulled to vss (``rejoin0``
+   not found, held sample 110 mV off). With an output delay of 0.3 ns and a
+   unit delay of 10 ps no time reversal was left, and 16 copies of that deck
+   that differed only by 0.1 to 1.6 mohm in the reference resistor passed,
+   but the CI run of commit df9e429 failed in the same deck in the same way.
+   A monitor compiled into the logic then showed that the logic itself was
+   right: ``rejoin`` fell at the start edge and rose at edge 5 in Icarus, and
+   its falling edge never reached the circuit. ``d_cosim`` posts a pending
+   output in whatever call comes next, and when ngspice rejects that step the
+   posted edge is withdrawn while the co-simulation counts it as sent. Whether
+   it happens turned on the process's memory layout: the same deck failed or
+   passed with the length of the environment and the folder it ran in, always
+   with one of two results. Every output now comes back through its own
+   bridge and is checked against the logic once steady for 2 ns. A deck that
+   lost an edge is run again with an output delay of 0.08 ns and then 0.12 ns,
+   each bench prints how many decks were run again (``cosim_reruns``), and a
+   deck that loses an edge with all three fails. On a copy whose echo of
+   ``rejoin`` was read from the sampling switches' drive, every held-sample
+   deck reported the lost edge from 5.5 ns on. The output delay went back to
+   0.1 ns, because at 0.3 ns the residues before the last latch edges differed
+   by 0.029 LSB at ff_hot against the row's 0.02 (CI run of commit df9e429).
+   A time reversal of more than 0.1 ns still fails a run, and ``agreement``
+   prints the largest one (``late_input_ns``).
 
 Node names with brackets in the bridges
    XSPICE reads a bracket in a node name as a vector, so the first wrapper,

@@ -5,7 +5,7 @@ Writes the Verilog of the co-simulated part and a SPICE subcircuit with the
 ports of the transistor netlist. The cut lies at the flip-flops' outputs: every
 cell between a flip-flop output (or a module input) and a port that an analog
 block sees stays a kit cell of transistors, each such flip-flop reaches it
-through a kit inverter of its own drive, and the cells that take the
+through a kit buffer of its own drive, and the cells that take the
 comparator's outputs are transistors with their outputs bridged back in.
 """
 
@@ -32,11 +32,11 @@ def is_flop(kind):
 
 
 def standin(kind):
-    """The kit inverter with the flip-flop's drive."""
+    """The kit buffer with the flip-flop's drive."""
     drive = re.search(r"_(\d+)$", kind)
     if not drive:
         sys.exit(f"no drive strength in {kind}")
-    return f"sky130_fd_sc_hd__inv_{drive[1]}"
+    return f"sky130_fd_sc_hd__buf_{drive[1]}"
 
 
 class Netlist:
@@ -121,7 +121,7 @@ def split(netlist):
 
 
 def verilog(netlist, core, fed, receivers, top):
-    """The co-simulated part: module inputs and bridged receiver outputs in, inverted flip-flop outputs and
+    """The co-simulated part: module inputs, bridged receiver outputs and echoes in, flip-flop outputs and
     the digital ports out, each a scalar in declaration order."""
     used = {bit for name in core for bits in netlist.cells[name]["connections"].values() for bit in bits}
     inputs = [name for name, port in netlist.module["ports"].items()
@@ -130,7 +130,7 @@ def verilog(netlist, core, fed, receivers, top):
     feeds = [netlist.net(netlist.cell_output(name)) for name in sorted(fed)]
     digital = [label for name in netlist.module["ports"] if name in DIGITAL_OUTPUTS
                for label in port_labels(netlist.module["ports"][name], name)]
-    outputs = [f"{net}_b" for net in feeds] + digital
+    outputs = [f"{net}_out" for net in feeds] + digital
 
     def ident(text):
         name = re.sub(r"[^\w]", "_", text)
@@ -150,7 +150,7 @@ def verilog(netlist, core, fed, receivers, top):
         bit = port_bit(netlist.module, label)
         lines.append(f"  assign {ident(label)} = {ident(netlist.net(bit))};" if netlist.net(bit) != label else "")
     for net in feeds:
-        lines.append(f"  assign {ident(net)}_b = ~{ident(net)};")
+        lines.append(f"  assign {ident(net)}_out = {ident(net)};")
     for index, name in enumerate(sorted(core)):
         cell = netlist.cells[name]
         pins = ", ".join(f".{pin}({ident(netlist.net(bits[0]))})" for pin, bits in sorted(cell["connections"].items()))
@@ -211,7 +211,7 @@ def spice(netlist, pins, transistors, fed, receivers, inputs, outputs, feeds, to
              f".subckt {top}_cosim " + " ".join(node(name) for name in port_list(netlist.module))]
 
     # each output's echo is read where its bridge drives the circuit
-    drives = {f"{ECHO}{node(net + '_b')}": f"{node(net)}_drive_b" for net in feeds}
+    drives = {f"{ECHO}{node(net + '_out')}": f"{node(net)}_drive" for net in feeds}
     drives.update({f"{ECHO}{node(name)}": node(name) for name in outputs[len(feeds):]})
 
     lines.append("* into the co-simulation")
@@ -222,11 +222,11 @@ def spice(netlist, pins, transistors, fed, receivers, inputs, outputs, feeds, to
     lines.append(f"a_core [{' '.join(digital(name) for name in inputs)}] "
                  f"[{' '.join(digital(name) for name in outputs)}] cosim_core")
 
-    lines.append("* flip-flop outputs through an inverter of their drive")
+    lines.append("* flip-flop outputs through a buffer of their drive")
     flops = {netlist.net(netlist.cell_output(name)): name for name in fed}
     for index, net in enumerate(feeds):
-        lines.append(f"a_out_{node(net)}_b [{digital(net + '_b')}] [{node(net)}_drive_b] cosim_out")
-        lines.append(f"xstandin{index} {node(net)}_drive_b vss vss vdd vdd {node(net)} "
+        lines.append(f"a_out_{node(net)}_out [{digital(net + '_out')}] [{node(net)}_drive] cosim_out")
+        lines.append(f"xstandin{index} {node(net)}_drive vss vss vdd vdd {node(net)} "
                      f"{standin(netlist.cells[flops[net]]['type'])}")
 
     lines.append("* digital outputs")
@@ -245,7 +245,7 @@ def spice(netlist, pins, transistors, fed, receivers, inputs, outputs, feeds, to
         ".model cosim_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         ".model cosim_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n",
         # the co-simulation's own output delay stands in for the flip-flops' clock-to-output. At 1 ps it left
-        # ngspice breakpoints too close to set, Icarus ran ahead of rejected steps and an output edge was lost
+        # ngspice breakpoints too close to set, and Icarus ran ahead of steps that ngspice then rejected
         f".model cosim_core d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=0.1n",
         f".ends {top}_cosim",
     ]

@@ -30,17 +30,17 @@ def test_cut_lies_at_the_flip_flop_outputs():
 
 
 def test_stand_in_keeps_the_drive():
-    assert logic_cosim.standin("sky130_fd_sc_hd__dfrtp_2") == "sky130_fd_sc_hd__inv_2"
-    assert logic_cosim.standin("sky130_fd_sc_hd__dfstp_1") == "sky130_fd_sc_hd__inv_1"
+    assert logic_cosim.standin("sky130_fd_sc_hd__dfrtp_2") == "sky130_fd_sc_hd__buf_2"
+    assert logic_cosim.standin("sky130_fd_sc_hd__dfstp_1") == "sky130_fd_sc_hd__buf_1"
 
 
-def test_core_ports_are_inputs_then_inverted_flip_flops_then_digital_outputs():
+def test_core_ports_are_inputs_then_flip_flops_then_digital_outputs():
     cells = netlist()
     transistors, fed, receivers, core = logic_cosim.split(cells)
     text, inputs, outputs, feeds = logic_cosim.verilog(cells, core, fed, receivers, "small")
-    assert inputs == ["clk", "rst_n", "decision", "echo_sample_b", "echo_state_b", "echo_data"]
-    assert outputs == ["sample_b", "state_b", "data"]
-    assert "assign sample_b = ~sample;" in text
+    assert inputs == ["clk", "rst_n", "decision", "echo_sample_out", "echo_state_out", "echo_data"]
+    assert outputs == ["sample_out", "state_out", "data"]
+    assert "assign sample_out = sample;" in text
     assert "sky130_fd_sc_hd__clkinv_1" in text and "sky130_fd_sc_hd__nor2_1" not in text
     # every output is checked against its echo from the circuit
     assert text.count("cosim lost edge:") == len(outputs)
