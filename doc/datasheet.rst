@@ -449,7 +449,7 @@ The whole-converter benches that convert many times (``dc``, ``wake`` and
 ``model``) run the same gate netlist in Icarus through ngspice's ``d_cosim``,
 cut at the flip-flops' outputs, so that every cell between a flip-flop and an
 analog block (the inverters of ``dac_p`` and ``sample_b`` and the gate of
-``latch_clk``), a stand-in inverter of each such flip-flop's drive, and the
+``latch_clk``), a stand-in buffer of each such flip-flop's drive, and the
 cells that take the comparator's outputs stay transistors. ``power`` keeps the
 netlist of kit cells, and ``agreement`` converts three DC inputs at code
 centres with both at every corner: equal codes, top-plate residues within

@@ -730,8 +730,8 @@ netlist at the flip-flops' outputs. The 13 cells between a flip-flop output or
 ``clk`` and a port that an analog block sees (the ten inverters that make
 ``dac_p``, the inverter of ``sample_b``, and the inverter and nor2 that make
 ``latch_clk``) stay kit cells of transistors on ``vddd``. Each of the 13
-flip-flops that feed them reaches them through a kit inverter of its own
-drive, driven by a bridge from the inverted flip-flop output, and the two
+flip-flops that feed them reaches them through a kit buffer of its own
+drive, driven by a bridge from the flip-flop's output, and the two
 cells that take ``cmp_p`` and ``cmp_n`` are transistors with their outputs
 bridged back in. The other 127 cells are co-simulated. ``power`` and the
 transistor view of the new ``agreement`` bench keep the netlist of 138 kit
@@ -816,7 +816,7 @@ other simulations on the machine in both cases.
 The eight DC codes and the five wake codes are the same in both views at every
 corner. The held-sample figures moved by at most 0.006 LSB and 0.11 ns, within
 what the sampling edges' own cells, now the same as in the transistor netlist,
-and the stand-in inverters leave. At ss_cold the ``dc`` deck took 0.61 minutes
+and the stand-in buffers leave. At ss_cold the ``dc`` deck took 0.61 minutes
 after 0.43 minutes of held-sample decks (28.8 after 18.2 before), ``wake``
 0.41 minutes after 0.16 minutes of full-scale measurement (21.9 after 7.7),
 and ``model`` 6.4 minutes of deck time in all (31.2), of which 5.0 minutes
@@ -855,6 +855,18 @@ Lost output edges of the co-simulation
    by 0.029 LSB at ff_hot against the row's 0.02 (CI run of commit df9e429).
    A time reversal of more than 0.1 ns still fails a run, and ``agreement``
    prints the largest one (``late_input_ns``).
+
+Residue of the first input with inverter stand-ins
+   The first wrapper drove each analog-facing path from a kit inverter fed by
+   a bridge from the inverted flip-flop output. The CI run of commit 1576d8f
+   then read ``agreement_residue`` at 0.0213 LSB at ff_hot against the row's
+   0.02, on the input at code 61 alone and at both of its last latch edges, so
+   its held sample differed by 63 uV. The inverter, fed by a 0.1 ns ramp,
+   turned the sampling switches off with a faster edge than the flip-flop's own
+   output stage, whose input comes from the cell's weaker internal node. A kit
+   buffer of the flip-flop's drive has such an internal stage before its
+   output inverter, and with it the same deck read 0.0046 LSB (``ngspice`` on
+   that run's ``agreement_cosim`` deck with the buffers in, 2026-12-26).
 
 Node names with brackets in the bridges
    XSPICE reads a bracket in a node name as a vector, so the first wrapper,

@@ -348,7 +348,7 @@ Review of the co-simulated logic
    * - 49
      - With functional models, ``sample`` and ``sample_b`` leave through separate bridges at one instant, and their order at the switches depends on the cells chosen.
      - serious
-     - The co-simulation is cut at the flip-flops' outputs. Every cell between a flip-flop output or ``clk`` and an analog-facing port is a kit cell of transistors wired as in the netlist, and each such flip-flop drives it through a kit inverter of its own drive.
+     - The co-simulation is cut at the flip-flops' outputs. Every cell between a flip-flop output or ``clk`` and an analog-facing port is a kit cell of transistors wired as in the netlist, and each such flip-flop drives it through a kit buffer of its own drive.
      - ``agreement`` at every corner (``sample`` and ``sample_b`` within 0.31 ns of the transistor netlist) and ``sampling_linearity`` at every corner. Passes: bend 0.139, 0.112 and 0.180 LSB.
    * - 50
      - ``latch_clk = nor2(~compare, clk)`` can pass a runt pulse at rising edges 5 and 15, and with the logic co-simulated no whole-converter bench could show it.

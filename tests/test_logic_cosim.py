@@ -19,7 +19,7 @@ def netlist():
     return logic_cosim.Netlist(json.loads(CASE.read_text())["modules"]["small"])
 
 
-def test_cut_lies_at_the_flip_flop_outputs():
+def test_cut_lies_at_the_analog_facing_flip_flops():
     transistors, fed, receivers, core = logic_cosim.split(netlist())
     # the analog-facing inverter and clock gate stay transistors, not the feedback inverter of sample
     assert transistors == {"invert_sample", "invert_state", "gate_clock"}
@@ -29,21 +29,30 @@ def test_cut_lies_at_the_flip_flop_outputs():
     assert core == {"flop_sample", "flop_state", "flop_data", "next_sample", "next_state", "invert_state"}
 
 
-def test_stand_in_keeps_the_drive():
-    assert logic_cosim.standin("sky130_fd_sc_hd__dfrtp_2") == "sky130_fd_sc_hd__buf_2"
-    assert logic_cosim.standin("sky130_fd_sc_hd__dfstp_1") == "sky130_fd_sc_hd__buf_1"
-
-
-def test_core_ports_are_inputs_then_flip_flops_then_digital_outputs():
+def test_core_ports_are_inputs_then_next_states_then_digital_outputs():
     cells = netlist()
     transistors, fed, receivers, core = logic_cosim.split(cells)
     text, inputs, outputs, feeds = logic_cosim.verilog(cells, core, fed, receivers, "small")
-    assert inputs == ["clk", "rst_n", "decision", "echo_sample_out", "echo_state_out", "echo_data"]
-    assert outputs == ["sample_out", "state_out", "data"]
-    assert "assign sample_out = sample;" in text
+    assert inputs == ["clk", "rst_n", "decision", "echo_sample", "echo_state", "echo_data"]
+    assert outputs == ["sample_next_state", "state_next_state", "data"]
+    assert "assign sample_next_state = next;" in text
     assert "sky130_fd_sc_hd__clkinv_1" in text and "sky130_fd_sc_hd__nor2_1" not in text
-    # every output is checked against its echo from the circuit
-    assert text.count("cosim lost edge:") == len(outputs)
+    # every analog-facing flip-flop and digital port is checked against its echo from the circuit
+    assert text.count("cosim lost edge:") == 3
+
+
+def test_analog_facing_flip_flops_are_clocked_in_the_circuit():
+    cells = netlist()
+    transistors, fed, receivers, core = logic_cosim.split(cells)
+    text, inputs, outputs, feeds = logic_cosim.verilog(cells, core, fed, receivers, "small")
+    pins = {"sky130_fd_sc_hd__dfrtp_2": ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+            "sky130_fd_sc_hd__dfrtp_1": ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+            "sky130_fd_sc_hd__clkinv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+            "sky130_fd_sc_hd__nor2_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+            "sky130_fd_sc_hd__nor2b_1": ["A", "B_N", "VGND", "VNB", "VPB", "VPWR", "Y"]}
+    wrapper = logic_cosim.spice(cells, pins, transistors, fed, receivers, inputs, outputs, feeds, "small", "x.vvp")
+    assert "clk sample_next_state rst_n vss vss vdd vdd sample sky130_fd_sc_hd__dfrtp_2" in wrapper
+    assert "a_in_echo_sample [sample] [d_echo_sample] cosim_in" in wrapper
 
 
 def test_mixed_receiver_fails():
