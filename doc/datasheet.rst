@@ -446,11 +446,12 @@ low in power-down and reset. A reset
 test in Icarus finds no unknown output after reset (``logic_reset``).
 
 The whole-converter benches that convert many times (``dc``, ``wake`` and
-``model``) run the same gate netlist in Icarus through ngspice's ``d_cosim``,
-cut at the flip-flops' outputs, so that every cell between a flip-flop and an
-analog block (the inverters of ``dac_p`` and ``sample_b`` and the gate of
-``latch_clk``), a stand-in buffer of each such flip-flop's drive, and the
-cells that take the comparator's outputs stay transistors. ``power`` keeps the
+``model``) run the same gate netlist in Icarus through ngspice's ``d_cosim``.
+Every flip-flop that feeds an analog block stays a kit cell of transistors
+clocked by ``clk``, and so do the cells between it and the block (the
+inverters of ``dac_p`` and ``sample_b`` and the gate of ``latch_clk``) and the
+cells that take the comparator's outputs. Only those flip-flops' next state
+comes from the co-simulation. ``power`` keeps the
 netlist of kit cells, and ``agreement`` converts three DC inputs at code
 centres with both at every corner: equal codes, top-plate residues within
 0.013 LSB and events within 0.38 ns. ``power`` also finds no runt on

@@ -725,28 +725,30 @@ Logic co-simulated in the whole-converter benches
 The whole-converter benches that convert many times (``dc``, ``wake``, the
 held record of ``model`` and its transistor sine) now run the synthesised gate
 netlist of ``sar_logic`` in Icarus through ngspice's ``d_cosim``, compiled
-with the kit's Verilog cell models. ``scripts/logic_cosim.py`` cuts the
-netlist at the flip-flops' outputs. The 13 cells between a flip-flop output or
-``clk`` and a port that an analog block sees (the ten inverters that make
-``dac_p``, the inverter of ``sample_b``, and the inverter and nor2 that make
-``latch_clk``) stay kit cells of transistors on ``vddd``. Each of the 13
-flip-flops that feed them reaches them through a kit buffer of its own
-drive, driven by a bridge from the flip-flop's output, and the two
-cells that take ``cmp_p`` and ``cmp_n`` are transistors with their outputs
-bridged back in. The other 127 cells are co-simulated. ``power`` and the
-transistor view of the new ``agreement`` bench keep the netlist of 138 kit
-cells, and one argument of the shared deck code picks the view.
+with the kit's Verilog cell models. ``scripts/logic_cosim.py`` splits the
+netlist. The 14 cells between a flip-flop output or a port and a port that an
+analog block sees (the ten inverters that make ``dac_p``, the inverter of
+``sample_b``, the inverter and nor2 that make ``latch_clk``, and the nor2b that
+makes the flip-flops' reset from ``rst_n`` and ``pd``) stay kit cells of
+transistors on ``vddd``. So do the 13 flip-flops that feed them, clocked by
+the circuit's ``clk``, with their next state bridged out of the co-simulation,
+which keeps its own copy of every flip-flop. The two cells that take ``cmp_p``
+and ``cmp_n`` are transistors with their outputs bridged back in. The other
+127 cells are co-simulated. ``power`` and the transistor view of the new
+``agreement`` bench keep the netlist of 138 kit cells, and one argument of the
+shared deck code picks the view.
 
 Every bridge into the logic has one threshold at half of ``vddd`` and 1 ps of
 delay, and every bridge out switches between 0 and ``vddd`` in 0.1 ns. The
-co-simulation's own output delay of 0.1 ns stands in for the flip-flops'
-clock-to-output, and their unit delay of 10 ps in the kit's Verilog models
-only keeps Icarus free of races between registers on one edge. With these the
-events of the two views agree within EVENTS_NS ns at every corner (``agreement``),
-against 2.8 ns with the bridges' and cells' 1 ns defaults. Each output of the
-co-simulation also comes back through a bridge of its own, and the logic
-prints an error for any output that disagrees with its echo once it has been
-steady for 2 ns.
+co-simulation's output delay is 0.5 ns, so each next state reaches its
+flip-flop in the circuit well after that flip-flop's hold, and the unit delay
+of 10 ps in the kit's Verilog models only keeps Icarus free of races between
+registers on one edge. Every analog-facing edge then comes from a kit cell
+clocked in the circuit, and the events of the two views agree within
+EVENTS_NS ns at every corner (``agreement``), against 2.8 ns with the bridges' and
+cells' 1 ns defaults. Each of those flip-flops and each digital port also
+comes back through a bridge of its own, and the logic prints an error for
+any that disagrees with its own copy once it has been steady for 2 ns.
 
 The figures below compare the CI run of commit eb2b0d3, with the logic as kit
 cells in every bench, with ``signoff sim`` of each bench at each corner on the
@@ -816,7 +818,7 @@ other simulations on the machine in both cases.
 The eight DC codes and the five wake codes are the same in both views at every
 corner. The held-sample figures moved by at most 0.006 LSB and 0.11 ns, within
 what the sampling edges' own cells, now the same as in the transistor netlist,
-and the stand-in buffers leave. At ss_cold the ``dc`` deck took 0.61 minutes
+and the bridges leave. At ss_cold the ``dc`` deck took 0.61 minutes
 after 0.43 minutes of held-sample decks (28.8 after 18.2 before), ``wake``
 0.41 minutes after 0.16 minutes of full-scale measurement (21.9 after 7.7),
 and ``model`` 6.4 minutes of deck time in all (31.2), of which 5.0 minutes
@@ -856,7 +858,7 @@ Lost output edges of the co-simulation
    A time reversal of more than 0.1 ns still fails a run, and ``agreement``
    prints the largest one (``late_input_ns``).
 
-Residue of the first input with inverter stand-ins
+Residues with stand-ins for the flip-flops
    The first wrapper drove each analog-facing path from a kit inverter fed by
    a bridge from the inverted flip-flop output. The CI run of commit 1576d8f
    then read ``agreement_residue`` at 0.0213 LSB at ff_hot against the row's
@@ -866,7 +868,12 @@ Residue of the first input with inverter stand-ins
    output stage, whose input comes from the cell's weaker internal node. A kit
    buffer of the flip-flop's drive has such an internal stage before its
    output inverter, and with it the same deck read 0.0046 LSB (``ngspice`` on
-   that run's ``agreement_cosim`` deck with the buffers in, 2026-12-26).
+   that run's ``agreement_cosim`` deck with the buffers in, 2026-12-26). The CI
+   run of commit f1d5528, with buffers, then read 0.0245 LSB at tt and 0.046
+   LSB at ss_cold, again on the inputs near the ends of the range, so no
+   stand-in of a flip-flop's output stage held the sampling edge close enough.
+   The 13 analog-facing flip-flops are now kit cells in the circuit, clocked
+   by its ``clk``, and only their next state comes from the co-simulation.
 
 Node names with brackets in the bridges
    XSPICE reads a bracket in a node name as a vector, so the first wrapper,

@@ -348,7 +348,7 @@ Review of the co-simulated logic
    * - 49
      - With functional models, ``sample`` and ``sample_b`` leave through separate bridges at one instant, and their order at the switches depends on the cells chosen.
      - serious
-     - The co-simulation is cut at the flip-flops' outputs. Every cell between a flip-flop output or ``clk`` and an analog-facing port is a kit cell of transistors wired as in the netlist, and each such flip-flop drives it through a kit buffer of its own drive.
+     - Every cell between a flip-flop output or ``clk`` and an analog-facing port is a kit cell of transistors wired as in the netlist. Stand-ins of the flip-flops' output stages (a kit inverter or buffer of their drive, fed by a bridge) moved the held sample by up to 0.046 LSB against the transistor netlist, so the 13 flip-flops that feed those cells are kit cells too, clocked in the circuit, with only their next state from the co-simulation.
      - ``agreement`` at every corner (``sample`` and ``sample_b`` within 0.31 ns of the transistor netlist) and ``sampling_linearity`` at every corner. Passes: bend 0.139, 0.112 and 0.180 LSB.
    * - 50
      - ``latch_clk = nor2(~compare, clk)`` can pass a runt pulse at rising edges 5 and 15, and with the logic co-simulated no whole-converter bench could show it.

@@ -25,6 +25,7 @@ CELL_OUTPUTS = {"Y", "X", "Q", "Q_N", "HI", "LO"}
 DIGITAL_OUTPUTS = {"data", "done"}
 ECHO = "echo_"
 NEXT = "_next_state"
+RESET = "rst_n"
 LOST = "cosim lost edge:"
 ANALOG_INPUTS = {"cmp_p", "cmp_n"}
 
@@ -172,14 +173,19 @@ def verilog(netlist, core, fed, receivers, top):
     # ngspice can drop an output edge of d_cosim when it rejects a time step, and the circuit then keeps the
     # old level with no message. Every flip-flop and port that has been steady for 2 ns must agree with its
     # echo from the circuit
+    # the check waits for rst_n, since the circuit's flip-flops hold nothing while its supply ramps up
     lines.append("  // state against its echoes")
+    lines.append("  realtime released = 0.0;")
+    lines.append(f"  always @({RESET}) released = $realtime;")
     for index, name in enumerate(checked):
         lines.append(f"  realtime changed{index} = 0.0;")
         lines.append(f"  always @({ident(name)}) changed{index} = $realtime;")
     lines.append("  always #0.5 begin")
+    # a flip-flop's echo is read through an inverter in the circuit, so it is the inverse of the state
     for index, name in enumerate(checked):
-        lines.append(f"    if ($realtime > 5.0 && $realtime - changed{index} > 2.0 && "
-                     f"{ECHO}{ident(name)} !== {ident(name)})")
+        expected = f"~{ident(name)}" if name in feeds else ident(name)
+        lines.append(f"    if ({RESET} === 1'b1 && $realtime - released > 2.0 && $realtime - changed{index} > 2.0 && "
+                     f"{ECHO}{ident(name)} !== {expected})")
         lines.append(f"      $display(\"{LOST} {name} is %b in the logic and %b in the circuit at %0.3f ns\", "
                      f"{ident(name)}, {ECHO}{ident(name)}, $realtime);")
     lines.append("  end")
@@ -227,7 +233,10 @@ def spice(netlist, pins, transistors, fed, receivers, inputs, outputs, feeds, to
              f".subckt {top}_cosim " + " ".join(node(name) for name in port_list(netlist.module))]
 
     # each echo is read at the flip-flop's output or the port in the circuit
-    drives = {f"{ECHO}{node(name)}": node(name) for name in feeds + outputs[len(feeds):]}
+    # read through an inverter for the flip-flops, because their outputs are nets of the level above, whose
+    # names may hold brackets
+    drives = {f"{ECHO}{node(name)}": f"{node(name)}_tap" for name in feeds}
+    drives.update({f"{ECHO}{node(name)}": node(name) for name in outputs[len(feeds):]})
 
     lines.append("* into the co-simulation")
     for name in inputs:
@@ -242,6 +251,7 @@ def spice(netlist, pins, transistors, fed, receivers, inputs, outputs, feeds, to
     for index, net in enumerate(feeds):
         lines.append(f"a_out_{node(net)}{NEXT} [{digital(net + NEXT)}] [{node(net)}{NEXT}] cosim_out")
         lines.append(cell_line(f"flop{index}", flops[net], {"D": f"{node(net)}{NEXT}"}))
+        lines.append(f"xtap{index} {node(net)} vss vss vdd vdd {node(net)}_tap sky130_fd_sc_hd__inv_1")
 
     lines.append("* digital outputs")
     for name in outputs[len(feeds):]:

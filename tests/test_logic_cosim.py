@@ -52,7 +52,8 @@ def test_analog_facing_flip_flops_are_clocked_in_the_circuit():
             "sky130_fd_sc_hd__nor2b_1": ["A", "B_N", "VGND", "VNB", "VPB", "VPWR", "Y"]}
     wrapper = logic_cosim.spice(cells, pins, transistors, fed, receivers, inputs, outputs, feeds, "small", "x.vvp")
     assert "clk sample_next_state rst_n vss vss vdd vdd sample sky130_fd_sc_hd__dfrtp_2" in wrapper
-    assert "a_in_echo_sample [sample] [d_echo_sample] cosim_in" in wrapper
+    assert "a_in_echo_sample [sample_tap] [d_echo_sample] cosim_in" in wrapper
+    assert "sample vss vss vdd vdd sample_tap sky130_fd_sc_hd__inv_1" in wrapper
 
 
 def test_mixed_receiver_fails():

@@ -38,10 +38,11 @@ progress is abandoned without `done`.
 
 The whole-converter benches that convert many times (`dc`, `wake` and `model`)
 co-simulate the synthesised gate netlist of `sar_logic` in Icarus through
-ngspice's `d_cosim`, compiled with the kit's Verilog cell models and cut at the
-flip-flops' outputs: every cell between a flip-flop and an analog block, a
-stand-in buffer of each such flip-flop's drive, and the cells that take the
-comparator's outputs stay kit cells of transistors. `power` keeps the netlist of
+ngspice's `d_cosim`, compiled with the kit's Verilog cell models: every
+flip-flop that feeds an analog block, clocked in the circuit, every cell
+between it and the block, and the cells that take the comparator's outputs
+stay kit cells of transistors, and only the flip-flops' next state comes from
+the co-simulation. `power` keeps the netlist of
 kit cells, and `agreement` converts with both views at every corner. A
 conversion then costs seconds, so `model` also converts a near-Nyquist sine on
 transistors at every corner.
