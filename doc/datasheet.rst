@@ -15,7 +15,7 @@ real-number model, from the schematic or from the extracted array. The array is
 the extracted netlist of its drawing in every simulation. The other analog
 blocks are schematics with estimated wire loads, and the model takes its
 parameters from simulations of those blocks at the same corner. The figures come
-from the CI run of commit eb2b0d3 (``make check`` on a clean clone), unless a
+from the CI run of commit c0492ba (``make check`` on a clean clone), unless a
 table says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C)
 and ff_hot (fast, 1.98 V, 85 C).
 
@@ -111,7 +111,7 @@ is seen (edge 0).
    * - earliest next start
      - edge 16
 
-The sampling switches turn off 30.77 to 30.85 ns before ``rejoin`` crosses 10 % of the
+The sampling switches turn off 30.76 to 30.84 ns before ``rejoin`` crosses 10 % of the
 supply at every corner (``model`` bench, held-sample deck on the schematic), so
 the plates are held before the gates join them. ``clk`` and the control inputs
 are driven in every bench through 50 ohm with 1 ns edges. The logic's timing
@@ -154,39 +154,39 @@ is one block's own bench on its schematic.
      - transistors
      - ``model``, 15 held inputs brought to balance
    * - SNDR
-     - 60.58 dB
-     - 60.60 dB
-     - 60.22 dB
+     - 60.59 dB
+     - 60.61 dB
+     - 60.23 dB
      - model
      - ``model``, 499.5 kHz, -1 dBFS, 2048 samples, matched array
    * - ENOB
      - 9.77
-     - 9.77
+     - 9.78
      - 9.71
      - model
      - as SNDR
    * - SFDR
-     - 76.5 dBc
-     - 77.7 dBc
-     - 72.2 dBc
+     - 76.7 dBc
+     - 78.0 dBc
+     - 72.3 dBc
      - model
      - as SNDR
    * - THD (harmonics 2 to 5)
-     - -76.3 dBc
-     - -77.3 dBc
-     - -71.9 dBc
+     - -76.6 dBc
+     - -77.5 dBc
+     - -72.1 dBc
      - model
      - as SNDR
    * - SNDR on transistors
-     - 59.69 dB
-     - 59.96 dB
-     - 59.75 dB
+     - 59.97 dB
+     - 60.62 dB
+     - 59.59 dB
      - transistors
      - ``model``, 484.4 kHz, -1 dBFS, 64 conversions, logic co-simulated
    * - SFDR on transistors
-     - 66.3 dBc
-     - 68.7 dBc
-     - 68.4 dBc
+     - 70.0 dBc
+     - 69.4 dBc
+     - 65.9 dBc
      - transistors
      - as SNDR on transistors
    * - Model against transistors, sine
@@ -228,7 +228,7 @@ is one block's own bench on its schematic.
    * - Held-sample bend
      - 0.14 LSB
      - 0.11 LSB
-     - 0.19 LSB
+     - 0.18 LSB
      - transistors
      - ``model``, distance from the best line
    * - Sampling capacitance, each side
@@ -294,7 +294,7 @@ The plots in this section come from the ``make sweep`` run that started at
 run, drawn by ``make plots``. They are nominal: the array's capacitors match.
 The spectrum is the model's record at the corner with the lowest SNDR
 (ff_hot). Quantization sets the noise floor. The sampling and comparator noise
-take 0.3 to 0.4 dB off the SNDR (60.55 to 60.89 dB with the model's noise off in the CI run),
+take 0.3 to 0.4 dB off the SNDR (60.56 to 60.92 dB with the model's noise off in the CI run),
 and the harmonics come from the INL, which follows the bend of the held
 sample.
 
@@ -454,7 +454,7 @@ cells that take the comparator's outputs. Only those flip-flops' next state
 comes from the co-simulation. ``power`` keeps the
 netlist of kit cells, and ``agreement`` converts three DC inputs at code
 centres with both at every corner: equal codes, top-plate residues within
-0.013 LSB and events within 0.38 ns. ``power`` also finds no runt on
+0.0075 LSB and events within 0.42 ns. ``power`` also finds no runt on
 ``latch_clk`` at the edges on which ``compare`` rises and falls (at most
 0.011 of vdd) and ``sample`` falling before ``sample_b`` rises (by at least
 0.049 ns).

@@ -508,7 +508,8 @@ Planted faults on the held sample
    tt, limit 5). It raises ``comparator_noise`` from 0.214 to 0.409 mV at tt,
    which the model takes, and the ``model`` bench on the patched copy gave
    59.87 dB against 60.52 dB.
-   With the logic co-simulated, the gates joined as the switches open gave
+   With the logic co-simulated (the settings of commit 9461bf8, not run again
+   on the final ones), the gates joined as the switches open gave
    0.113 LSB of bend, 60.69 dB from the model and 60.06 dB from the 64
    transistor conversions, against 0.139 LSB, 60.58 dB and 59.69 dB as built
    (same command on the patched copy, 2026-12-25), so it is still a listed
@@ -745,15 +746,16 @@ flip-flop in the circuit well after that flip-flop's hold, and the unit delay
 of 10 ps in the kit's Verilog models only keeps Icarus free of races between
 registers on one edge. Every analog-facing edge then comes from a kit cell
 clocked in the circuit, and the events of the two views agree within
-EVENTS_NS ns at every corner (``agreement``), against 2.8 ns with the bridges' and
-cells' 1 ns defaults. Each of those flip-flops and each digital port also
-comes back through a bridge of its own, and the logic prints an error for
-any that disagrees with its own copy once it has been steady for 2 ns.
+0.07 ns at every corner, and ``done``, which a bridge drives, within 0.42 ns
+(``agreement``), against 2.8 ns with the bridges' and cells' 1 ns defaults. Each of those flip-flops, through a kit inverter, and
+each digital port also comes back through a bridge of its own, and once
+``rst_n`` has been high for 2 ns the logic prints an error for any that
+disagrees with its own copy after 2 ns of steady state.
 
 The figures below compare the CI run of commit eb2b0d3, with the logic as kit
-cells in every bench, with ``signoff sim`` of each bench at each corner on the
-co-simulated design (2026-12-25). The deck times at ss_cold were taken with
-other simulations on the machine in both cases.
+cells in every bench, with the CI run of commit c0492ba, with the logic
+co-simulated. The deck times at ss_cold were taken with every bench sharing
+the machine in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -771,9 +773,9 @@ other simulations on the machine in both cases.
      - 1.509 / 1.509
    * - Held-sample bend (LSB)
      - ``model``
-     - 0.138 / 0.139
+     - 0.138 / 0.140
      - 0.115 / 0.112
-     - 0.186 / 0.180
+     - 0.186 / 0.184
    * - Curve span
      - ``model``
      - 0.960 / 0.960
@@ -782,23 +784,23 @@ other simulations on the machine in both cases.
    * - Well at turn-off, least and most (V)
      - ``model``
      - -0.043, -0.007 / -0.043, -0.007
-     - -0.040, -0.013 / -0.041, -0.012
+     - -0.040, -0.013 / -0.040, -0.012
      - -0.047, -0.005 / -0.047, -0.005
    * - Well release, least and most (ns)
      - ``model``
-     - 30.93, 31.31 / 30.92, 31.37
-     - 31.01, 31.40 / 31.00, 31.51
-     - 30.99, 31.26 / 31.00, 31.32
+     - 30.93, 31.31 / 30.92, 31.29
+     - 31.01, 31.40 / 31.01, 31.40
+     - 30.99, 31.26 / 30.99, 31.26
    * - Rejoin after switch-off (ns)
      - ``model``
-     - 30.77 / 30.79
-     - 30.80 / 30.82
-     - 30.85 / 30.87
+     - 30.77 / 30.76
+     - 30.80 / 30.78
+     - 30.85 / 30.84
    * - SNDR, model (dB)
      - ``model``
-     - 60.58 / 60.58
-     - 60.60 / 60.62
-     - 60.22 / 60.24
+     - 60.58 / 60.59
+     - 60.60 / 60.61
+     - 60.22 / 60.23
    * - DC line error (LSB)
      - ``dc``
      - 0.393 / 0.393
@@ -816,13 +818,21 @@ other simulations on the machine in both cases.
      - 0, 0, 0 / 0, 0, 0
 
 The eight DC codes and the five wake codes are the same in both views at every
-corner. The held-sample figures moved by at most 0.006 LSB and 0.11 ns, within
-what the sampling edges' own cells, now the same as in the transistor netlist,
-and the bridges leave. At ss_cold the ``dc`` deck took 0.61 minutes
-after 0.43 minutes of held-sample decks (28.8 after 18.2 before), ``wake``
-0.41 minutes after 0.16 minutes of full-scale measurement (21.9 after 7.7),
-and ``model`` 6.4 minutes of deck time in all (31.2), of which 5.0 minutes
-are the four decks of the new transistor sine.
+corner. The held-sample figures moved by at most 0.004 LSB and 0.02 ns, since
+every sampling edge comes from the same kit cells in both views. At ss_cold
+the ``dc`` deck took 2.96 minutes after 2.47 minutes of held-sample decks
+(28.8 after 18.2 before), ``wake`` 1.83 minutes after 1.03 minutes of
+full-scale measurement (21.9 after 7.7), and ``model`` 56.4 minutes of deck
+time in all (31.2), of which 51.0 minutes are the four decks of the new
+transistor sine. With the flip-flops' output stages bridged in place of the
+flip-flops themselves (commit 9461bf8) the same decks took 0.61, 0.43, 0.41,
+0.16 and 6.4 minutes: the 13 flip-flops of transistors make a co-simulated
+microsecond about three times dearer, and the whole CI run took 1391 s and
+168 CPU-minutes (commit c0492ba) against 654 s and 70 CPU-minutes (commit
+9461bf8, whose one failure is described below). The earlier wrapper was
+within the 15 minutes and 100 CPU-minutes aimed at for this design, but its
+stand-ins missed ``agreement_residue``, so the final one misses the CI time
+and ``ci_time`` stays listed. Cheaper sine decks are the next cut.
 
 Lost output edges of the co-simulation
    The first co-simulated decks gave ``d_cosim`` an output delay of 1 ps and
@@ -846,8 +856,9 @@ Lost output edges of the co-simulation
    posted edge is withdrawn while the co-simulation counts it as sent. Whether
    it happens turned on the process's memory layout: the same deck failed or
    passed with the length of the environment and the folder it ran in, always
-   with one of two results. Every output now comes back through its own
-   bridge and is checked against the logic once steady for 2 ns. A deck that
+   with one of two results. The analog-facing flip-flops now sit in the
+   circuit (below), and every one of them and every digital port comes back
+   through its own bridge and is checked against the logic. A deck that
    lost an edge is run again with an output delay of 0.08 ns and then 0.12 ns,
    each bench prints how many decks were run again (``cosim_reruns``), and a
    deck that loses an edge with all three fails. On a copy whose echo of
@@ -879,7 +890,13 @@ Node names with brackets in the bridges
    XSPICE reads a bracket in a node name as a vector, so the first wrapper,
    which kept the netlist's names such as ``dac_n[9]``, failed to parse. The
    wrapper's own nodes carry no brackets, and its ports keep the transistor
-   netlist's order.
+   netlist's order. A port takes the name of the net above it, though, so the
+   first echo bridges, read straight on the flip-flops' outputs, met
+   ``xadc.dac_n[9]`` and failed the same way in every co-simulated deck of the
+   CI run of commit cb60dc7. Each flip-flop's echo is now read through a kit
+   inverter on an internal node. The first ``wake`` after that reported lost
+   edges at 5.5 ns, while the supply still ramped and no flip-flop in the
+   circuit held a state, so the check now waits for ``rst_n``.
 
 Two thresholds in the input bridges
    On a copy whose input bridges had thresholds at 39 and 61 % of ``vddd``,

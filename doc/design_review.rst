@@ -5,7 +5,7 @@ The plan was reviewed before design work; that review worked concrete cases
 from the kit's models and Liberty, without simulation. A second review of the
 plan and the specification followed, also without simulation. Every finding is listed
 below with the fix that went into the design and the run that covers it. The
-status column gives the result of that run in the CI run of commit eb2b0d3 on 2026-12-25 (a clean clone, ``make check``, every figure equal to the run of commit 0679a8d), whose figures the project overview gives under
+status column gives the result of that run in the CI run of commit c0492ba on 2026-12-26 (a clean clone, ``make check``), whose figures the project overview gives under
 Results. A run that is not built yet says so.
 
 First review
@@ -39,7 +39,7 @@ First review
      - Whole-converter decks with the logic on transistors take 6 to 15 minutes each, and a planted fault on ``dc_linearity`` would add 45 minutes.
      - serious
      - Circuit faults aim at short benches. The time of each whole-converter deck at ss_cold is recorded.
-     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 2413 s; at ss_cold ``dc`` took 28.8 minutes after 18.2 minutes of held-sample decks, ``wake`` 21.9 minutes after 7.7 minutes of full-scale measurement, and ``model`` 31.2 minutes of deck time, with every bench sharing the machine. The circuit faults aim at ``bias_startup``, ``preamp_gain`` and ``bootstrap_well_low``, the logic fault at ``logic_bench`` and the layout fault at the array's LVS; all five are caught.
+     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 1391 s; at ss_cold ``dc`` took 2.96 minutes after 2.47 minutes of held-sample decks, ``wake`` 1.83 minutes after 1.03 minutes of full-scale measurement, and ``model`` 56.4 minutes of deck time, 51.0 of them in its transistor sine, with every bench sharing the machine. The circuit faults aim at ``bias_startup``, ``preamp_gain`` and ``bootstrap_well_low``, the logic fault at ``logic_bench`` and the layout fault at the array's LVS; all five are caught.
    * - 5
      - A ``start`` seen while tracking either cut tracking short or was dropped.
      - minor
@@ -118,7 +118,7 @@ short block runs at one corner each and calculations from their curves.
      - The preamplifier's input pair sat on the top plates while they tracked, and its gate capacitance drops by about 12 fF a side once one device is cut off. The held charge bent near mid scale by 0.5 to 0.7 LSB, which neither the DC set nor a model of bit weights and noise sees.
      - serious
      - The pair's gates sit behind isolation switches, off the plates and shorted to each other while ``sample`` is high, and join the plates on ``rejoin``.
-     - ``model``: 15 held inputs over the full scale at every corner, brought to balance through the extracted array's weights, error less the best line, own row ``sampling_linearity`` at most 0.25 LSB. Passes: 0.138, 0.115 and 0.186 LSB at tt, ss_cold and ff_hot, against 0.651 LSB at tt on the first front end.
+     - ``model``: 15 held inputs over the full scale at every corner, brought to balance through the extracted array's weights, error less the best line, own row ``sampling_linearity`` at most 0.25 LSB. Passes: 0.140, 0.112 and 0.184 LSB at tt, ss_cold and ff_hot, against 0.651 LSB at tt on the first front end.
    * - 15
      - The sampling switch's bulk on vss made its threshold and channel charge follow the input (a cubic error of 0.16 to 0.67 LSB), and ``bootstrap_settling`` read the plate before the switch opened.
      - serious
@@ -268,7 +268,7 @@ two whole conversions at tt read as waveforms.
      - Real conversions bend as the held-sample curve does, and the curve ended at 0.95 of an assumed 1.5 V, short of the measured full scale.
      - minor
      - The held-sample inputs reach 0.96 of an assumed 1.52 V, and the own row ``sampling_curve_span`` holds the curve's smaller end at 0.95 of the full scale that the same bench measures. The bend is measured again once the front end is drawn.
-     - ``model``. Passes: the curve spans 0.960, 0.954 and 0.967 of the measured full scale, and the bend is 0.138, 0.115 and 0.186 LSB at tt, ss_cold and ff_hot.
+     - ``model``. Passes: the curve spans 0.960, 0.954 and 0.967 of the measured full scale, and the bend is 0.140, 0.112 and 0.184 LSB at tt, ss_cold and ff_hot.
    * - 44
      - Of 100 single slips planted in ``analysis/``, 26 that survived let a wrong figure or a bad input through.
      - moderate
@@ -296,7 +296,7 @@ Review of the drawn front end and the 11-bit mode plan
      - The 11-bit transistor rows at every corner would add about 105 CPU-minutes to CI.
      - moderate
      - The mode's transistor rows at tt in CI and at ss_cold and ff_hot in a recorded make target.
-     - The CI time. Not built: it comes with the 11-bit mode. The CI of this design took 2413 s and 305 CPU-minutes on 8 cores, and 3767 s and 246 CPU-minutes held to 4 cores, over both the 30-minute aim and the 200 CPU-minutes of the budget (pending ``ci_time``).
+     - The CI time. Not built: it comes with the 11-bit mode. With the logic co-simulated the CI of this design took 1391 s and 168 CPU-minutes on 8 cores, over the 15 minutes and 100 CPU-minutes aimed at (pending ``ci_time``).
    * - 41
      - A tail switched at the mirror's gate would refill 0.7 pF from 7.6 uA at ss_cold in 52 to 65 ns, longer than the 31 ns before the first latch edge.
      - minor
@@ -344,12 +344,12 @@ Review of the co-simulated logic
      - An ``adc_bridge`` with thresholds 0.7 and 1.1 V clocked the SAR counter twice on one input of eight, through the unknown state between them.
      - serious
      - One threshold at half of ``vddd`` in every bridge into the logic.
-     - ``agreement`` at every corner: codes equal, residues within 0.013 LSB, events within 0.38 ns. On a copy with thresholds at 39 and 61 % of ``vddd``, ``agreement`` at tt failed in its full-scale measurement with a balance 139 codes from its trial word.
+     - ``agreement`` at every corner: codes equal, residues within 0.0075 LSB, events within 0.42 ns. On a copy with thresholds at 39 and 61 % of ``vddd``, ``agreement`` at tt failed in its full-scale measurement with a balance 139 codes from its trial word.
    * - 49
      - With functional models, ``sample`` and ``sample_b`` leave through separate bridges at one instant, and their order at the switches depends on the cells chosen.
      - serious
      - Every cell between a flip-flop output or ``clk`` and an analog-facing port is a kit cell of transistors wired as in the netlist. Stand-ins of the flip-flops' output stages (a kit inverter or buffer of their drive, fed by a bridge) moved the held sample by up to 0.046 LSB against the transistor netlist, so the 13 flip-flops that feed those cells are kit cells too, clocked in the circuit, with only their next state from the co-simulation.
-     - ``agreement`` at every corner (``sample`` and ``sample_b`` within 0.31 ns of the transistor netlist) and ``sampling_linearity`` at every corner. Passes: bend 0.139, 0.112 and 0.180 LSB.
+     - ``agreement`` at every corner (``sample`` and ``sample_b`` within 0.05 ns of the transistor netlist) and ``sampling_linearity`` at every corner. Passes: bend 0.140, 0.112 and 0.184 LSB.
    * - 50
      - ``latch_clk = nor2(~compare, clk)`` can pass a runt pulse at rising edges 5 and 15, and with the logic co-simulated no whole-converter bench could show it.
      - moderate
@@ -364,12 +364,12 @@ Review of the co-simulated logic
      - The model sampled a near-Nyquist sine at the RTL's edge, about 2.8 ns before the co-simulated circuit, 3.9 LSB apart at the zero crossings.
      - moderate
      - The model takes the switches' turn-off measured in each deck, less the tracking lag measured in the same decks; bridge and unit delays keep events within 1 ns of the transistor netlist.
-     - ``model`` at every corner (rows ``sndr_transistors`` and ``sndr_transistors_model``). Passes: 59.69, 59.96 and 59.75 dB over 64 conversions, every code within 1 LSB of the model. ``make sine`` over 256 conversions: 60.02, 59.78 and 59.79 dB, every code within 1 LSB.
+     - ``model`` at every corner (rows ``sndr_transistors`` and ``sndr_transistors_model``). Passes: 59.97, 60.62 and 59.59 dB over 64 conversions, every code within 1 LSB of the model. ``make sine`` over 256 conversions: SINE_FIGURES.
    * - 53
      - The plan's CPU estimate assumed an idle machine.
      - moderate
      - Budget at loaded rates: 15 minutes on 8 cores and 100 CPU-minutes.
-     - CI's wall and user time with the deck times at ss_cold, in the project overview.
+     - CI's wall and user time with the deck times at ss_cold, in the project overview. Missed: 1391 s and 168 CPU-minutes, most of it in the transistor sine (pending ``ci_time``).
    * - 54
      - Six slips in ``analysis/`` survived the tests, and the bridge writer kept refined bridges worse than the drawn ones under a 3 fF own-node coupling on bit 4.
      - moderate

@@ -54,26 +54,21 @@ nodes (`make cdac-bridges`, which writes `layout/cdac_bridges.json`).
 
 ## Results
 
-Every figure in the two tables below comes from the CI run of commit eb2b0d3 on
-2026-12-25: `.ci/run` on a clean clone of main with the locked limits beside it
-and an empty HOME, held to 4 of the machine's 8 cores (`make check`, verdicts
-`SIGNOFF PASS` for `cdac_array` and `SIGNOFF OPEN` for `adc`, where the one
-failure, `bootstrap_junction`, is on the pending list). The later commits
-change documents and the pending list, and drop three repeated lines from the
-`comparator_op` deck, whose figures at tt and ss_cold were equal after it
-(`signoff sim`). A run of commit 0679a8d on all 8
-cores, whose circuits and benches are the same, gave every figure of the
-tables equal. The 8-core run took 2413 s of wall time and 305 CPU-minutes of
-user time, and the 4-core run 3767 s and 246 CPU-minutes, so the 30-minute aim
-and the 200 CPU-minutes of the budget for a machine with two cores are both
-missed. They are listed under `ci_time` in the pending list, with the reasons
-given below the tables. The array is the extracted netlist of its drawing in
-every bench. Every other block is its schematic with estimated wire loads, so
-"met" below means met on those schematics, and the pending list names these
-rows under its `schematic_` keys. The model takes its parameters from block
-simulations at the same corner. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C), ff_hot (1.98 V, 85 C). A figure given for one corner is judged only
-there.
+Every figure in the two tables below comes from the CI run of commit c0492ba on
+2026-12-26: `.ci/run` on a clean clone of main with the locked limits beside it
+and an empty HOME, on all 8 of the machine's cores with nothing else running
+(`make check`, verdicts `SIGNOFF PASS` for `cdac_array` and `SIGNOFF OPEN` for
+`adc`, where the one failure, `bootstrap_junction`, is on the pending list).
+The later commits change documents, the pending list and recorded results
+only. The run took 1391 s of wall time and 168 CPU-minutes of user time, over
+the 15 minutes and 100 CPU-minutes that this design aims at, so `ci_time`
+stays on the pending list with the reasons given below the tables. The array
+is the extracted netlist of its drawing in every bench. Every other block is
+its schematic with estimated wire loads, so "met" below means met on those
+schematics, and the pending list names these rows under its `schematic_` keys.
+The model takes its parameters from block simulations at the same corner.
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C). A
+figure given for one corner is judged only there.
 
 Rows of the specification:
 
@@ -88,7 +83,7 @@ Rows of the specification:
 | powerdown_current | `powerdown` | | | 0.306 uA | at most 2 uA | met |
 | active_power | `power` | 0.107 mW | | | at most 0.8 mW | met |
 | logic_power | `power` | 0.0145 mW | | | reported | reported |
-| sndr | `model`, 499.5 kHz at -1 dBFS, 2048 samples | 60.58 dB | 60.60 dB | 60.22 dB | at least 57 dB (stretch 59 dB) | met, stretch met |
+| sndr | `model`, 499.5 kHz at -1 dBFS, 2048 samples | 60.59 dB | 60.61 dB | 60.23 dB | at least 57 dB (stretch 59 dB) | met, stretch met |
 | model_agreement | `dc`, model with its noise off, from an 8-input held record | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
 | logic_bench, logic_bench_checked | `logic_bench` (cocotb, Icarus) | 0 failures, 3262 checked | | | 0 failures, at least 1000 | met |
 | logic_reset | `logic_reset` (Icarus) | 0 unknown outputs | | | at most 0 | met |
@@ -100,18 +95,25 @@ The project's own rows:
 | Row | Run | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|---|
 | dnl_extracted | `cdac_weights` (`signoff/cdac_array.toml`), extracted array, no mismatch | 0.065 LSB | 0.066 LSB | 0.096 LSB | at most 0.2 LSB | met |
-| sampling_linearity | `model`, 15 held inputs | 0.138 LSB | 0.115 LSB | 0.186 LSB | at most 0.25 LSB | met |
+| sampling_linearity | `model`, 15 held inputs | 0.140 LSB | 0.112 LSB | 0.184 LSB | at most 0.25 LSB | met |
 | sampling_curve_span | `model`, held inputs against the measured full scale | 0.960 | 0.954 | 0.967 | at least 0.95 | met |
-| sampling_well_low, sampling_well_high | `model`, switch bulk-source voltage at turn-off, least and most | -0.043 V, -0.007 V | -0.040 V, -0.013 V | -0.047 V, -0.005 V | -0.1 to 0.1 V | met |
-| sampling_well_release | `model`, switch-off to the bulk at a tenth of the input, least | 30.93 ns | 31.01 ns | 30.99 ns | above zero | met |
-| sampling_well_to_vss | `model`, as above, most | 31.31 ns | 31.40 ns | 31.26 ns | at most 62.5 ns | met |
-| sampling_rejoin | `model` | 30.77 ns | 30.80 ns | 30.85 ns | above zero | met |
+| sampling_well_low, sampling_well_high | `model`, switch bulk-source voltage at turn-off, least and most | -0.043 V, -0.007 V | -0.040 V, -0.012 V | -0.047 V, -0.005 V | -0.1 to 0.1 V | met |
+| sampling_well_release | `model`, switch-off to the bulk at a tenth of the input, least | 30.92 ns | 31.01 ns | 30.99 ns | above zero | met |
+| sampling_well_to_vss | `model`, as above, most | 31.29 ns | 31.40 ns | 31.26 ns | at most 62.5 ns | met |
+| sampling_rejoin | `model` | 30.76 ns | 30.78 ns | 30.84 ns | above zero | met |
 | full_scale_v (printed) | `model` | 1.520 V | 1.530 V | 1.509 V | 1.52 V floor of the Cp budget | under the floor at ff_hot (pending `full_scale_budget`) |
 | dc_slope | `dc` | 0.9999 | 0.9999 | 0.9999 | 0.995 to 1.005 | met |
 | wake_settled | `wake` | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
 | wake_fast | `wake`, start 0.25 us after pd falls | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
 | wake_no_stale_done | `wake` | 0 | 0 | 0 | at most 0 | met |
+| agreement_codes | `agreement`, three DC inputs at code centres, logic as kit cells and co-simulated | 0 LSB | 0 LSB | 0 LSB | at most 0 LSB | met |
+| agreement_residue | `agreement`, top plates before the last two latch edges | 0.0041 LSB | 0.0039 LSB | 0.0075 LSB | at most 0.02 LSB | met |
+| agreement_events | `agreement`, crossings of sample, sample_b, rejoin, compare, latch_clk and done | 0.34 ns | 0.12 ns | 0.42 ns | at most 1 ns | met |
+| sndr_transistors | `model`, 484.4 kHz at -1 dBFS, 64 conversions on transistors | 59.97 dB | 60.62 dB | 59.59 dB | at least 57 dB | met |
+| sndr_transistors_model | `model`, largest code difference to the model for the same inputs | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | met |
 | power_converting | `power` | 2.00 | | | at least 1.9 | met |
+| latch_clock_runt | `power`, latch_clk around edges 5 and 15, fraction of vdd | 0.0077 | 0.0049 | 0.0105 | at most 0.1 | met |
+| sample_order | `power`, sample falling before sample_b rises | 0.067 ns | 0.114 ns | 0.049 ns | at least 0.01 ns | met |
 | comparator_offset | `comparator_offset`, 30 mismatch samples, untrimmed | 4.27 mV sigma | | | at most 30 mV | met |
 | preamp_headroom | `comparator_op` | | 0.092 V | 0.162 V | at least 0.05 V | met |
 | preamp_gain | `comparator_op` | 9.16 | 9.46 | 8.38 | at least 5 | met |
@@ -134,34 +136,35 @@ The project's own rows:
 | bootstrap_junction | `bootstrap` | -0.059 V | -0.047 V | -0.082 V | at least 0 V | missed after three recorded attempts (pending) |
 | driver_settling | `dac_driver` | 2.74 ns | 4.12 ns | 2.07 ns | at most 20 ns | met |
 
-The `model` bench in the same run printed 9.77, 9.77 and 9.71 effective bits, an
-SFDR of 76.5, 77.7 and 72.2 dBc and a THD of -76.3, -77.3 and -71.9 dBc (tt,
-ss_cold, ff_hot). The planted faults (the start-up sink's gate, the
-preamplifier's loads wired as diodes, the sampling switch's bulk on vss, a unit
-of the drawn array on a neighbouring track, and bit 0 of the data inverted)
-were each caught. One planted slip on the held sample, the preamplifier's gates
-joined as the switches open, is not caught by any row and is listed in the
-pending list.
+The `model` bench in the same run printed 9.77, 9.78 and 9.71 effective bits, an
+SFDR of 76.7, 78.0 and 72.3 dBc and a THD of -76.6, -77.5 and -72.1 dBc from the
+model (tt, ss_cold, ff_hot), and 9.67, 9.78 and 9.60 effective bits, an SFDR of
+70.0, 69.4 and 65.9 dBc and a THD of -66.4, -73.4 and -63.7 dBc from the 64
+transistor conversions, whose codes differ from the model's in 19, 11 and 14
+places by 1 LSB. No co-simulated deck lost an output edge (`cosim_reruns` 0 in
+every bench). The planted faults (the start-up sink's gate, the preamplifier's
+loads wired as diodes, the sampling switch's bulk on vss, a unit of the drawn
+array on a neighbouring track, and bit 0 of the data inverted) were each
+caught. One planted slip on the held sample, the preamplifier's gates joined
+as the switches open, is not caught by any row and is listed in the pending
+list.
 
-Each whole-converter deck printed its time on one ngspice thread. In the 8-core
-run, with every bench sharing the machine, `dc` at ss_cold took 28.8 minutes
-after 18.2 minutes of held-sample decks (two at once), `wake` 21.9 minutes
-after 7.7 minutes of full-scale measurement, and `model` 31.2 minutes of deck
-time in all. In the 4-core run the same `dc` deck took 21.9 minutes after 12.6
-minutes, and `wake` 13.9 minutes after 4.0 minutes. The decks run about twice
-as slowly with every core busy as alone: the three-input full-scale deck of
-`wake` at tt took 7.1 minutes in the 8-core run and 3.7 minutes on the
-otherwise idle machine afterwards, where the same deck of commit 312fbfa took
-3.7 minutes too. The simulated work is close to that of commit 312fbfa, whose
-CI was measured at 156 CPU-minutes in an earlier session: the `wake` deck is
-2.03 us shorter, and the held-sample record of `dc` has eight inputs in place
-of three, so that `model_agreement` compares with a model built like the one
-behind `sndr`.
+Each whole-converter deck printed its time on one ngspice thread, with every
+bench sharing the machine. At ss_cold `dc` took 2.96 minutes after 2.47
+minutes of held-sample decks (two at once), against 28.8 after 18.2 in the CI
+run of commit 0679a8d with the logic as kit cells, `wake` 1.83 minutes after
+1.03 minutes of full-scale measurement (21.9 after 7.7), and `model` 56.4
+minutes of deck time in all (31.2), of which 51.0 minutes are the four decks
+of the transistor sine. `agreement` took 6.42 minutes with the logic as kit
+cells and 2.49 minutes co-simulated. The sine and `agreement` are the new work
+that the co-simulation pays for, and they are what keeps CI over its aim:
+most of the 168 CPU-minutes are the twelve sine decks, which ran side by side
+with `power` and `agreement` at about twice their time alone.
 
 The crossing corners are recorded in `crossings/results.md`, from the design
 before the preamplifier's tail was gated, the model's longer sweep in
-`sweep/results.md` and the model over the array's mismatch set in
-`sweep/mismatch.md`. The drawn array is shown in `doc/img/cdac_array.png`.
+`sweep/results.md`, the model over the array's mismatch set in
+`sweep/mismatch.md` and the longer transistor sine in `sweep/sine.md`. The drawn array is shown in `doc/img/cdac_array.png`.
 
 ## Ports
 
