@@ -302,20 +302,20 @@ sample.
    :alt: model spectrum at ff_hot
 
 The whole circuit converts the same kind of sine on transistors, with the
-logic co-simulated. ``make sine`` (sweep/sine.py, run at 22:14 UTC on
-2026-12-25 on the circuits of the CI run) converts 256 samples of a
-496.1 kHz sine at -1 dBFS at every corner: 60.02, 59.78 and 59.79 dB of SNDR
-and 70.5, 73.4 and 68.9 dBc of SFDR at tt, ss_cold and ff_hot. The plot shows
-the transistor spectrum at the corner with the lowest of those (ss_cold)
-above the model's 2048-sample spectrum at the same corner from the same run.
-Every transistor code lies within 1 LSB of the model's code for the same
-input, taken at the switches' turn-off less the 0.30 to 0.39 ns by which the
-top plates lag the source while tracking. A record of 256 samples spreads
-the quantization noise over 128 bins, so its floor sits 9 dB above that of
-the model's 2048 samples.
+logic co-simulated. ``make sine`` (sweep/sine.py, run at 01:15 UTC on
+2026-12-26 on commit f9b00d1, whose circuits and benches are those of the CI
+run) converts 256 samples of a 496.1 kHz sine at -1 dBFS at every corner:
+60.01, 60.44 and 60.26 dB of SNDR and 71.5, 72.4 and 68.3 dBc of SFDR at tt,
+ss_cold and ff_hot. The plot shows the transistor spectrum at the corner with
+the lowest of those (tt) above the model's 2048-sample spectrum at the same
+corner from the same run. Every transistor code lies within 1 LSB of the
+model's code for the same input, taken at the switches' turn-off less the
+0.30 to 0.40 ns by which the top plates lag the source while tracking. A
+record of 256 samples spreads the quantization noise over 128 bins, so its
+floor sits 9 dB above that of the model's 2048 samples.
 
 .. image:: img/sine_transistors.png
-   :alt: transistor spectrum at ss_cold above the model's
+   :alt: transistor spectrum at tt above the model's
 
 DNL and INL come from a histogram of a ramp through the model, with its noise
 on and off, at the same corner. The held sample's error against its best line

@@ -900,10 +900,14 @@ Node names with brackets in the bridges
 
 Two thresholds in the input bridges
    On a copy whose input bridges had thresholds at 39 and 61 % of ``vddd``,
-   ``agreement`` at tt failed before its comparison: the full-scale
-   measurement found a balance 139 codes from its trial word, because the
-   unknown state between the thresholds clocked the SAR counter twice (``signoff
-   sim signoff/adc.toml agreement --corner tt`` on the copy, 2026-12-25).
+   ``agreement`` at tt failed before its comparison, in its full-scale
+   measurement. With the wrapper of commit 9461bf8 the balance came out 139
+   codes from its trial word, because the unknown state between the thresholds
+   clocked the SAR counter twice. With the final wrapper the echo check
+   stopped the deck at once: ``sample`` was unknown in the logic and high in
+   the circuit at 65.5 ns, and every output delay gave the same (``signoff
+   sim signoff/adc.toml agreement --corner tt`` on the copy, 2026-12-25 and
+   2026-12-26).
 
 Model input on the transistor sine
    The model first converted the sine at the switches' turn-off (gate 0.2 V

@@ -344,7 +344,7 @@ Review of the co-simulated logic
      - An ``adc_bridge`` with thresholds 0.7 and 1.1 V clocked the SAR counter twice on one input of eight, through the unknown state between them.
      - serious
      - One threshold at half of ``vddd`` in every bridge into the logic.
-     - ``agreement`` at every corner: codes equal, residues within 0.0075 LSB, events within 0.42 ns. On a copy with thresholds at 39 and 61 % of ``vddd``, ``agreement`` at tt failed in its full-scale measurement with a balance 139 codes from its trial word.
+     - ``agreement`` at every corner: codes equal, residues within 0.0075 LSB, events within 0.42 ns. On a copy with thresholds at 39 and 61 % of ``vddd``, ``agreement`` at tt failed in its full-scale measurement, where the echo check found ``sample`` unknown in the logic at 65.5 ns.
    * - 49
      - With functional models, ``sample`` and ``sample_b`` leave through separate bridges at one instant, and their order at the switches depends on the cells chosen.
      - serious
@@ -364,7 +364,7 @@ Review of the co-simulated logic
      - The model sampled a near-Nyquist sine at the RTL's edge, about 2.8 ns before the co-simulated circuit, 3.9 LSB apart at the zero crossings.
      - moderate
      - The model takes the switches' turn-off measured in each deck, less the tracking lag measured in the same decks; bridge and unit delays keep events within 1 ns of the transistor netlist.
-     - ``model`` at every corner (rows ``sndr_transistors`` and ``sndr_transistors_model``). Passes: 59.97, 60.62 and 59.59 dB over 64 conversions, every code within 1 LSB of the model. ``make sine`` over 256 conversions: SINE_FIGURES.
+     - ``model`` at every corner (rows ``sndr_transistors`` and ``sndr_transistors_model``). Passes: 59.97, 60.62 and 59.59 dB over 64 conversions, every code within 1 LSB of the model. ``make sine`` over 256 conversions: 60.01, 60.44 and 60.26 dB, every code within 1 LSB.
    * - 53
      - The plan's CPU estimate assumed an idle machine.
      - moderate
