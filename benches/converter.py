@@ -37,7 +37,7 @@ REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in 
 LATE_INPUT_S = 0.1e-9
 # the co-simulation's output delays, the first as the wrapper has it, and its message for an output that did
 # not reach the circuit
-COSIM_DELAYS = ("0.1n", "0.08n", "0.12n")
+COSIM_DELAYS = ("0.5n", "0.45n", "0.55n")
 LOST = re.compile(r"^cosim lost edge:.*$", re.M)
 
 
@@ -107,6 +107,8 @@ def simulate(corner, name, body, names, logic=TRANSISTORS):
     log = corner.folder / f"{name}.log"
     levels = "\n".join(without_includes(path) for path in LEVELS)
     circuit = with_logic(corner, f"{levels}\n{body}", logic)
+    if logic == COSIM and f"delay={COSIM_DELAYS[0]}" not in circuit:
+        raise BenchError(f"the co-simulated logic's wrapper has no output delay of {COSIM_DELAYS[0]}")
     began = time.monotonic()
     corner.reruns[name] = 0
     # a deck whose logic lost an output edge on its way into the circuit is run again with the next output

@@ -859,7 +859,7 @@ Lost output edges of the co-simulation
    with one of two results. The analog-facing flip-flops now sit in the
    circuit (below), and every one of them and every digital port comes back
    through its own bridge and is checked against the logic. A deck that
-   lost an edge is run again with an output delay of 0.08 ns and then 0.12 ns,
+   lost an edge is run again with an output delay of 0.45 ns and then 0.55 ns,
    each bench prints how many decks were run again (``cosim_reruns``), and a
    deck that loses an edge with all three fails. On a copy whose echo of
    ``rejoin`` was read from the sampling switches' drive, every held-sample
@@ -868,6 +868,17 @@ Lost output edges of the co-simulation
    by 0.029 LSB at ff_hot against the row's 0.02 (CI run of commit df9e429).
    A time reversal of more than 0.1 ns still fails a run, and ``agreement``
    prints the largest one (``late_input_ns``).
+
+Rerun delays that no longer matched the wrapper
+   In commit c0492ba, the one whose CI run the results give, the deck code
+   still looked for the wrapper's former output delay of 0.1 ns when it set
+   the delay for a rerun, while the wrapper had 0.5 ns, so a deck that lost an
+   edge would have been run three times unchanged before it failed. No deck
+   lost one in that run (``cosim_reruns`` 0 in every bench). It was found on
+   reading the code after the run. The reruns now use 0.45 and 0.55 ns, and
+   the deck code fails if the wrapper does not carry the first delay. Only
+   ``wake`` at tt was run after the change (same codes, ``signoff sim``,
+   2026-12-26), not CI.
 
 Residues with stand-ins for the flip-flops
    The first wrapper drove each analog-facing path from a kit inverter fed by
