@@ -59,8 +59,9 @@ Every figure in the two tables below comes from the CI run of commit c0492ba on
 and an empty HOME, on all 8 of the machine's cores with nothing else running
 (`make check`, verdicts `SIGNOFF PASS` for `cdac_array` and `SIGNOFF OPEN` for
 `adc`, where the one failure, `bootstrap_junction`, is on the pending list).
-The later commits change documents, the pending list and recorded results
-only. The run took 1391 s of wall time and 168 CPU-minutes of user time, over
+The later commits change documents, the pending list and recorded results,
+and the output delays with which a co-simulated deck that lost an edge is run
+again, which no deck of that run needed (Design notes). The run took 1391 s of wall time and 168 CPU-minutes of user time, over
 the 15 minutes and 100 CPU-minutes that this design aims at, so `ci_time`
 stays on the pending list with the reasons given below the tables. The array
 is the extracted netlist of its drawing in every bench. Every other block is
