@@ -7,7 +7,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 NETLISTS := $(LEAVES:%=build/netlists/%.spice) build/netlists/sar_logic.spice build/netlists/sar_logic_cosim.spice \
 	build/cosim/sar_logic_core.vvp
 
-.PHONY: all netlists test search check-generated signoff typical check clean
+.PHONY: all netlists symbols test search check-generated signoff typical check clean
 
 all: netlists layout
 
@@ -18,6 +18,26 @@ build/netlists/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# symbols are written by xschem from each leaf's pins and from the macro's subckt
+XSCHEM_SHARE ?= $(dir $(shell command -v xschem))../share/xschem
+SYMBOLS := $(LEAVES:%=xschem/%.sym) xschem/sar_adc.sym
+
+symbols: $(SYMBOLS)
+
+# symbols come from each netlisted subckt, so that their pins keep its port order. The macro's symbol is
+# a primitive, since its subckt is the hand-written SPICE level and has no schematic to descend into
+xschem/%.sym: build/netlists/%.spice
+	@rm -rf build/symbols/$* && mkdir -p build/symbols/$*
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' $< > build/symbols/$*/$*.spice
+	cd build/symbols/$* && awk -f $(XSCHEM_SHARE)/make_sym_from_spice.awk $*.spice > /dev/null
+	cp build/symbols/$*/$*.sym $@
+
+xschem/sar_adc.sym: spice/sar_adc.spice
+	@rm -rf build/symbols/sar_adc && mkdir -p build/symbols/sar_adc
+	cd build/symbols/sar_adc && awk -f $(XSCHEM_SHARE)/make_sym_from_spice.awk $(CURDIR)/$< > /dev/null
+	sed -e 's/^K {type=subcircuit/K {type=primitive/' -e 's/^format=".*"$$/format="@name @pinlist @symname"/' \
+		build/symbols/sar_adc/sar_adc.sym > $@
 
 # the array is typed out from the arrangement that the search chose
 xschem/cdac_array.sch: analysis/cdac_arrangement.json scripts/cdac_schematic.py
@@ -55,8 +75,8 @@ build/cosim/sar_logic_core.vvp: build/cosim/sar_logic_core.v
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # the arrangement and the array's schematic must be what their generators give
-check-generated: search xschem/cdac_array.sch
-	git diff --exit-code -- analysis/cdac_arrangement.json xschem/cdac_array.sch
+check-generated: search xschem/cdac_array.sch symbols
+	git diff --exit-code -- analysis/cdac_arrangement.json xschem/cdac_array.sch $(SYMBOLS)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -66,6 +86,7 @@ typical: netlists
 
 signoff: netlists layout
 	signoff run signoff/cdac_array.toml
+	for block in $(DRAWN_BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run signoff/adc.toml
 
 # what CI runs on every landing
@@ -75,6 +96,7 @@ check: netlists layout
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/cdac_array.toml
+	for block in $(DRAWN_BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run signoff/adc.toml; status=$$?; echo "pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

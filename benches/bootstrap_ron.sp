@@ -1,5 +1,6 @@
 * bootstrap_switch on-resistance over the input range
 .include build/netlists/bootstrap_switch.spice
+.include spice/sampling_switch.spice
 .include build/netlists/preamp.spice
 
 vsupply vdd 0 {vdd}
@@ -11,7 +12,7 @@ vsample_b sample_b_src 0 pwl 0 {vdd} 0.5u {vdd} 0.501u 0
 rsample_b sample_b_src sample_b 50
 vrejoin rejoin_src 0 pwl 0 {vdd} 0.45u {vdd} 0.451u 0
 rrejoin rejoin_src rejoin 50
-xswitch vin top sample sample_b rejoin vdd 0 bootstrap_switch
+xswitch vin top sample sample_b rejoin vdd 0 sampling_switch
 xarray top 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
 * while tracking, the preamplifier's isolation switches are all that it puts on the plate

@@ -21,7 +21,7 @@ PERIOD = 62.5e-9
 EDGE = 1e-9
 BITS = 10
 CYCLES_PER_CONVERSION = 16
-LEVELS = [ROOT / "spice/comparator.spice", ROOT / "spice/sar_adc.spice"]
+LEVELS = [ROOT / "spice/sampling_switch.spice", ROOT / "spice/comparator.spice", ROOT / "spice/sar_adc.spice"]
 COSIM_LOGIC = ROOT / "build/netlists/sar_logic_cosim.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # the logic's views: the synthesised netlist of kit cells, or the same gate netlist co-simulated in Icarus
@@ -105,7 +105,10 @@ def with_logic(corner, text, logic):
 def simulate(corner, name, body, names, logic=TRANSISTORS):
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
+    # device probes go to the devices that the netlist has, since a drawn block's lose their names
+    from probes import resolve
     levels = "\n".join(without_includes(path) for path in LEVELS)
+    body = resolve(body, corner.netlist.read_text(), levels)
     circuit = with_logic(corner, f"{levels}\n{body}", logic)
     if logic == COSIM and f"delay={COSIM_DELAYS[0]}" not in circuit:
         raise BenchError(f"the co-simulated logic's wrapper has no output delay of {COSIM_DELAYS[0]}")

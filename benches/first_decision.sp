@@ -1,5 +1,6 @@
 first decision right after rejoin, from the preamplifier's off state, at 0.5 LSB after an overload of the opposite sign
 .include ../build/netlists/bootstrap_switch.spice
+.include ../spice/sampling_switch.spice
 .include ../build/netlists/preamp.spice
 .include ../build/netlists/strongarm_latch.spice
 .include ../build/netlists/bias_gen.spice
@@ -22,8 +23,8 @@ rinp inp_src vinp 100
 rinn inn_src vinn 100
 
 * sampling switches onto 0.81 pF each, near the array's top plate
-xsample_p vinp top_p sample sample_b rejoin vdd vss bootstrap_switch
-xsample_n vinn top_n sample sample_b rejoin vdd vss bootstrap_switch
+xsample_p vinp top_p sample sample_b rejoin vdd vss sampling_switch
+xsample_n vinn top_n sample sample_b rejoin vdd vss sampling_switch
 xplate_p top_p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xplate_n top_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

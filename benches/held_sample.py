@@ -82,11 +82,11 @@ def deck(corner, inputs_v, words, timing):
 
     logic_dac = " ".join(f"ld{side}{bit}" for side in "pn" for bit in range(BITS - 1, -1, -1))
     load_bottom = " ".join(f"lb{side}{bit}" for side in "pn" for bit in range(BITS - 1, -1, -1))
-    switch = "@m.xsample_{side}.xm1.msky130_fd_pr__nfet_01v8[vbs]"
-    timing_lets = "\n".join(f"""let gate_drive_{side} = v(xsample_{side}.g) - v(top_{side})
+    switch = "@m.xsample_{side}.xswitch.xm1.msky130_fd_pr__nfet_01v8[vbs]"
+    timing_lets = "\n".join(f"""let gate_drive_{side} = v(xsample_{side}.xswitch.g) - v(top_{side})
 let well_{side} = {switch.format(side=side)}
 let bulk_{side} = well_{side} + v(vin{side})""" for side in "pn") if timing else ""
-    saves = "v(top_p) v(top_n)" + (" v(xsample_p.g) v(xsample_n.g) v(sample) v(rejoin) v(vinp) v(vinn) "
+    saves = "v(top_p) v(top_n)" + (" v(xsample_p.xswitch.g) v(xsample_n.xswitch.g) v(sample) v(rejoin) v(vinp) v(vinn) "
                                    + " ".join(switch.format(side=side) for side in "pn") if timing else "")
     return f"""
 * supplies and reference
@@ -112,8 +112,8 @@ vpd pd_src 0 0
 rpd pd_src pd 50
 
 * sampling, array and drivers, with the trial words from sources
-xsample_p vinp top_p sample sample_b rejoin vdda 0 bootstrap_switch
-xsample_n vinn top_n sample sample_b rejoin vdda 0 bootstrap_switch
+xsample_p vinp top_p sample sample_b rejoin vdda 0 sampling_switch
+xsample_n vinn top_n sample sample_b rejoin vdda 0 sampling_switch
 xarray top_p top_n {" ".join(f"bp{bit}" for bit in range(BITS - 1, -1, -1))} {" ".join(f"bn{bit}" for bit in range(BITS - 1, -1, -1))} 0 cdac_array
 xdriver_p {" ".join(f"dp{bit}" for bit in range(BITS - 1, -1, -1))} {" ".join(f"bp{bit}" for bit in range(BITS - 1, -1, -1))} vref 0 dac_driver
 xdriver_n {" ".join(f"dn{bit}" for bit in range(BITS - 1, -1, -1))} {" ".join(f"bn{bit}" for bit in range(BITS - 1, -1, -1))} vref 0 dac_driver

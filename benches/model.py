@@ -1,6 +1,7 @@
 """model: block simulations at the corner, then sar_logic and the real-number model on a near-Nyquist sine."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -28,8 +29,25 @@ TRANSISTOR_SAMPLES = int(os.environ.get("SAR_SINE_CONVERSIONS", "64"))
 TRANSISTOR_DECKS = int(os.environ.get("SAR_SINE_DECKS", "4"))
 
 
+def wiring_ff(corner, cell, net):
+    """Extracted wiring capacitance on one net of a drawn cell, to every other net; none on a schematic."""
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b", corner.netlist.read_text(), re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"the netlist has no {cell}")
+    total = 0.0
+    for line in found[0].split("\n"):
+        tokens = line.split()
+        if len(tokens) >= 4 and tokens[0][0] in "Cc" and net in (tokens[1], tokens[2]):
+            total += float(tokens[3])
+    return total * 1e15
+
+
 def main():
     corner = Corner()
+    # what the drawn switch's drain and the preamplifier's isolation switches and gates add to each top plate
+    switch_ff = wiring_ff(corner, "bootstrap_switch", "vout")
+    preamp_ff = max(wiring_ff(corner, "preamp", net) for net in ("inp", "inn"))
+    gate_ff = max(wiring_ff(corner, "preamp", net) for net in ("gate_p", "gate_n"))
 
     # held sample, which the sampling rows judge as well
     values = list(SPREAD * FULL_SCALE_GUESS_V) + NEAR_ZERO_V
@@ -75,6 +93,9 @@ def main():
     transistor = figures(record)
 
     print(f"full_scale_v = {line.full_scale_v:.6g}")
+    print(f"switch_top_plate_ff = {switch_ff:.4g}")
+    print(f"preamp_top_plate_ff = {preamp_ff:.4g}")
+    print(f"preamp_gate_ff = {gate_ff:.4g}")
     print(f"bend_lsb = {line.bend_lsb:.6g}")
     print(f"offset_lsb = {line.offset_codes - 512:.6g}")
     for index, (value, error) in enumerate(zip(curve_v, line.error_lsb)):

@@ -76,8 +76,8 @@ vcompare compare 0 0
 vclk latch_clk 0 0
 vpd pd 0 0
 
-xsample_p vinp top_p sample sample_b rejoin vdda 0 bootstrap_switch
-xsample_n vinn top_n sample sample_b rejoin vdda 0 bootstrap_switch
+xsample_p vinp top_p sample sample_b rejoin vdda 0 sampling_switch
+xsample_n vinn top_n sample sample_b rejoin vdda 0 sampling_switch
 xarray top_p top_n {plates['p']} {plates['n']} 0 cdac_array
 xdriver_p {inputs['p']} {plates['p']} vref 0 dac_driver
 xdriver_n {inputs['n']} {plates['n']} vref 0 dac_driver

@@ -57,9 +57,9 @@ def part_deck(corner, frequency, amplitude, first_sample, count, cycles, samples
             name = f"off_{side}{index}"
             names.append(name)
             measures.append(f"meas tran {name} when gate_drive_{side}=0.2 fall=1 {window}")
-    lets = [f"let gate_drive_{side} = v(xadc.xsample_{side}.g) - v(xadc.top_{side})" for side in "pn"]
+    lets = [f"let gate_drive_{side} = v(xadc.xsample_{side}.xswitch.g) - v(xadc.top_{side})" for side in "pn"]
     lets.append("let top_diff = v(xadc.top_p) - v(xadc.top_n)")
-    saves = [f"v(xadc.xsample_{side}.g) v(xadc.top_{side})" for side in "pn"]
+    saves = [f"v(xadc.xsample_{side}.xswitch.g) v(xadc.top_{side})" for side in "pn"]
     deck = converter_deck(corner, end, [(0.0, 0.0)], starts, clock(end), reads=reads, saves=saves,
                           measures=lets + measures, input_sources=sources(frequency, amplitude, phase))
     return deck, reads, names, phase, starts

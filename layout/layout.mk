@@ -1,9 +1,11 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: layout cdac-coupling cdac-bridges cdac-png
+.PHONY: layout cdac-coupling cdac-bridges cdac-png layout-png
 
-layout: build/gds/cdac_array.gds
+DRAWN_BLOCKS := bootstrap_switch preamp strongarm_latch
+
+layout: build/gds/cdac_array.gds $(DRAWN_BLOCKS:%=build/gds/%.gds)
 
 # magic exits 0 on a Tcl error, so the log and a fresh GDS are checked
 build/gds/cdac_array.gds: layout/cdac_array.tcl layout/cdac_bridges.json analysis/cdac_arrangement.json
@@ -12,6 +14,13 @@ build/gds/cdac_array.gds: layout/cdac_array.tcl layout/cdac_bridges.json analysi
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_array.tcl < /dev/null > build/gds/cdac_array.log 2>&1
 	@if grep -qiE 'error|problems occurred' build/gds/cdac_array.log || ! test -s $@; then \
 		cat build/gds/cdac_array.log; echo "cdac_array: drawing failed" >&2; rm -f $@; exit 1; fi
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	@if grep -qiE 'error|problems occurred' build/gds/$*.log || ! test -s $@; then \
+		cat build/gds/$*.log; echo "$*: drawing failed" >&2; rm -f $@; exit 1; fi
 
 # the schematic takes its bridges from the same file as the layout
 xschem/cdac_array.sch: layout/cdac_bridges.json
@@ -30,5 +39,17 @@ cdac-bridges: build/extracted/cdac_array.spice
 
 cdac-png: doc/img/cdac_array.png
 
-doc/img/cdac_array.png: build/gds/cdac_array.gds doc/img/cdac_array.py
-	$(KLAYOUT_PYTHON) doc/img/cdac_array.py $< $@
+doc/img/cdac_array.png: build/gds/cdac_array.gds doc/img/layout.py
+	$(KLAYOUT_PYTHON) doc/img/layout.py $< $@
+
+# the drawn front end, each block at its own aspect
+layout-png: cdac-png doc/img/bootstrap_switch.png doc/img/preamp.png doc/img/strongarm_latch.png
+
+doc/img/bootstrap_switch.png: build/gds/bootstrap_switch.gds doc/img/layout.py
+	$(KLAYOUT_PYTHON) doc/img/layout.py $< $@ 760 300
+
+doc/img/preamp.png: build/gds/preamp.gds doc/img/layout.py
+	$(KLAYOUT_PYTHON) doc/img/layout.py $< $@ 400 760
+
+doc/img/strongarm_latch.png: build/gds/strongarm_latch.gds doc/img/layout.py
+	$(KLAYOUT_PYTHON) doc/img/layout.py $< $@ 680 400

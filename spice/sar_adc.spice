@@ -1,5 +1,6 @@
 * sar_adc: 10-bit 1 MS/s differential SAR ADC with a multisection capacitive DAC
 .include ../build/netlists/bootstrap_switch.spice
+.include sampling_switch.spice
 .include ../build/netlists/cdac_array.spice
 .include ../build/netlists/dac_driver.spice
 .include ../build/netlists/bias_gen.spice
@@ -8,10 +9,12 @@
 
 .subckt sar_adc vinp vinn vref vdda vssa vddd vssd clk start rst_n pd
 + data[9] data[8] data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0] done
+*.PININFO vinp:I vinn:I vref:B vdda:B vssa:B vddd:B vssd:B clk:I start:I rst_n:I pd:I
+*.PININFO data[9]:O data[8]:O data[7]:O data[6]:O data[5]:O data[4]:O data[3]:O data[2]:O data[1]:O data[0]:O done:O
 
 * sampling
-xsample_p vinp top_p sample sample_b rejoin vdda vssa bootstrap_switch
-xsample_n vinn top_n sample sample_b rejoin vdda vssa bootstrap_switch
+xsample_p vinp top_p sample sample_b rejoin vdda vssa sampling_switch
+xsample_n vinn top_n sample sample_b rejoin vdda vssa sampling_switch
 
 * arrays and their drivers
 xarray top_p top_n

@@ -1,6 +1,6 @@
-"""Render the drawn cdac_array for the datasheet, in the kit's layer colours.
+"""Render a drawn block for the datasheet, in the kit's layer colours.
 
-usage: $PYTHON_EXE doc/img/cdac_array.py build/gds/cdac_array.gds doc/img/cdac_array.png
+usage: $PYTHON_EXE doc/img/layout.py build/gds/CELL.gds doc/img/CELL.png [WIDTH HEIGHT]
 """
 
 import os
@@ -14,12 +14,13 @@ HEIGHT = 440
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 4):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    gds, png = argv
+    gds, png = argv[:2]
+    width, height = (int(argv[2]), int(argv[3])) if len(argv) == 4 else (WIDTH, HEIGHT)
     if not Path(gds).is_file():
-        print(f"cdac_array.py: no layout at {gds}", file=sys.stderr)
+        print(f"layout.py: no layout at {gds}", file=sys.stderr)
         return 1
     layers = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     view = lay.LayoutView()
@@ -30,7 +31,7 @@ def main(argv):
     view.load_layer_props(str(layers))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, width, height)
     return 0
 
 
