@@ -13,8 +13,8 @@ rrejoin rejoin_src rejoin 50
 xswitch vin top sample sample_b rejoin pwell vdd 0 bootstrap_switch
 xarray top 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
-* isolated p-well to deep n-well, sized from the drawn window of 2.95 x 5.63 um
-dwell pwell vdd pwell_dnw area=16.61e-12 pj=17.16e-6
+* isolated p-well to deep n-well, sized from the drawn window of 2.95 x 5.38 um
+dwell pwell vdd pwell_dnw area=15.87e-12 pj=16.66e-6
 .model pwell_dnw d cj=3.83e-4 mj=0.34 vj=0.588 cjsw=3.6e-10 mjsw=0.234 vjsw=0.535 is=1.47e-5 jsw=7.41e-12 n=1.08
 
 * 50 uA through the switch while vin ramps at 0.2 V/us, so the array's own current stays under 0.4 %

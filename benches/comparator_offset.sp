@@ -51,66 +51,71 @@ xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__inv_1
 set num_threads=1
 save outp outn
 
-* the first decision after rejoin, where the latch's tail node starts high, then the second, read
-* just before the clock falls. The trip point must lie inside the first interval, otherwise no
-* offset is printed
-foreach decision 1 2
-  if $decision = 1
-    set stop = 432n
-    set read = 431.25n
-  else
-    set stop = 494n
-    set read = 493.75n
-  end
-  set low = -0.0256
-  set high = 0.0256
-  alterparam vd = $low
+* the first decision after rejoin, where the latch's tail node starts high, and the second, each
+* read just before the clock falls. Every trial runs to the second decision and narrows the interval
+* of both, so the second mostly rides on the first one's bisection. A trip point must lie inside the
+* first interval, otherwise no offset is printed
+let low = vector(2)
+let high = vector(2)
+let low[0] = -0.0256
+let low[1] = -0.0256
+let high[0] = 0.0256
+let high[1] = 0.0256
+let bracket = vector(2) * 0
+set trial = -0.0256
+repeat 2
+  alterparam vd = $trial
   reset
-  tran 50p $stop
-  meas tran outp_low find v(outp) at=$read
-  meas tran outn_low find v(outn) at=$read
-  let low_decision = outp_low gt outn_low
-  set low_decision_s = "$&low_decision"
+  tran 50p 494n
+  meas tran first_p find v(outp) at=431.25n
+  meas tran first_n find v(outn) at=431.25n
+  meas tran later_p find v(outp) at=493.75n
+  meas tran later_n find v(outn) at=493.75n
+  let upper = $trial gt 0
+  let bracket[0] = bracket[0] + ((first_p gt first_n) eq upper)
+  let bracket[1] = bracket[1] + ((later_p gt later_n) eq upper)
   destroy all
-  alterparam vd = $high
+  set trial = 0.0256
+end
+
+* bisection of whichever interval is still wider than 0.1 mV, the first decision's before the second's
+let wide = (high - low) gt 1e-4
+while wide[0] + wide[1] > 0
+  let middle = (low[0] + high[0]) / 2
+  if wide[0] = 0
+    let middle = (low[1] + high[1]) / 2
+  end
+  set middle_s = "$&middle"
+  alterparam vd = $middle_s
   reset
-  tran 50p $stop
-  meas tran outp_high find v(outp) at=$read
-  meas tran outn_high find v(outn) at=$read
-  let bracketed = (outp_high gt outn_high) * (1 - $low_decision_s)
-  set bracketed_s = "$&bracketed"
+  tran 50p 494n
+  meas tran first_p find v(outp) at=431.25n
+  meas tran first_n find v(outn) at=431.25n
+  meas tran later_p find v(outp) at=493.75n
+  meas tran later_n find v(outn) at=493.75n
+  let positive = vector(2)
+  let positive[0] = first_p gt first_n
+  let positive[1] = later_p gt later_n
+  let inside = (middle gt low) * (middle lt high)
+  let high = high + inside * positive * (middle - high)
+  let low = low + inside * (1 - positive) * (middle - low)
+  let wide = (high - low) gt 1e-4
   destroy all
+end
 
-  * bisection to 51.2 mV / 2^9, 0.1 mV
-  repeat 9
-    let middle = ($low + $high) / 2
-    set middle_s = "$&middle"
-    alterparam vd = $middle_s
-    reset
-    tran 50p $stop
-    meas tran outp_end find v(outp) at=$read
-    meas tran outn_end find v(outn) at=$read
-    if outp_end > outn_end
-      set high = "$middle_s"
-    else
-      set low = "$middle_s"
-    end
-    destroy all
-  end
-
-  let trip_mv = ($low + $high) / 2 * 1e3
-  let resolution_mv = ($high - $low) * 1e3
-  if $bracketed_s > 0
-    if $decision = 1
-      let offset_mv = trip_mv
-      print offset_mv resolution_mv
-    else
-      let offset_later_mv = trip_mv
-      print offset_later_mv
-    end
-  else
-    echo "trip point of decision $decision outside -25.6 to 25.6 mV, no offset printed"
-  end
+let trip_mv = (low + high) / 2 * 1e3
+let resolution_mv = vecmax(high - low) * 1e3
+if bracket[0] = 2
+  let offset_mv = trip_mv[0]
+  print offset_mv resolution_mv
+else
+  echo "trip point of the first decision outside -25.6 to 25.6 mV, no offset printed"
+end
+if bracket[1] = 2
+  let offset_later_mv = trip_mv[1]
+  print offset_later_mv
+else
+  echo "trip point of the second decision outside -25.6 to 25.6 mV, no offset printed"
 end
 .endc
 .end

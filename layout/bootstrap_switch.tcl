@@ -207,7 +207,7 @@ sky130::deep_nwell_draw
 rect nwell $dnwell_x0 $dnwell_y0 $dnwell_x1 $dnwell_y1
 
 # sampling device in the window, drain down to the bottom edge
-set switch_w 3.0
+set switch_w 2.75
 set switch_half [expr {($switch_w + 1.26) / 2.0}]
 set switch_x [expr {$dnwell_x0 + 1.03 + 0.6 + 0.875 + 0.1}]
 set switch_ring_bottom 2.15

@@ -13,8 +13,8 @@ C {iopin.sym} -450 -500 0 0 {name=p8 lab=pwell}
 C {iopin.sym} -450 -780 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -450 480 0 0 {name=p6 lab=vss}
 T {hold (sample low) charges C1 to vdd, track puts C1 across gate and source of M1} -450 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 40 0 0 {name=M1 L=0.15 W=3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {in its own p-well on vin while tracking, so its threshold and channel charge do not follow the input. 3 um holds Ron under 500 ohm at 1.62 V and 85 C as drawn, with the drain and source resistance that the extracted device carries} 1008 420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 40 0 0 {name=M1 L=0.15 W=2.75 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {in its own p-well on vin while tracking, so its threshold and channel charge do not follow the input. 2.75 um holds Ron under 500 ohm at 1.62 V and 85 C as drawn, with the drain and source resistance that the extracted device carries; wider bends the held sample more} 1008 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 40 0 1 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {lifts the bottom of C1 to vin} 360 55 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -230 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
