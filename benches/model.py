@@ -15,8 +15,8 @@ from analysis.model_parameters import ParameterError, balance_from_held
 from analysis.spectrum import analyse_distortion, analyse_sine, coherent_frequency, enob
 
 # held-sample inputs: fractions of the assumed full scale, then volts near zero, in a fixed shuffled order.
-# the ends reach 0.95 of a full scale up to 1.536 V, above every one measured
-SPREAD = np.linspace(-0.96, 0.96, 11)
+# the ends reach 0.95 of a full scale up to 1.552 V, above every one measured
+SPREAD = np.linspace(-0.97, 0.97, 11)
 NEAR_ZERO_V = [-0.15, -0.06, 0.04, 0.13]
 ORDER = [7, 2, 12, 0, 9, 14, 4, 11, 1, 6, 13, 3, 10, 5, 8]
 

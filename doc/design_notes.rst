@@ -963,3 +963,116 @@ Bridge writer kept worse bridges
    refined, the resized-only and the drawn bridges to the drawing grid and
    keeps the set with the least DNL, the refined one on a tie, so the
    committed bridge file is unchanged.
+
+Drawn front end
+---------------
+
+The sampling switch, the preamplifier and the latch are each drawn by a short
+Magic script (``layout/bootstrap_switch.tcl``, ``layout/preamp.tcl`` and
+``layout/strongarm_latch.tcl``, ``make layout``) that places the kit's device
+generators and wires them by hand. Each has a configuration of kind analog
+(``signoff/bootstrap_switch.toml``, ``signoff/preamp.toml`` and
+``signoff/strongarm_latch.toml``) with drc, lvs and pex and one row on the
+block alone, loaded by its next stage, and its layout key in
+``signoff/adc.toml``, so every bench simulates it extracted. Their schematics
+lost their wire-load estimates (10 fF on the switch's output, 5 fF on each
+output of the preamplifier and of the latch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Block
+     - Size (um)
+     - Drawing
+   * - ``bootstrap_switch``
+     - 40.1 x 16.4
+     - M1 in a window of isolated p-well, 2.95 x 5.38 um, inside a deep
+       n-well on vdd whose rest is n-well under the 14 x 14 um bootstrap
+       capacitor beside it. The other nfets stand in one row in the substrate,
+       the pfets on ``well`` share one n-well, and ``vout`` is M1's drain alone,
+       run straight down to the edge that faces the array.
+   * - ``preamp``
+     - 18.4 x 32.6
+     - The input pair as a cross-coupled common-centroid quad of four half
+       rows of four 3 um fingers, with a dummy at the outer end of each row
+       (gate, drain and source on ``tail``). Loads, pull-ups, equalizers and
+       isolation switches mirrored about the pair's axis, the gate short and
+       the tail switch on it, and every control line run across both halves.
+       ``inp`` and ``inn`` rise on met3 to the edge that faces the array.
+   * - ``strongarm_latch``
+     - 17.0 x 10.1
+     - A mirror image about its centre line, the tail on the line, the input
+       pair nearest to it, and ``clk`` on one track to both halves.
+
+Magic extracts no device for the isolated p-well's junction to its deep
+n-well, so the typed-in junction diode left the leaf for the hand-written level
+``sampling_switch`` (``spice/sampling_switch.spice``), sized from the drawn
+window (15.87 um2, 16.66 um), which every bench and the macro instantiate. The
+leaf takes its p-well as a port. Probes of a device (``@m...[vds]``, a noise
+contribution) find the extracted devices that sit on the schematic device's
+nets, since the extraction renames them and splits fingers
+(``benches/probes.py``, which ``comparator_op``, ``comparator_noise`` and
+``bootstrap`` run as command benches, and which the whole-converter decks
+call). ``model`` prints the extracted wiring that the switch's drain and the
+preamplifier's isolation switches and gates add to each top plate beside the
+full scale (``switch_top_plate_ff``, ``preamp_top_plate_ff``,
+``preamp_gate_ff``).
+
+``comparator_offset`` now reads the trip point at the second decision of the
+conversion as well (own row ``comparator_offset_later``), where the latch's
+tail node starts from its reset after a decision. Each trial runs to that
+decision and narrows both intervals, so the pair costs the trials of one
+bisection and a few more.
+
+FIGURES_TABLE
+
+Preamplifier first cut, offset from its coupling
+   The first drawing of the preamplifier put both isolation switches in one
+   column and ran ``gate_p``, ``gate_n`` and the outputs past different
+   neighbours. Its extracted coupling was not mirror-symmetric: ``gate_p`` to
+   ``outp`` 1.58 fF against ``gate_n`` to ``outn`` 0.12 fF, and ``gate_n`` to
+   ``tail_on`` 0.99 fF against 0.09 fF. When ``rejoin`` joined the gates to
+   the plates and the tail turned on, the top plates took a differential step
+   of -3.0 mV (-0.14 mV with the schematic), so ``first_decision`` failed at
+   tt (a wrong decision at half an LSB, drive -17.5 mV) and the nominal offset
+   read 3.45 mV at the first decision and 3.55 mV at the second
+   (``signoff sim``, tt, 2026-12-26). The redrawn block is a mirror image about
+   the pair's axis, wires included, and its largest coupling mismatch between
+   the two halves fell from 1.46 fF to 0.17 fF. ``first_decision`` then read a
+   right decision with 11.47 mV of drive, and the nominal offset -0.05 mV at
+   both decisions (tt, 2026-12-26).
+
+Sampling switch on-resistance as drawn
+   With M1 at 2.5 um, ``bootstrap_ron_hot_low_supply`` read 508.7 ohm at
+   ss_cold on the extracted switch against the row's 500 (423 ohm on the
+   schematic). About 54 ohm of the rise at tt is the kit model's own drain and
+   source resistance, which the extracted device carries because Magic writes
+   no ``nrd`` or ``nrs`` where the schematic had set them to zero, and about
+   18 ohm is the wiring on ``g`` and ``cbt``, which lowers M1's gate drive. At
+   3 um it read 419 ohm, but the held-sample bend at ff_hot rose to 0.2476 LSB
+   against the row's 0.25. Replaying the held-sample decks of that ``model``
+   run at ff_hot gave 0.2453 LSB with the p-well's junction nearly doubled and
+   0.2332 LSB with M1 at 2.75 um, so the width, not the smaller well, moves the
+   bend. M1 is 2.75 um: 459 ohm at ss_cold (``bootstrap_ron``, 2026-12-26).
+
+Supplies made global by the sheet's symbols
+   The first wired sheet of the latch drew its supplies with xschem's ``vdd``
+   and ``gnd`` symbols, which write ``.GLOBAL vdd`` and ``.GLOBAL vss`` into
+   the netlist. LVS passed, but the extracted latch carried the two lines into
+   every converter deck, where they joined the latch's supply to a global net
+   that nothing drove: every ``dc`` and ``model`` deck stopped at 65.5 ns on
+   lost co-simulated edges with every output delay. The sheets use label pins
+   for their supplies, and a test holds every leaf netlist free of
+   ``.GLOBAL``.
+
+Switch well read on its net, not on the device
+   ``bootstrap`` and the held-sample decks first read the switch's well at
+   the p-well net once the switch's device had lost its name. The planted
+   fault with M1's bulk on vss then passed ``bootstrap_well_low`` (-0.029 V),
+   because M14 still held the p-well net on the input while M1's bulk sat on
+   vss. Read on M1 itself through ``benches/probes.py`` the fault reads
+   -1.58 V and fails the row. The fault now ties M1's guard ring to the vss
+   rail in the drawing as well, since a schematic alone no longer changes what
+   is simulated, and so does the preamplifier's fault with its loads wired as
+   diodes (gain 2.82 on the drawn copy at tt).
