@@ -225,8 +225,9 @@ cdone done 0 5f
 * 1 Tohm from every node gives the floating section nodes of the array an operating
 * point. Steps of at most 0.5 ns, gear integration and a tight truncation-error
 * tolerance, because with looser settings ngspice crossed the latch's regeneration
-* in one step and decided against 0.85 V at its inputs
-.option klu rshunt=1e12 method=gear trtol=1
+* in one step and decided against 0.85 V at its inputs. A reltol of 1e-4, because at
+* the default the held top plates of two runs of the same input drifted 70 uV apart
+.option klu rshunt=1e12 method=gear trtol=1 reltol=1e-4
 {analysis}
 .save {" ".join(f"v(d{bit})" for bit in range(BITS))} v(done) {" ".join(saves)}
 

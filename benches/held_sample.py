@@ -64,19 +64,25 @@ def deck(corner, inputs_v, words, timing):
                 f"meas tran short{index} when v(sample)={0.1 * vdd:.6g} fall=1 {window}",
                 f"meas tran rejoin{index} when v(rejoin)={0.1 * vdd:.6g} rise=1 {window}",
             ]
-            # the switch's own bulk against its source on the input side at its turn-off, and the first time in
-            # the window at which its bulk lies under a tenth of the input held there. The falling gate kicks
-            # the floating well 50 to 130 mV below the input after the switch is off, so a tenth is only reached
-            # once the well is pulled to vss. A bulk that never gets there reads 1 s, one already there reads
-            # the window's start, and neither is a failed measure
+            # the switch's own bulk against its source on the input side at its turn-off, and the last time in
+            # the window at which the bulk lies further from vss than a tenth of its level at turn-off, and than
+            # 5 mV. The falling gate kicks the floating well 50 to 130 mV below the input after the switch is
+            # off, which for the lowest inputs swings it through vss, so the release is where the bulk stays
+            # near vss. A bulk still away from vss at the window's end reads 1 s more, one that was near it all
+            # along reads zero, and neither is a failed measure
             opens, closes = start + 4 * PERIOD, start + 5.5 * PERIOD
             for side in "pn":
                 measures += [
                     f"meas tran well_{side}{index} find well_{side} when gate_drive_{side}=0.2 fall=1 {window}",
                     f"meas tran input_{side}{index} find v(vin{side}) when gate_drive_{side}=0.2 fall=1 {window}",
-                    f"let above_{side}{index} = time + 1 * ((bulk_{side} gt input_{side}{index} / 10) "
-                    f"+ (time lt {opens:.6g}) + (time gt {closes:.6g}))",
-                    f"let release_{side}{index} = vecmin(above_{side}{index})",
+                    f"let level_{side}{index} = abs(input_{side}{index} + well_{side}{index}) / 10",
+                    f"let level_{side}{index} = level_{side}{index} + (level_{side}{index} lt 5m) * "
+                    f"(5m - level_{side}{index})",
+                    f"let outside_{side}{index} = time * (abs(bulk_{side}) gt level_{side}{index}) "
+                    f"* (time ge {opens:.6g}) * (time le {closes:.6g})",
+                    f"let release_{side}{index} = vecmax(outside_{side}{index})",
+                    f"let release_{side}{index} = release_{side}{index} + (release_{side}{index} gt "
+                    f"{closes - 1e-9:.6g}) * 1",
                     f"print release_{side}{index}",
                 ]
 

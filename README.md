@@ -50,7 +50,14 @@ transistors at every corner.
 The array is drawn by a Magic script (`make layout`): P and N units
 common-centroid inside a ring of dummies, each bit's bottom plate on its own
 track, and the bridges resized from the extracted capacitance of their section
-nodes (`make cdac-bridges`, which writes `layout/cdac_bridges.json`).
+nodes (`make cdac-bridges`, which writes `layout/cdac_bridges.json`). The
+sampling switch, the preamplifier and the latch are drawn the same way, each by
+a short script that places the kit's device generators: the switch in its own
+isolated p-well beside its bootstrap capacitor, the preamplifier's input pair as
+a common-centroid quad with the rest of the block mirrored about it, and the
+latch symmetric about its centre line. Every bench simulates these four blocks
+as extracted by Magic. The drivers and the bias generator are still their
+schematics, and the logic is its synthesised netlist.
 
 ## Results
 
@@ -191,14 +198,14 @@ electrical figures.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics; `cdac_array.sch` is typed out by `scripts/cdac_schematic.py` from `analysis/cdac_arrangement.json` and `layout/cdac_bridges.json` |
-| `spice/` | hand-written levels `comparator` and `sar_adc` |
+| `xschem/` | leaf schematics, and a symbol for every leaf and for the macro, which `make symbols` writes from the netlisted subckts; `cdac_array.sch` is typed out by `scripts/cdac_schematic.py` from `analysis/cdac_arrangement.json` and `layout/cdac_bridges.json` |
+| `spice/` | hand-written levels `sampling_switch` (the switch with its p-well's junction), `comparator` and `sar_adc` |
 | `rtl/sar_logic.sv`, `synth/` | SAR logic and its Yosys script; `scripts/logic_netlist.py` writes the transistor netlist from the kit's cells, and `scripts/logic_cosim.py` the co-simulated part's Verilog and its SPICE wrapper |
-| `layout/` | the array's Magic script, the bridge readjustment and its generated bridge file |
+| `layout/` | the Magic scripts of the array, the sampling switch, the preamplifier and the latch, the bridge readjustment and its generated bridge file |
 | `analysis/` | arrangement search, linearity, held sample, model parameters, extraction reader, spectrum and record reader (Python) |
-| `benches/` | ngspice decks and the command benches `dc`, `wake` and `model` |
+| `benches/` | ngspice decks, the command benches `dc`, `wake`, `model` and `agreement`, and `probes.py`, which runs a deck whose device probes must be found in the extracted blocks |
 | `model/` | the real-number model `sar_adc_model.sv` and the harness that converts a file of inputs through it and `sar_logic` |
-| `signoff/` | the sign-off configurations (`adc.toml`, and `cdac_array.toml` for the drawn array), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`adc.toml`, and one of kind analog for each drawn block: `cdac_array.toml`, `bootstrap_switch.toml`, `preamp.toml` and `strongarm_latch.toml`), the locked limits and the pending list |
 | `crossings/` | the crossing corners run outside CI, and their recorded results |
 | `sweep/` | the model's longer sweep, the model over the array's mismatch set and the longer transistor sine, run outside CI, and their recorded results |
 | `flow/` | the OpenROAD flow of `sar_logic`: settings, constraints and the script that prints route violations and slack |
@@ -221,16 +228,20 @@ The whole converter on transistors at typical (the `dc` bench):
     make typical
 
 The tests, as CI runs them (build from source, Python tests, generated files,
-the whole `signoff run` of both configurations and the pending list):
+the whole `signoff run` of every configuration and the pending list):
 
     make check
 
 `make search` reruns the arrangement search, `make netlists` builds every
-netlist and `make layout` draws the array into `build/gds/`. After a change to
+netlist, `make layout` draws the array, the sampling switch, the preamplifier
+and the latch into `build/gds/`, and `make symbols` writes the xschem symbols.
+To place the converter in a schematic of your own, add `xschem/` to xschem's
+library path, place `sar_adc.sym` and include `spice/sar_adc.spice` in the
+simulation, which reads the leaves' netlists from `build/netlists/` (`make netlists`). After a change to
 the drawing, `make cdac-bridges` resizes the bridges from the extracted array and
 redraws it, `make cdac-coupling` prints the coupling of every bottom-plate net
-into the top plates and section nodes in LSB, and `make cdac-png` renews the
-layout picture. `make crossings` runs the block benches at the crossing corners,
+into the top plates and section nodes in LSB, and `make layout-png` renews the
+layout pictures. `make crossings` runs the block benches at the crossing corners,
 outside CI, and writes `crossings/results.md`. `make sweep` runs the `model`
 bench at the three corners and then the model on a fine ramp and on sines over
 frequency and level, outside CI, and writes `sweep/results.md`. `make mismatch`
