@@ -25,12 +25,14 @@ SYMBOLS := $(LEAVES:%=xschem/%.sym) xschem/sar_adc.sym
 
 symbols: $(SYMBOLS)
 
-# symbols come from each netlisted subckt, so that their pins keep its port order. The macro's symbol is
-# a primitive, since its subckt is the hand-written SPICE level and has no schematic to descend into
-xschem/%.sym: build/netlists/%.spice
-	@rm -rf build/symbols/$* && mkdir -p build/symbols/$*
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' $< > build/symbols/$*/$*.spice
-	cd build/symbols/$* && awk -f $(XSCHEM_SHARE)/make_sym_from_spice.awk $*.spice > /dev/null
+# xschem's make_symbol saves the schematic it reads, so it works on a copy. It orders the pins by their
+# place on the sheet, and an instance is netlisted by pin name. The macro's symbol is a primitive, since
+# its subckt is the hand-written SPICE level and has no schematic to descend into
+xschem/%.sym: xschem/%.sch
+	@rm -rf build/symbols/$* && mkdir -p build/symbols/$* $(HOME)/.xschem
+	cp $< build/symbols/$*/
+	cd build/symbols/$* && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		--command 'xschem make_symbol; xschem exit closewindow' $*.sch > /dev/null
 	cp build/symbols/$*/$*.sym $@
 
 xschem/sar_adc.sym: spice/sar_adc.spice

@@ -459,6 +459,48 @@ centres with both at every corner: equal codes, top-plate residues within
 0.011 of vdd) and ``sample`` falling before ``sample_b`` rises (by at least
 0.049 ns).
 
+Layout
+------
+
+The capacitor array, the sampling switches, the preamplifier and the latch are
+drawn, and every figure from transistors above simulates them as Magic
+extracts them, with their wiring capacitance. The drivers and the bias
+generator are simulated from their schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Block
+     - Size (um)
+     - Drawing
+   * - ``cdac_array``
+     - DRAWN_ARRAY
+     - Units common-centroid across P and N inside a ring of dummies, each
+       bit's bottom plate on its own track, top plates and section nodes over
+       a grounded shield
+   * - ``bootstrap_switch``
+     - 40.1 x 16.4
+     - The switch in a window of isolated p-well inside a deep n-well, beside
+       its 14 x 14 um bootstrap capacitor
+   * - ``preamp``
+     - 18.4 x 32.6
+     - The input pair as a common-centroid quad with dummy fingers at the row
+       ends, the rest mirrored about the pair's axis
+   * - ``strongarm_latch``
+     - 17.0 x 10.1
+     - Symmetric about its centre line
+
+TOP_PLATE_TEXT
+
+.. image:: img/cdac_array.png
+
+.. image:: img/bootstrap_switch.png
+
+.. image:: img/preamp.png
+
+.. image:: img/strongarm_latch.png
+
 Known limits
 ------------
 

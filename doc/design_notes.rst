@@ -1076,3 +1076,34 @@ Switch well read on its net, not on the device
    rail in the drawing as well, since a schematic alone no longer changes what
    is simulated, and so does the preamplifier's fault with its loads wired as
    diodes (gain 2.82 on the drawn copy at tt).
+
+Held-sample curve short of the drawn full scale
+   With the wire-load estimates gone and the drawn nets shorter, the full
+   scale rose to 1.542 V at ss_cold, and the held-sample inputs, which reached
+   0.96 of an assumed 1.52 V, spanned only 0.946 of it against the
+   ``sampling_curve_span`` row's 0.95 (``model``, ss_cold, 2026-12-26). They
+   now reach 0.97 of the assumed full scale. Replaying that ``model`` run's
+   held-sample decks at ff_hot with the wider inputs gave a bend of 0.210 LSB
+   against 0.233 LSB, since the added end points move the best line.
+
+Well release read where the well swings through vss
+   ``sampling_well_release`` took the first time at which the switch's bulk
+   fell under a tenth of the input held there. The drawn switch's well sits
+   about 70 mV under the input at turn-off, so with the lowest single-ended
+   input (63 mV) the bulk passed through that level as the switch turned off,
+   and the row read -0.185 ns at ss_cold against its 0.01 ns (``model``,
+   2026-12-26). The release is now the last time at which the bulk lies
+   further from vss than a tenth of its level at turn-off, and than 5 mV, and
+   a bulk still away from vss at the window's end reads 1 s. Replayed on the
+   held-sample decks of the same runs, the releases read 30.99 to 32.03 ns at
+   ss_cold and 30.80 to 32.77 ns at ff_hot.
+
+Residues of the two logic views apart at ff_hot
+   ``agreement_residue`` read 0.0245 LSB at ff_hot against its 0.02 (0.0017
+   at tt and 0.0037 at ss_cold), on the two inputs near the ends of the range,
+   whose held top plates differed by 54 and 73 uV between the two views. The
+   events of the views were as close as before (``sample`` 0.017 ns). With the
+   whole-converter decks solved to a reltol of 1e-4 in place of ngspice's
+   1e-3 the same bench read 0.0013 LSB, in about the same time (``signoff
+   sim``, ff_hot, 2026-12-26), so the difference was the solver's and not the
+   logic's. Every whole-converter deck now runs at that reltol.
