@@ -25,15 +25,16 @@ SYMBOLS := $(LEAVES:%=xschem/%.sym) xschem/sar_adc.sym
 
 symbols: $(SYMBOLS)
 
-# xschem's make_symbol saves the schematic it reads, so it works on a copy. It orders the pins by their
-# place on the sheet, and an instance is netlisted by pin name. The macro's symbol is a primitive, since
-# its subckt is the hand-written SPICE level and has no schematic to descend into
-xschem/%.sym: xschem/%.sch
-	@rm -rf build/symbols/$* && mkdir -p build/symbols/$* $(HOME)/.xschem
-	cp $< build/symbols/$*/
-	cd build/symbols/$* && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
-		--command 'xschem make_symbol; xschem exit closewindow' $*.sch > /dev/null
-	cp build/symbols/$*/$*.sym $@
+# the leaves' symbols come from their netlisted subckts, because xschem then netlists a sheet in its
+# symbol's pin order. Indexed pins are renamed around the generator so that it keeps them apart, as the
+# sheets have them. The macro's symbol is a primitive, since its subckt is the hand-written SPICE level
+# and has no schematic to descend into. A change to a sheet's ports needs its symbol deleted first
+xschem/%.sym: build/netlists/%.spice
+	@rm -rf build/symbols/$* && mkdir -p build/symbols/$*
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' \
+		-e 's/\[\([0-9][0-9]*\)\]/_index\1_/g' $< > build/symbols/$*/$*.spice
+	cd build/symbols/$* && awk -f $(XSCHEM_SHARE)/make_sym_from_spice.awk $*.spice > /dev/null
+	sed -e 's/_index\([0-9][0-9]*\)_/[\1]/g' build/symbols/$*/$*.sym > $@
 
 xschem/sar_adc.sym: spice/sar_adc.spice
 	@rm -rf build/symbols/sar_adc && mkdir -p build/symbols/sar_adc

@@ -33,15 +33,13 @@ def symbol_pins(cell):
 
 
 @pytest.mark.parametrize("cell", LEAVES)
-def test_leaf_symbol_has_every_port_once(cell):
-    # xschem netlists an instance of a leaf by pin name and descends into its sheet, so the symbol's pins
-    # must be the subckt's ports, each once, whatever their order
+def test_leaf_symbol_follows_schematic(cell):
+    # xschem writes a sheet's subckt in its symbol's pin order, so the two must agree
     netlist = ROOT / f"build/netlists/{cell}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: run make netlists")
     pins = [port for name, _, _, _ in symbol_pins(cell) for port in expanded(name)]
-    assert sorted(pins) == sorted(subckt_ports(netlist.read_text(), cell))
-    assert len(set(pins)) == len(pins)
+    assert pins == subckt_ports(netlist.read_text(), cell)
 
 
 def test_macro_symbol_netlists_in_a_user_schematic(tmp_path):
