@@ -54,7 +54,10 @@ def main():
     event_names, event_lines = event_measures(corner.vdd, starts[0] - PERIOD / 4, len(CODES))
     measures = ["let top_diff = v(xadc.top_p) - v(xadc.top_n)"] + residue_lines + event_lines
     saves = ["v(xadc.top_p)", "v(xadc.top_n)"] + [f"v({node})" for node in EVENTS if node != "done"]
-    deck = converter_deck(corner, end, inputs, starts, clock(end), reads=reads, saves=saves, measures=measures)
+    # at ngspice's default reltol the held top plates of the two views drifted up to 70 uV apart at ff_hot,
+    # which is the solver's and not the logic's, so both views are solved ten times tighter
+    deck = converter_deck(corner, end, inputs, starts, clock(end), reads=reads, saves=saves, measures=measures,
+                          reltol=1e-4)
 
     def run(logic):
         return codes_at(corner, f"agreement_{logic}", deck, reads, residue_names + event_names, logic)

@@ -174,7 +174,7 @@ def clock(end, stops=()):
 
 
 def converter_deck(corner, end, inputs, starts, clock_points, reset=1 * PERIOD, power_down=((0.0, 0),),
-                   supply_ramp=None, reads=(), saves=(), measures=(), input_sources=None):
+                   supply_ramp=None, reads=(), saves=(), measures=(), input_sources=None, reltol=None):
     """The macro with every pin driven through a real source impedance.
 
     inputs is a list of (time, differential volts); starts the rising edges at
@@ -225,9 +225,8 @@ cdone done 0 5f
 * 1 Tohm from every node gives the floating section nodes of the array an operating
 * point. Steps of at most 0.5 ns, gear integration and a tight truncation-error
 * tolerance, because with looser settings ngspice crossed the latch's regeneration
-* in one step and decided against 0.85 V at its inputs. A reltol of 1e-4, because at
-* the default the held top plates of two runs of the same input drifted 70 uV apart
-.option klu rshunt=1e12 method=gear trtol=1 reltol=1e-4
+* in one step and decided against 0.85 V at its inputs
+.option klu rshunt=1e12 method=gear trtol=1{"" if reltol is None else f" reltol={reltol}"}
 {analysis}
 .save {" ".join(f"v(d{bit})" for bit in range(BITS))} v(done) {" ".join(saves)}
 

@@ -1107,3 +1107,15 @@ Residues of the two logic views apart at ff_hot
    1e-3 the same bench read 0.0013 LSB, in about the same time (``signoff
    sim``, ff_hot, 2026-12-26), so the difference was the solver's and not the
    logic's. Every whole-converter deck now runs at that reltol.
+
+Symbols that reordered the ports
+   The first symbols came from xschem's ``make_symbol``, which orders a
+   symbol's pins by their place on the sheet. With a symbol beside its sheet,
+   xschem writes the sheet's subckt in the symbol's pin order, so in a clean
+   clone the switch's netlist came out as ``vdd sample sample_b rejoin pwell
+   vout vin vss``: its configuration's LVS failed on the port order, and
+   ``switch_ron`` read 1.2e7 ohm on the mismatched ports. The symbols of the
+   first cut from the netlisted subckts had merged indexed pins into buses,
+   which xschem then refused against the sheet ("schematic pin: bot_p[9] not
+   in symbol"). The symbols now come from the netlisted subckts with indexed
+   pins kept apart, and a test holds each symbol's pins to its subckt's order.
