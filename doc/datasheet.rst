@@ -11,12 +11,12 @@ with an lvt input pair drives a StrongARM latch, and the SAR logic is
 synthesised onto ``sky130_fd_sc_hd`` cells. The macro has no trim.
 
 Every figure below names the run that made it and whether it comes from the
-real-number model, from the schematic or from the extracted array. The array is
-the extracted netlist of its drawing in every simulation. The other analog
-blocks are schematics with estimated wire loads, and the model takes its
-parameters from simulations of those blocks at the same corner. The figures come
-from the CI run of commit c0492ba (``make check`` on a clean clone), unless a
-table says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C)
+real-number model or from transistors. The array, the sampling switches, the
+preamplifier and the latch are the extracted netlists of their drawings in
+every simulation. The drivers and the bias generator are schematics with
+estimated wire loads, and the model takes its parameters from simulations of
+those blocks at the same corner. The figures come from the CI run of commit
+6842601 (``make check`` on a clean clone), unless a table says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C)
 and ff_hot (fast, 1.98 V, 85 C).
 
 Operation
@@ -122,8 +122,9 @@ Electrical characteristics
 
 Source names where a figure comes from: *model* is the real-number model with
 parameters from block simulations at the same corner, *transistors* is the
-whole converter in ngspice (schematics with the extracted array), and *block*
-is one block's own bench on its schematic.
+whole converter in ngspice (the drawn blocks extracted, the drivers and the
+bias generator as schematics), and *block* is one block's own bench, extracted
+where the block is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -148,45 +149,45 @@ is one block's own bench on its schematic.
      -
      - 16 MHz clk, 16 cycles a conversion
    * - Full scale (differential peak)
-     - 1.520 V
-     - 1.530 V
-     - 1.509 V
+     - 1.534 V
+     - 1.542 V
+     - 1.524 V
      - transistors
      - ``model``, 15 held inputs brought to balance
    * - SNDR
-     - 60.59 dB
-     - 60.61 dB
-     - 60.23 dB
+     - 60.43 dB
+     - 60.51 dB
+     - 59.99 dB
      - model
      - ``model``, 499.5 kHz, -1 dBFS, 2048 samples, matched array
    * - ENOB
-     - 9.77
-     - 9.78
-     - 9.71
+     - 9.75
+     - 9.76
+     - 9.67
      - model
      - as SNDR
    * - SFDR
-     - 76.7 dBc
-     - 78.0 dBc
-     - 72.3 dBc
+     - 72.4 dBc
+     - 72.9 dBc
+     - 69.5 dBc
      - model
      - as SNDR
    * - THD (harmonics 2 to 5)
-     - -76.6 dBc
-     - -77.5 dBc
      - -72.1 dBc
+     - -72.8 dBc
+     - -69.2 dBc
      - model
      - as SNDR
    * - SNDR on transistors
+     - 61.38 dB
      - 59.97 dB
      - 60.62 dB
-     - 59.59 dB
      - transistors
      - ``model``, 484.4 kHz, -1 dBFS, 64 conversions, logic co-simulated
    * - SFDR on transistors
-     - 70.0 dBc
-     - 69.4 dBc
-     - 65.9 dBc
+     - 69.1 dBc
+     - 67.0 dBc
+     - 68.0 dBc
      - transistors
      - as SNDR on transistors
    * - Model against transistors, sine
@@ -214,27 +215,27 @@ is one block's own bench on its schematic.
      - model
      - as DNL
    * - DC line error, eight inputs
-     - 0.39 LSB
-     - 0.39 LSB
-     - 0.39 LSB
+     - 0.31 LSB
+     - 0.42 LSB
+     - 0.31 LSB
      - transistors
      - ``dc``, 5 to 95 % of full scale, back to back
    * - Model against transistors, DC set
-     - 0 LSB
-     - 0 LSB
-     - 0 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
      - model and transistors
      - ``dc``, model with noise off
    * - Held-sample bend
-     - 0.14 LSB
-     - 0.11 LSB
-     - 0.18 LSB
+     - 0.17 LSB
+     - 0.17 LSB
+     - 0.21 LSB
      - transistors
      - ``model``, distance from the best line
    * - Sampling capacitance, each side
-     - 941 fF
-     - 1074 fF
-     - 820 fF
+     - 935 fF
+     - 1068 fF
+     - 813 fF
      - transistors
      - ``model``, top plate at 1 MHz with the switch open
    * - kT/C noise (differential rms)
@@ -244,21 +245,21 @@ is one block's own bench on its schematic.
      - model
      - from the sampling capacitance and temperature
    * - Comparator noise (input rms)
-     - 0.213 mV
-     - 0.211 mV
-     - 0.242 mV
+     - 0.183 mV
+     - 0.188 mV
+     - 0.205 mV
      - block
      - ``comparator_noise``, estimate from .noise over the latch window
    * - Sampling switch on-resistance
-     - 269 ohm
-     - 267 ohm
-     - 298 ohm
+     - 309 ohm
+     - 313 ohm
+     - 327 ohm
      - block
      - ``bootstrap_ron``, largest over a 0 to 1.6 V input
    * - Sampling switch on-resistance at 1.62 V and 85 C
-     - 383 ohm
      - 423 ohm
-     - 400 ohm
+     - 459 ohm
+     - 436 ohm
      - block
      - ``bootstrap_ron`` on each corner's models, largest over a 0 to 1.6 V input
    * - Analog power
@@ -268,7 +269,7 @@ is one block's own bench on its schematic.
      - transistors
      - ``power``, 1 MS/s, supply and reference
    * - Logic power
-     - 0.014 mW
+     - 0.015 mW
      -
      -
      - transistors
@@ -290,11 +291,12 @@ Linearity and spectrum
 ----------------------
 
 The plots in this section come from the ``make sweep`` run that started at
-16:27 UTC on 2026-12-25 on commit 92d10bb, whose circuits are those of the CI
-run, drawn by ``make plots``. They are nominal: the array's capacitors match.
+16:27 UTC on 2026-12-25 on commit 92d10bb, before the sampling switches and
+the comparator were drawn, drawn by ``make plots``; they were not run again on
+the drawn front end, whose held-sample bend is 0.03 to 0.06 LSB larger. They are nominal: the array's capacitors match.
 The spectrum is the model's record at the corner with the lowest SNDR
 (ff_hot). Quantization sets the noise floor. The sampling and comparator noise
-take 0.3 to 0.4 dB off the SNDR (60.56 to 60.92 dB with the model's noise off in the CI run),
+take 0.1 to 0.3 dB off the SNDR (60.30 to 60.66 dB with the model's noise off in the CI run),
 and the harmonics come from the INL, which follows the bend of the held
 sample.
 
@@ -394,8 +396,11 @@ Comparator offset
 
 The comparator's offset is not trimmed. Over 30 fixed-seed mismatch samples
 at tt, the differential input at which the decision flips has a standard
-deviation of 4.27 mV (``comparator_offset``, through the sampling switches, the
-comparator and bias_gen, read by bisection to 0.1 mV). An offset moves every
+deviation of 4.66 mV at the first decision after ``rejoin`` and 4.66 mV at the
+second, where the latch's tail node starts from its reset after a decision
+(``comparator_offset`` and ``comparator_offset_later``, through the drawn
+sampling switches and comparator and bias_gen, read by bisection to 0.1 mV).
+Without mismatch the drawn comparator trips at -0.05 mV at both. An offset moves every
 code alike, so it costs no linearity. At 5 sigma (21 mV, about 7 LSB) it stays
 inside the margin that the DC set leaves before the code range clips.
 
@@ -403,7 +408,7 @@ Power and power-down
 --------------------
 
 The analog blocks draw 0.107 mW from the analog supply and the reference at
-1 MS/s and tt, and the logic 0.014 mW (``power``, the whole converter on
+1 MS/s and tt, and the logic 0.015 mW (``power``, the whole converter on
 transistors over two conversions). The preamplifier's tail conducts only from
 edge 5 to edge 15 of each conversion, 10 of its 16 cycles, and is off while
 the switches track, while idle and in power-down. The bias generator runs
@@ -454,10 +459,10 @@ cells that take the comparator's outputs. Only those flip-flops' next state
 comes from the co-simulation. ``power`` keeps the
 netlist of kit cells, and ``agreement`` converts three DC inputs at code
 centres with both at every corner: equal codes, top-plate residues within
-0.0075 LSB and events within 0.42 ns. ``power`` also finds no runt on
+0.0013 LSB and events within 0.40 ns. ``power`` also finds no runt on
 ``latch_clk`` at the edges on which ``compare`` rises and falls (at most
-0.011 of vdd) and ``sample`` falling before ``sample_b`` rises (by at least
-0.049 ns).
+0.0082 of vdd) and ``sample`` falling before ``sample_b`` rises (by at least
+0.101 ns).
 
 Layout
 ------
@@ -475,7 +480,7 @@ generator are simulated from their schematics with estimated wire loads.
      - Size (um)
      - Drawing
    * - ``cdac_array``
-     - DRAWN_ARRAY
+     - 141.4 x 66.7
      - Units common-centroid across P and N inside a ring of dummies, each
        bit's bottom plate on its own track, top plates and section nodes over
        a grounded shield
@@ -491,7 +496,11 @@ generator are simulated from their schematics with estimated wire loads.
      - 17.0 x 10.1
      - Symmetric about its centre line
 
-TOP_PLATE_TEXT
+The drawn switch adds 1.31 fF of wiring to each top plate and the
+preamplifier's isolation switches 1.75 fF, besides their junctions, and the
+preamplifier's gates add 8.55 fF more once they rejoin the plates (``model``,
+which prints them beside the full scale). The full scale is 1.534, 1.542 and
+1.524 V at tt, ss_cold and ff_hot.
 
 .. image:: img/cdac_array.png
 
@@ -508,13 +517,11 @@ The following rows are not met and stand in the pending list, with their
 best figures:
 
 * The recharge device of the bootstrap switch forward-biases its junction to
-  vdd by up to 82 mV while the input tracks near 0 V (``bootstrap_junction``,
+  vdd by up to 120 mV while the input tracks near 0 V (``bootstrap_junction``,
   missed after three recorded attempts).
-* Within 50 ns of a full-scale step, the boosted gate sits up to 0.92 V more
+* Within 50 ns of a full-scale step, the boosted gate sits up to 0.77 V more
   than vdd above the lagging top plate (``bootstrap_stress_peak``, a stretch
   row). The settled terminal stress is within vdd.
-* The full scale at ff_hot is 1.509 V, under the 1.52 V floor of the budget for
-  the top-plate parasitic (``full_scale_budget``).
 * The bias current reaches 14.38 uA at ss with low resistors and capacitors,
   1.98 V and 85 C, over its 7 to 14 uA band (``crossing_bias_current``).
 

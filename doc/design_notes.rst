@@ -1025,7 +1025,346 @@ tail node starts from its reset after a decision. Each trial runs to that
 decision and narrows both intervals, so the pair costs the trials of one
 bisection and a few more.
 
-FIGURES_TABLE
+Every row of ``signoff/adc.toml`` before and after the drawing: before is the
+CI run of commit 5b84fd4, with every block but the array on its schematic with
+its wire-load estimates, and after the CI run of commit 6842601, with the
+switches, the preamplifier and the latch extracted (both on a clean clone, 8
+cores). The own rows of the drawn blocks' configurations are new, and read
+309, 313 and 327 ohm (``switch_ron``), 9.27, 9.79 and 8.11 (``preamp_gain_alone``)
+and 0.584, 1.35 and 0.421 ns (``latch_delay_alone``) at tt, ss_cold and ff_hot
+in the same run. The full scale rose from 1.520, 1.530 and 1.509 V to 1.534,
+1.542 and 1.524 V, since the drawn switch adds 1.31 fF of wiring to each top
+plate and the preamplifier's isolation switches 1.75 fF, against the 10 fF
+estimate, so it now lies above the Cp budget's 1.52 V floor at every corner.
+The preamplifier's gates add 8.55 fF of wiring once they rejoin. The held-sample
+bend rose at every corner (0.140, 0.112 and 0.184 LSB to 0.167, 0.171 and 0.210
+LSB) with the wider switch and its drawn wiring, and the well sits 25 to 50 mV
+further under the input at turn-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 21 21 22
+
+   * - Row
+     - Unit
+     - tt, before / after
+     - ss_cold, before / after
+     - ff_hot, before / after
+   * - dnl_yield
+     -
+     - 1.000 / 1.000
+     -
+     -
+   * - comparator_noise
+     - mV
+     - 0.213 / 0.183
+     - 0.211 / 0.188
+     - 0.242 / 0.205
+   * - comparator_noise_stretch
+     - mV
+     - 0.213 / 0.183
+     - 0.211 / 0.188
+     - 0.242 / 0.205
+   * - dc_typical
+     - LSB
+     - 0.393 / 0.31
+     -
+     -
+   * - dc_linearity
+     - LSB
+     - 0.393 / 0.31
+     - 0.393 / 0.417
+     - 0.393 / 0.31
+   * - wake
+     - LSB
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - bias_startup
+     - us
+     - 0.245 / 0.245
+     - 0.274 / 0.274
+     - 0.222 / 0.222
+   * - powerdown_current
+     - uA
+     -
+     -
+     - 0.306 / 0.306
+   * - active_power
+     - mW
+     - 0.107 / 0.107
+     -
+     -
+   * - logic_power
+     - mW
+     - 0.0145 / 0.0148
+     -
+     -
+   * - sndr
+     - dB
+     - 60.59 / 60.43
+     - 60.61 / 60.51
+     - 60.23 / 59.99
+   * - sndr_stretch
+     - dB
+     - 60.59 / 60.43
+     - 60.61 / 60.51
+     - 60.23 / 59.99
+   * - model_agreement
+     - LSB
+     - 0 / 1.000
+     - 0 / 1.000
+     - 0 / 1.000
+   * - logic_bench
+     -
+     - 0 / 0
+     -
+     -
+   * - logic_bench_checked
+     -
+     - 3262.0 / 3262.0
+     -
+     -
+   * - logic_reset
+     -
+     - 0 / 0
+     -
+     -
+   * - flow_route
+     -
+     - 0 / 0
+     -
+     -
+   * - flow_setup
+     - ns
+     - 3.547 / 3.547
+     -
+     -
+   * - flow_hold
+     - ns
+     - 0.213 / 0.213
+     -
+     -
+   * - preamp_headroom
+     - V
+     -
+     - 0.0919 / 0.0771
+     - 0.162 / 0.161
+   * - preamp_gain
+     -
+     - 9.156 / 9.315
+     - 9.460 / 9.405
+     - 8.383 / 8.669
+   * - preamp_settle
+     - ns
+     - 6.150 / 8.130
+     - 11.15 / 13.81
+     - 4.750 / 6.210
+   * - latch_delay
+     - ns
+     -
+     - 0.898 / 1.329
+     -
+   * - latch_decision
+     -
+     - 1.000 / 1.000
+     - 1.000 / 1.000
+     - 1.000 / 1.000
+   * - first_decision
+     -
+     - 1.000 / 1.000
+     - 1.000 / 1.000
+     - 1.000 / 1.000
+   * - first_decision_drive
+     - mV
+     - 11.73 / 11.49
+     - 12.36 / 11.76
+     - 10.54 / 10.56
+   * - comparator_offset
+     - mV
+     - 4.274 / 4.659
+     -
+     -
+   * - comparator_offset_later
+     - mV
+     - new / 4.664
+     -
+     -
+   * - bias_current
+     - uA
+     - 10.26 / 10.26
+     - 7.565 / 7.565
+     - 13.59 / 13.59
+   * - bias_current_ramp
+     - uA
+     - 10.26 / 10.26
+     - 7.565 / 7.565
+     - 13.59 / 13.59
+   * - bias_current_slow_ramp
+     - uA
+     - 10.26 / 10.26
+     - 7.565 / 7.565
+     - 13.59 / 13.59
+   * - bias_release
+     - us
+     - 0.0639 / 0.0639
+     - 0.0936 / 0.0936
+     - 0.0509 / 0.0509
+   * - bias_powerdown
+     - uA
+     -
+     -
+     - 0.00717 / 0.00717
+   * - bias_power
+     - uW
+     - 35.50 / 35.50
+     -
+     -
+   * - bootstrap_ron
+     - ohm
+     - 269.0 / 309.2
+     - 267.4 / 312.9
+     - 298.2 / 326.9
+   * - bootstrap_ron_hot_low_supply
+     - ohm
+     - 382.9 / 423.5
+     - 422.8 / 459.3
+     - 399.9 / 435.8
+   * - bootstrap_settling
+     - mV
+     - 0.05 / 0.046
+     - 0.029 / 0.027
+     - 0.069 / 0.066
+   * - bootstrap_well_low
+     - V
+     - -0.0339 / -0.0531
+     - -0.0359 / -0.0563
+     - -0.0324 / -0.0519
+   * - bootstrap_well_high
+     - V
+     - -0.0128 / -0.0504
+     - -0.0158 / -0.0562
+     - -0.013 / -0.0456
+   * - bootstrap_droop
+     - mV
+     - 0.003 / 0.004
+     - 0.002 / 0.003
+     - 0.056 / 0.064
+   * - bootstrap_stress
+     - V
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - bootstrap_stress_peak
+     - V
+     - -0.893 / -0.518
+     - -0.914 / -0.773
+     - -0.802 / -0.425
+   * - bootstrap_junction
+     - V
+     - -0.0594 / -0.0964
+     - -0.0474 / -0.0792
+     - -0.0823 / -0.12
+   * - driver_settling
+     - ns
+     - 2.744 / 2.744
+     - 4.118 / 4.118
+     - 2.073 / 2.073
+   * - agreement_codes
+     - LSB
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - agreement_residue
+     - LSB
+     - 0.00405 / 0.00054
+     - 0.00391 / 0.000511
+     - 0.00748 / 0.00133
+   * - agreement_events
+     - ns
+     - 0.337 / 0.297
+     - 0.121 / 0.06
+     - 0.423 / 0.402
+   * - dc_slope
+     -
+     - 1 / 0.999
+     - 1 / 0.999
+     - 1 / 0.999
+   * - wake_settled
+     - LSB
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - wake_fast
+     - LSB
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - wake_no_stale_done
+     -
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - power_converting
+     -
+     - 1.999 / 2.000
+     -
+     -
+   * - sndr_transistors
+     - dB
+     - 59.97 / 61.38
+     - 60.62 / 59.97
+     - 59.59 / 60.62
+   * - sndr_transistors_model
+     - LSB
+     - 1.000 / 1.000
+     - 1.000 / 1.000
+     - 1.000 / 1.000
+   * - latch_clock_runt
+     -
+     - 0.00766 / 0.00824
+     - 0.0049 / 0.00672
+     - 0.0105 / 0.000578
+   * - sample_order
+     - ns
+     - 0.067 / 0.137
+     - 0.114 / 0.241
+     - 0.049 / 0.101
+   * - sampling_linearity
+     - LSB
+     - 0.14 / 0.167
+     - 0.112 / 0.171
+     - 0.184 / 0.21
+   * - sampling_well_release
+     - ns
+     - 30.92 / 30.74
+     - 31.01 / 30.99
+     - 30.99 / 30.80
+   * - sampling_well_to_vss
+     - ns
+     - 31.29 / 32.48
+     - 31.40 / 32.03
+     - 31.26 / 32.77
+   * - sampling_well_low
+     - V
+     - -0.0433 / -0.0712
+     - -0.0405 / -0.0689
+     - -0.0467 / -0.0733
+   * - sampling_well_high
+     - V
+     - -0.00673 / -0.0549
+     - -0.0124 / -0.057
+     - -0.00469 / -0.052
+   * - sampling_curve_span
+     -
+     - 0.96 / 0.961
+     - 0.954 / 0.956
+     - 0.967 / 0.967
+   * - sampling_rejoin
+     - ns
+     - 30.76 / 30.25
+     - 30.78 / 30.05
+     - 30.84 / 30.46
 
 Preamplifier first cut, offset from its coupling
    The first drawing of the preamplifier put both isolation switches in one
@@ -1084,7 +1423,8 @@ Held-sample curve short of the drawn full scale
    ``sampling_curve_span`` row's 0.95 (``model``, ss_cold, 2026-12-26). They
    now reach 0.97 of the assumed full scale. Replaying that ``model`` run's
    held-sample decks at ff_hot with the wider inputs gave a bend of 0.210 LSB
-   against 0.233 LSB, since the added end points move the best line.
+   against 0.233 LSB, since the added end points move the best line. The CI
+   run of commit 6842601 read a span of 0.961, 0.956 and 0.967.
 
 Well release read where the well swings through vss
    ``sampling_well_release`` took the first time at which the switch's bulk
@@ -1096,7 +1436,8 @@ Well release read where the well swings through vss
    further from vss than a tenth of its level at turn-off, and than 5 mV, and
    a bulk still away from vss at the window's end reads 1 s. Replayed on the
    held-sample decks of the same runs, the releases read 30.99 to 32.03 ns at
-   ss_cold and 30.80 to 32.77 ns at ff_hot.
+   ss_cold and 30.80 to 32.77 ns at ff_hot, and the CI run of commit 6842601
+   read 30.74 to 32.77 ns over the three corners.
 
 Residues of the two logic views apart at ff_hot
    ``agreement_residue`` read 0.0245 LSB at ff_hot against its 0.02 (0.0017
@@ -1106,7 +1447,14 @@ Residues of the two logic views apart at ff_hot
    whole-converter decks solved to a reltol of 1e-4 in place of ngspice's
    1e-3 the same bench read 0.0013 LSB, in about the same time (``signoff
    sim``, ff_hot, 2026-12-26), so the difference was the solver's and not the
-   logic's. Every whole-converter deck now runs at that reltol.
+   logic's. With every whole-converter deck at that reltol, the CI run of
+   commit 2c9f0af took 281 CPU-minutes and its transistor sine decks 83 to 92
+   minutes a corner (43 to 46 at the default in the run of commit 6842601), so
+   only the agreement decks, which compare two views to 0.02 LSB, are solved
+   that tightly. That run failed on two planted faults whose build rebuilt the
+   sheets but not the drawings, so the patched sheets no longer matched what
+   was simulated; their build now draws the layouts as well. In the CI run of
+   commit 6842601 the row read 0.0005, 0.0005 and 0.0013 LSB.
 
 Symbols that reordered the ports
    The first symbols came from xschem's ``make_symbol``, which orders a

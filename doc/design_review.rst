@@ -5,8 +5,8 @@ The plan was reviewed before design work; that review worked concrete cases
 from the kit's models and Liberty, without simulation. A second review of the
 plan and the specification followed, also without simulation. Every finding is listed
 below with the fix that went into the design and the run that covers it. The
-status column gives the result of that run in the CI run of commit c0492ba on 2026-12-26 (a clean clone, ``make check``), whose figures the project overview gives under
-Results. A run that is not built yet says so.
+status column gives the result of that run in the CI run of commit 6842601 on 2026-12-26 (a clean clone, ``make check``), with the sampling switches, the preamplifier and the latch drawn and extracted, whose figures the project overview gives under
+Results. A status that names another run says so. A run that is not built yet says so.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - Full scale shrinks with the top-plate parasitic to 1.6 V x Cs/(Cs + Cp). With inputs placed on a nominal 1.6 V, the DC set's top point clips and a -1 dBFS sine clips by about 40 LSB.
      - serious
      - Inputs are placed from the full scale measured at the same corner. Cp is budgeted under 5 % of Cs.
-     - The held-sample measurement of the ``model`` bench prints ``full_scale_v`` at every corner, and ``dc`` and ``wake`` place their inputs from the same measurement. Every row placed from it is met. The figure is 1.520 V at tt, 1.530 V at ss_cold and 1.509 V at ff_hot, under the 1.52 V floor of the Cp budget at ff_hot after one recorded attempt to cut the drawn array's top-plate parasitic; it stands in the pending list.
+     - The held-sample measurement of the ``model`` bench prints ``full_scale_v`` at every corner, and ``dc`` and ``wake`` place their inputs from the same measurement. Every row placed from it is met. The figure is 1.534 V at tt, 1.542 V at ss_cold and 1.524 V at ff_hot, above the 1.52 V floor of the Cp budget at every corner since the drawn switch and preamplifier replaced the 10 fF wire-load estimate with 3.1 fF of extracted wiring.
    * - 2
      - With tracking as the idle state the bootstrap capacitor is empty after power-up or a long idle, and the first sample is wrong by up to full scale.
      - serious
@@ -39,7 +39,7 @@ First review
      - Whole-converter decks with the logic on transistors take 6 to 15 minutes each, and a planted fault on ``dc_linearity`` would add 45 minutes.
      - serious
      - Circuit faults aim at short benches. The time of each whole-converter deck at ss_cold is recorded.
-     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 1391 s; at ss_cold ``dc`` took 2.96 minutes after 2.47 minutes of held-sample decks, ``wake`` 1.83 minutes after 1.03 minutes of full-scale measurement, and ``model`` 56.4 minutes of deck time, 51.0 of them in its transistor sine, with every bench sharing the machine. The circuit faults aim at ``bias_startup``, ``preamp_gain`` and ``bootstrap_well_low``, the logic fault at ``logic_bench`` and the layout fault at the array's LVS; all five are caught.
+     - The CI log gives the wall time of the whole run, and the project overview gives the deck times at ss_cold under Results. Done: the CI run took 1707 s; at ss_cold ``dc`` took 3.10 minutes after 2.65 minutes of held-sample decks, ``wake`` 1.99 minutes after 1.02 minutes of full-scale measurement, and ``model`` 51.9 minutes of deck time, 46.0 of them in its transistor sine, with every bench sharing the machine. The circuit faults aim at ``bias_startup``, ``preamp_gain`` and ``bootstrap_well_low`` (the last two drawn into the layouts as well), the logic fault at ``logic_bench`` and the layout faults at the array's and the preamplifier's LVS; all six are caught.
    * - 5
      - A ``start`` seen while tracking either cut tracking short or was dropped.
      - minor
@@ -143,7 +143,7 @@ short block runs at one corner each and calculations from their curves.
      - The comparator benches took 10 uA from an ideal source, not from bias_gen (7.55 uA at ss_cold, 13.6 uA at ff_hot).
      - minor
      - Bias from bias_gen in every comparator bench.
-     - ``comparator_op``, ``comparator_noise``, ``latch_delay``, ``comparator_offset``. Passes: headroom 0.092 V at ss_cold, noise 0.21 to 0.24 mV, latch delay 0.90 ns, offset sigma 4.27 mV.
+     - ``comparator_op``, ``comparator_noise``, ``latch_delay``, ``comparator_offset``. Passes on the drawn comparator: headroom 0.077 V at ss_cold, noise 0.18 to 0.21 mV, latch delay 1.33 ns, offset sigma 4.66 mV.
    * - 20
      - ``bias_startup`` was loaded by a 2/1 um diode, not by the preamplifier's mirror.
      - minor
@@ -196,7 +196,7 @@ Review of the repaired front end
      - With the gates off the plates at sampling the input-referred full scale is 1.6 V x Cs/(Cs + Cp) without the preamplifier, and a top-plate step after rejoin reads 3 to 10 % low.
      - serious
      - Full scale from the input side (finding 16); the held gain is a model parameter.
-     - ``dc_slope`` and ``wake_settled`` at every corner; ``full_scale_v`` from ``model``. Passes as finding 16; ``full_scale_v`` is 1.520, 1.530 and 1.509 V.
+     - ``dc_slope`` and ``wake_settled`` at every corner; ``full_scale_v`` from ``model``. Passes as finding 16; ``full_scale_v`` is 1.534, 1.542 and 1.524 V.
    * - 27
      - A bottom-plate track's coupling adds straight to its bit's weight on the top plate, about 1.2 LSB a fF.
      - moderate
@@ -267,7 +267,7 @@ two whole conversions at tt read as waveforms.
    * - 38
      - Real conversions bend as the held-sample curve does, and the curve ended at 0.95 of an assumed 1.5 V, short of the measured full scale.
      - minor
-     - The held-sample inputs reach 0.96 of an assumed 1.52 V, and the own row ``sampling_curve_span`` holds the curve's smaller end at 0.95 of the full scale that the same bench measures. The bend is measured again once the front end is drawn.
+     - The held-sample inputs reach 0.97 of an assumed 1.52 V, and the own row ``sampling_curve_span`` holds the curve's smaller end at 0.95 of the full scale that the same bench measures (0.961, 0.956 and 0.967 with the front end drawn). The bend on the drawn front end is 0.167, 0.171 and 0.210 LSB.
      - ``model``. Passes: the curve spans 0.960, 0.954 and 0.967 of the measured full scale, and the bend is 0.140, 0.112 and 0.184 LSB at tt, ss_cold and ff_hot.
    * - 44
      - Of 100 single slips planted in ``analysis/``, 26 that survived let a wrong figure or a bad input through.
@@ -296,17 +296,17 @@ Review of the drawn front end and the 11-bit mode plan
      - The 11-bit transistor rows at every corner would add about 105 CPU-minutes to CI.
      - moderate
      - The mode's transistor rows at tt in CI and at ss_cold and ff_hot in a recorded make target.
-     - The CI time. Not built: it comes with the 11-bit mode. With the logic co-simulated the CI of this design took 1391 s and 168 CPU-minutes on 8 cores, over the 15 minutes and 100 CPU-minutes aimed at (pending ``ci_time``).
+     - The CI time. Not built: it comes with the 11-bit mode. With the front end drawn the CI of this design took 1707 s and 192 CPU-minutes on 8 cores, over the 20 minutes and 120 CPU-minutes aimed at (pending ``ci_time``).
    * - 41
      - A tail switched at the mirror's gate would refill 0.7 pF from 7.6 uA at ss_cold in 52 to 65 ns, longer than the 31 ns before the first latch edge.
      - minor
      - The switch sits in the tail's drain (4 um nfet), on from ``rejoin`` on edge 5 until edge 15, so the mirror's gate line stays biased.
      - Before and after the gating, in Design notes: ``active_power``, ``preamp_settle`` from the off state, the held-sample bend, the DC line error, the offset sigma, ``comparator_noise`` and ``sndr``; the own rows ``first_decision`` and ``first_decision_drive`` at every corner. Passes: analog power 0.130 to 0.107 mW at tt, settling from off 1.15, 1.85 and 1.01 ns, ``first_decision`` correct with 11.7, 12.4 and 10.5 mV of drive at the latch edge.
    * - 42
-     - The full scale of 1.509 V at ff_hot already puts Cp past 5 % of Cs, and drawn top-plate wiring costs about 2 mV of full scale a fF.
+     - The full scale of 1.509 V at ff_hot (front end on its schematics) already puts Cp past 5 % of Cs, and drawn top-plate wiring costs about 2 mV of full scale a fF.
      - minor
      - Top-plate nets of the drawn switch and comparator kept short, their extracted capacitance printed beside the full scale.
-     - ``full_scale_v`` at every corner. Not built: it comes with the drawn front end.
+     - ``full_scale_v`` at every corner, with the extracted wiring on each top plate printed beside it by ``model`` (``switch_top_plate_ff``, ``preamp_top_plate_ff``, ``preamp_gate_ff``). Done: the switch adds 1.31 fF, the isolation switches 1.75 fF and the gates 8.55 fF after rejoin; the full scale is 1.534, 1.542 and 1.524 V, above the budget's floor.
    * - 43
      - The 11-bit budget left out hold droop.
      - minor
@@ -329,7 +329,7 @@ Review of the co-simulated logic
      - ``comparator_offset`` reads the decision at the first latch edge after ``rejoin``, where the latch's tail node starts about 0.57 V higher than at the nine later edges.
      - minor
      - Read the offset over the same samples at a later decision too, once the comparator is drawn.
-     - Both sigmas in the drawing's results. Not built: it comes with the drawn comparator.
+     - ``comparator_offset`` and the own row ``comparator_offset_later`` over the same 30 samples at tt, on the drawn comparator. Done: 4.66 mV sigma at both decisions, and -0.05 mV at both without mismatch. The first drawing of the preamplifier, asymmetric in its coupling, put 3.45 and 3.55 mV of offset on both (Design notes, drawn front end).
    * - 46
      - ``equalized_mv`` of ``comparator_op`` reads zero whatever the equalizer does, because the pull-ups hold both outputs at vdd while the tail is off.
      - minor
@@ -344,7 +344,7 @@ Review of the co-simulated logic
      - An ``adc_bridge`` with thresholds 0.7 and 1.1 V clocked the SAR counter twice on one input of eight, through the unknown state between them.
      - serious
      - One threshold at half of ``vddd`` in every bridge into the logic.
-     - ``agreement`` at every corner: codes equal, residues within 0.0075 LSB, events within 0.42 ns. On a copy with thresholds at 39 and 61 % of ``vddd``, ``agreement`` at tt failed in its full-scale measurement, where the echo check found ``sample`` unknown in the logic at 65.5 ns.
+     - ``agreement`` at every corner: codes equal, residues within 0.0013 LSB, events within 0.40 ns. On a copy with thresholds at 39 and 61 % of ``vddd``, ``agreement`` at tt failed in its full-scale measurement, where the echo check found ``sample`` unknown in the logic at 65.5 ns.
    * - 49
      - With functional models, ``sample`` and ``sample_b`` leave through separate bridges at one instant, and their order at the switches depends on the cells chosen.
      - serious
@@ -369,7 +369,7 @@ Review of the co-simulated logic
      - The plan's CPU estimate assumed an idle machine.
      - moderate
      - Budget at loaded rates: 15 minutes on 8 cores and 100 CPU-minutes.
-     - CI's wall and user time with the deck times at ss_cold, in the project overview. Missed: 1391 s and 168 CPU-minutes, most of it in the transistor sine (pending ``ci_time``).
+     - CI's wall and user time with the deck times at ss_cold, in the project overview. Missed: 1391 s and 168 CPU-minutes in the CI run of commit c0492ba, and 1707 s and 192 CPU-minutes with the front end drawn, most of it in the transistor sine (pending ``ci_time``).
    * - 54
      - Six slips in ``analysis/`` survived the tests, and the bridge writer kept refined bridges worse than the drawn ones under a 3 fF own-node coupling on bit 4.
      - moderate

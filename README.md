@@ -61,118 +61,124 @@ schematics, and the logic is its synthesised netlist.
 
 ## Results
 
-Every figure in the two tables below comes from the CI run of commit c0492ba on
+Every figure in the two tables below comes from the CI run of commit 6842601 on
 2026-12-26: `.ci/run` on a clean clone of main with the locked limits beside it
 and an empty HOME, on all 8 of the machine's cores with nothing else running
-(`make check`, verdicts `SIGNOFF PASS` for `cdac_array` and `SIGNOFF OPEN` for
-`adc`, where the one failure, `bootstrap_junction`, is on the pending list).
-The later commits change documents, the pending list and recorded results,
-and the output delays with which a co-simulated deck that lost an edge is run
-again, which no deck of that run needed (Design notes). The run took 1391 s of wall time and 168 CPU-minutes of user time, over
-the 15 minutes and 100 CPU-minutes that this design aims at, so `ci_time`
-stays on the pending list with the reasons given below the tables. The array
-is the extracted netlist of its drawing in every bench. Every other block is
-its schematic with estimated wire loads, so "met" below means met on those
-schematics, and the pending list names these rows under its `schematic_` keys.
-The model takes its parameters from block simulations at the same corner.
+(`make check`, verdicts `SIGNOFF PASS` for `cdac_array`, `bootstrap_switch`,
+`preamp` and `strongarm_latch`, and `SIGNOFF OPEN` for `adc`, where the one
+failure, `bootstrap_junction`, is on the pending list). The later commits change documents and the pending list only. The run
+took 1707 s of wall time and 192 CPU-minutes of user time, over the 20 minutes
+and 120 CPU-minutes that this design aims at, so `ci_time` stays on the pending
+list with the reasons given below the tables. The Source column says what was
+simulated: *extracted* is the array, the sampling switches, the preamplifier
+and the latch as Magic extracts their drawings, with the drivers, the bias
+generator and the logic as their netlists; *schematic* is a block that is not
+drawn yet (the bias generator, the drivers), with estimated wire loads, and the
+pending list names those rows under its `schematic_` keys; *model* is the
+real-number model with parameters from block simulations at the same corner.
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C). A
 figure given for one corner is judged only there.
 
 Rows of the specification:
 
-| Row | Run | tt | ss_cold | ff_hot | Limit | Status |
-|---|---|---|---|---|---|---|
-| dnl_yield | `cdac_dnl`, 40 mismatch samples, extracted array | 1.00 | | | at least 0.95 | met |
-| comparator_noise | `comparator_noise`, bias from bias_gen; its two 100 ohm input resistors add about 23 uV at tt | 0.213 mV | 0.211 mV | 0.242 mV | at most 0.6 mV (stretch 0.4) | met, stretch met |
-| dc_typical | `dc` | 0.393 LSB | | | at most 1 LSB | met |
-| dc_linearity | `dc` | 0.393 LSB | 0.393 LSB | 0.393 LSB | at most 2 LSB | met |
-| wake | `wake` | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
-| bias_startup | `bias_startup`, loaded by the preamplifier's mirror | 0.245 us | 0.274 us | 0.222 us | at most 1 us | met |
-| powerdown_current | `powerdown` | | | 0.306 uA | at most 2 uA | met |
-| active_power | `power` | 0.107 mW | | | at most 0.8 mW | met |
-| logic_power | `power` | 0.0145 mW | | | reported | reported |
-| sndr | `model`, 499.5 kHz at -1 dBFS, 2048 samples | 60.59 dB | 60.61 dB | 60.23 dB | at least 57 dB (stretch 59 dB) | met, stretch met |
-| model_agreement | `dc`, model with its noise off, from an 8-input held record | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
-| logic_bench, logic_bench_checked | `logic_bench` (cocotb, Icarus) | 0 failures, 3262 checked | | | 0 failures, at least 1000 | met |
-| logic_reset | `logic_reset` (Icarus) | 0 unknown outputs | | | at most 0 | met |
-| flow_route | `flow` (OpenROAD) | 0 violations | | | at most 0 | met |
-| flow_setup, flow_hold | `flow`, slow and fast Liberty, 5 % derate | 3.55 ns, 0.21 ns | | | at least 0 | met |
+| Row | Run | Source | tt | ss_cold | ff_hot | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| dnl_yield | `cdac_dnl`, 40 mismatch samples, extracted array | extracted | 1.00 |  |  | at least 0.95 | met |
+| comparator_noise | `comparator_noise`, bias from bias_gen; its two 100 ohm input resistors add about 23 uV at tt | extracted | 0.183 mV | 0.188 mV | 0.205 mV | at most 0.6 mV (stretch 0.4) | met, stretch met |
+| dc_typical | `dc` | extracted | 0.310 LSB |  |  | at most 1 LSB | met |
+| dc_linearity | `dc` | extracted | 0.310 LSB | 0.417 LSB | 0.310 LSB | at most 2 LSB | met |
+| wake | `wake` | extracted | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
+| bias_startup | `bias_startup`, loaded by the preamplifier's mirror | schematic | 0.245 us | 0.274 us | 0.222 us | at most 1 us | met |
+| powerdown_current | `powerdown` | extracted |  |  | 0.306 uA | at most 2 uA | met |
+| active_power | `power` | extracted | 0.107 mW |  |  | at most 0.8 mW | met |
+| logic_power | `power` | extracted | 0.015 mW |  |  | reported | reported |
+| sndr | `model`, 499.5 kHz at -1 dBFS, 2048 samples | model | 60.43 dB | 60.51 dB | 59.99 dB | at least 57 dB (stretch 59 dB) | met, stretch met |
+| model_agreement | `dc`, model with its noise off, from an 8-input held record | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | met |
+| logic_bench, logic_bench_checked | `logic_bench` (cocotb, Icarus) | RTL and model | 0 failures, 3262 checked |  |  | 0 failures, at least 1000 | met |
+| logic_reset | `logic_reset` (Icarus) | RTL | 0 |  |  | at most 0 | met |
+| flow_route | `flow` (OpenROAD) | routed logic | 0 |  |  | at most 0 | met |
+| flow_setup, flow_hold | `flow`, slow and fast Liberty, 5 % derate | routed logic | 3.547 ns, 0.213 ns |  |  | at least 0 | met |
 
 The project's own rows:
 
-| Row | Run | tt | ss_cold | ff_hot | Limit | Status |
-|---|---|---|---|---|---|---|
-| dnl_extracted | `cdac_weights` (`signoff/cdac_array.toml`), extracted array, no mismatch | 0.065 LSB | 0.066 LSB | 0.096 LSB | at most 0.2 LSB | met |
-| sampling_linearity | `model`, 15 held inputs | 0.140 LSB | 0.112 LSB | 0.184 LSB | at most 0.25 LSB | met |
-| sampling_curve_span | `model`, held inputs against the measured full scale | 0.960 | 0.954 | 0.967 | at least 0.95 | met |
-| sampling_well_low, sampling_well_high | `model`, switch bulk-source voltage at turn-off, least and most | -0.043 V, -0.007 V | -0.040 V, -0.012 V | -0.047 V, -0.005 V | -0.1 to 0.1 V | met |
-| sampling_well_release | `model`, switch-off to the bulk at a tenth of the input, least | 30.92 ns | 31.01 ns | 30.99 ns | above zero | met |
-| sampling_well_to_vss | `model`, as above, most | 31.29 ns | 31.40 ns | 31.26 ns | at most 62.5 ns | met |
-| sampling_rejoin | `model` | 30.76 ns | 30.78 ns | 30.84 ns | above zero | met |
-| full_scale_v (printed) | `model` | 1.520 V | 1.530 V | 1.509 V | 1.52 V floor of the Cp budget | under the floor at ff_hot (pending `full_scale_budget`) |
-| dc_slope | `dc` | 0.9999 | 0.9999 | 0.9999 | 0.995 to 1.005 | met |
-| wake_settled | `wake` | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
-| wake_fast | `wake`, start 0.25 us after pd falls | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
-| wake_no_stale_done | `wake` | 0 | 0 | 0 | at most 0 | met |
-| agreement_codes | `agreement`, three DC inputs at code centres, logic as kit cells and co-simulated | 0 LSB | 0 LSB | 0 LSB | at most 0 LSB | met |
-| agreement_residue | `agreement`, top plates before the last two latch edges | 0.0041 LSB | 0.0039 LSB | 0.0075 LSB | at most 0.02 LSB | met |
-| agreement_events | `agreement`, crossings of sample, sample_b, rejoin, compare, latch_clk and done | 0.34 ns | 0.12 ns | 0.42 ns | at most 1 ns | met |
-| sndr_transistors | `model`, 484.4 kHz at -1 dBFS, 64 conversions on transistors | 59.97 dB | 60.62 dB | 59.59 dB | at least 57 dB | met |
-| sndr_transistors_model | `model`, largest code difference to the model for the same inputs | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | met |
-| power_converting | `power` | 2.00 | | | at least 1.9 | met |
-| latch_clock_runt | `power`, latch_clk around edges 5 and 15, fraction of vdd | 0.0077 | 0.0049 | 0.0105 | at most 0.1 | met |
-| sample_order | `power`, sample falling before sample_b rises | 0.067 ns | 0.114 ns | 0.049 ns | at least 0.01 ns | met |
-| comparator_offset | `comparator_offset`, 30 mismatch samples, untrimmed | 4.27 mV sigma | | | at most 30 mV | met |
-| preamp_headroom | `comparator_op` | | 0.092 V | 0.162 V | at least 0.05 V | met |
-| preamp_gain | `comparator_op` | 9.16 | 9.46 | 8.38 | at least 5 | met |
-| preamp_settle | `comparator_op`, worse of a step and the start from off | 6.15 ns | 11.15 ns | 4.75 ns | at most 25 ns | met |
-| latch_delay | `latch_delay` | | 0.90 ns | | at most 20 ns | met |
-| latch_decision | `latch_delay` | 1 | 1 | 1 | at least 1 | met |
-| first_decision | `first_decision`, 0.5 LSB right after rejoin from the tail's off state | 1 | 1 | 1 | at least 1 | met |
-| first_decision_drive | `first_decision`, preamplifier output at the latch edge | 11.73 mV | 12.36 mV | 10.54 mV | at least 7.25 mV | met |
-| bias_current (and after a fast and a slow supply ramp) | `bias_startup` | 10.3 uA | 7.56 uA | 13.6 uA | 7 to 14 uA | met |
-| bias_release | `bias_startup` | 0.064 us | 0.094 us | 0.051 us | at most 0.5 us | met |
-| bias_powerdown | `bias_startup` | | | 0.0072 uA | at most 0.05 uA | met |
-| bias_power | `bias_startup` | 35.5 uW | | | at most 36 uW | met |
-| bootstrap_ron | `bootstrap_ron` | 269 ohm | 267 ohm | 298 ohm | at most 500 ohm | met |
-| bootstrap_ron_hot_low_supply | `bootstrap_ron` at 1.62 V and 85 C | 383 ohm | 423 ohm | 400 ohm | at most 500 ohm | met |
-| bootstrap_settling | `bootstrap`, four cycles of tracking | 0.050 mV | 0.029 mV | 0.069 mV | at most 0.39 mV | met |
-| bootstrap_droop | `bootstrap` | 0.003 mV | 0.002 mV | 0.056 mV | at most 0.39 mV | met |
-| bootstrap_stress | `bootstrap` | 0 V | 0 V | 0 V | at least 0 V | met |
-| bootstrap_well_low, bootstrap_well_high | `bootstrap`, bulk-source voltage at turn-off after 1.6 V and 0 V | -0.034 V, -0.013 V | -0.036 V, -0.016 V | -0.032 V, -0.013 V | -0.1 to 0.1 V | met |
-| bootstrap_stress_peak | `bootstrap` | -0.893 V | -0.914 V | -0.802 V | at least 0 V (stretch) | missed (pending) |
-| bootstrap_junction | `bootstrap` | -0.059 V | -0.047 V | -0.082 V | at least 0 V | missed after three recorded attempts (pending) |
-| driver_settling | `dac_driver` | 2.74 ns | 4.12 ns | 2.07 ns | at most 20 ns | met |
+| Row | Run | Source | tt | ss_cold | ff_hot | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| dnl_extracted | `cdac_weights` (`signoff/cdac_array.toml`), extracted array, no mismatch | extracted | 0.065 LSB | 0.066 LSB | 0.096 LSB | at most 0.2 LSB | met |
+| sampling_linearity | `model`, 15 held inputs | extracted | 0.167 LSB | 0.171 LSB | 0.210 LSB | at most 0.25 LSB | met |
+| sampling_curve_span | `model`, held inputs against the measured full scale | extracted | 0.961 | 0.956 | 0.967 | at least 0.95 | met |
+| sampling_well_low, sampling_well_high | `model`, switch bulk-source voltage at turn-off, least and most | extracted | -0.071 V, -0.055 V | -0.069 V, -0.057 V | -0.073 V, -0.052 V | -0.1 to 0.1 V | met |
+| sampling_well_release | `model`, switch-off until the bulk stays within a tenth of its level at turn-off from vss, least | extracted | 30.74 ns | 30.99 ns | 30.80 ns | above zero | met |
+| sampling_well_to_vss | `model`, as above, most | extracted | 32.48 ns | 32.03 ns | 32.77 ns | at most 62.5 ns | met |
+| sampling_rejoin | `model` | extracted | 30.25 ns | 30.05 ns | 30.46 ns | above zero | met |
+| full_scale_v (printed) | `model`, with the extracted wiring that the switch adds to each top plate (1.31 fF) and the preamplifier's isolation switches (1.75 fF) and gates (8.55 fF, after rejoin) | extracted | 1.534 V | 1.542 V | 1.524 V | 1.52 V floor of the Cp budget | above the floor |
+| dc_slope | `dc` | extracted | 0.9990 | 0.9994 | 0.9990 | 0.995 to 1.005 | met |
+| wake_settled | `wake` | extracted | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | met |
+| wake_fast | `wake`, start 0.25 us after pd falls | extracted | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
+| wake_no_stale_done | `wake` | extracted | 0 | 0 | 0 | at most 0 | met |
+| agreement_codes | `agreement`, three DC inputs at code centres, logic as kit cells and co-simulated | extracted | 0 LSB | 0 LSB | 0 LSB | at most 0 LSB | met |
+| agreement_residue | `agreement`, top plates before the last two latch edges | extracted | 0.00054 LSB | 0.00051 LSB | 0.0013 LSB | at most 0.02 LSB | met |
+| agreement_events | `agreement`, crossings of sample, sample_b, rejoin, compare, latch_clk and done | extracted | 0.297 ns | 0.060 ns | 0.402 ns | at most 1 ns | met |
+| sndr_transistors | `model`, 484.4 kHz at -1 dBFS, 64 conversions on transistors | extracted | 61.38 dB | 59.97 dB | 60.62 dB | at least 57 dB | met |
+| sndr_transistors_model | `model`, largest code difference to the model for the same inputs | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | met |
+| power_converting | `power` | extracted | 2.00 |  |  | at least 1.9 | met |
+| latch_clock_runt | `power`, latch_clk around edges 5 and 15, fraction of vdd | extracted | 0.0082 | 0.0067 | 0.00058 | at most 0.1 | met |
+| sample_order | `power`, sample falling before sample_b rises | extracted | 0.137 ns | 0.241 ns | 0.101 ns | at least 0.01 ns | met |
+| comparator_offset | `comparator_offset`, 30 mismatch samples, untrimmed, first decision after rejoin | extracted | 4.66 mV sigma |  |  | at most 30 mV | met |
+| comparator_offset_later | `comparator_offset`, the same samples at the second decision | extracted | 4.66 mV sigma |  |  | at most 30 mV | met |
+| preamp_headroom | `comparator_op` | extracted |  | 0.077 V | 0.161 V | at least 0.05 V | met |
+| preamp_gain | `comparator_op` | extracted | 9.315 | 9.405 | 8.669 | at least 5 | met |
+| preamp_settle | `comparator_op`, worse of a step and the start from off | extracted | 8.130 ns | 13.81 ns | 6.210 ns | at most 25 ns | met |
+| latch_delay | `latch_delay` | extracted |  | 1.329 ns |  | at most 20 ns | met |
+| latch_decision | `latch_delay` | extracted | 1 | 1 | 1 | at least 1 | met |
+| first_decision | `first_decision`, 0.5 LSB right after rejoin from the tail's off state | extracted | 1 | 1 | 1 | at least 1 | met |
+| first_decision_drive | `first_decision`, preamplifier output at the latch edge | extracted | 11.49 mV | 11.76 mV | 10.56 mV | at least 7.25 mV | met |
+| bias_current (and after a fast and a slow supply ramp) | `bias_startup` | schematic | 10.26 uA | 7.565 uA | 13.59 uA | 7 to 14 uA | met |
+| bias_release | `bias_startup` | schematic | 0.064 us | 0.094 us | 0.051 us | at most 0.5 us | met |
+| bias_powerdown | `bias_startup` | schematic |  |  | 0.0072 uA | at most 0.05 uA | met |
+| bias_power | `bias_startup` | schematic | 35.50 uW |  |  | at most 36 uW | met |
+| bootstrap_ron | `bootstrap_ron` | extracted | 309 ohm | 313 ohm | 327 ohm | at most 500 ohm | met |
+| bootstrap_ron_hot_low_supply | `bootstrap_ron` at 1.62 V and 85 C | extracted | 423 ohm | 459 ohm | 436 ohm | at most 500 ohm | met |
+| bootstrap_settling | `bootstrap`, four cycles of tracking | extracted | 0.046 mV | 0.027 mV | 0.066 mV | at most 0.39 mV | met |
+| bootstrap_droop | `bootstrap` | extracted | 0.004 mV | 0.003 mV | 0.064 mV | at most 0.39 mV | met |
+| bootstrap_stress | `bootstrap` | extracted | 0 V | 0 V | 0 V | at least 0 V | met |
+| bootstrap_well_low, bootstrap_well_high | `bootstrap`, bulk-source voltage at turn-off after 1.6 V and 0 V | extracted | -0.053 V, -0.050 V | -0.056 V, -0.056 V | -0.052 V, -0.046 V | -0.1 to 0.1 V | met |
+| bootstrap_stress_peak | `bootstrap` | extracted | -0.518 V | -0.773 V | -0.425 V | at least 0 V (stretch) | missed (pending) |
+| bootstrap_junction | `bootstrap` | extracted | -0.096 V | -0.079 V | -0.120 V | at least 0 V | missed after three recorded attempts (pending) |
+| driver_settling | `dac_driver` | schematic | 2.744 ns | 4.118 ns | 2.073 ns | at most 20 ns | met |
+| switch_ron | `block_bootstrap_switch` (`signoff/bootstrap_switch.toml`), the switch alone into a top plate | extracted | 309 ohm | 313 ohm | 327 ohm | at most 500 ohm | met |
+| preamp_gain_alone | `block_preamp` (`signoff/preamp.toml`), loaded by the latch's input pair | extracted | 9.27 | 9.79 | 8.11 | at least 5 | met |
+| latch_delay_alone | `block_strongarm_latch` (`signoff/strongarm_latch.toml`), 7.25 mV after an overload, loaded by the logic's pins | extracted | 0.584 ns | 1.35 ns | 0.421 ns | at most 20 ns | met |
 
-The `model` bench in the same run printed 9.77, 9.78 and 9.71 effective bits, an
-SFDR of 76.7, 78.0 and 72.3 dBc and a THD of -76.6, -77.5 and -72.1 dBc from the
-model (tt, ss_cold, ff_hot), and 9.67, 9.78 and 9.60 effective bits, an SFDR of
-70.0, 69.4 and 65.9 dBc and a THD of -66.4, -73.4 and -63.7 dBc from the 64
-transistor conversions, whose codes differ from the model's in 19, 11 and 14
+The `model` bench in the same run printed 9.75, 9.76 and 9.67 effective bits, an
+SFDR of 72.4, 72.9 and 69.5 dBc and a THD of -72.1, -72.8 and -69.2 dBc from the
+model (tt, ss_cold, ff_hot), and 9.90, 9.67 and 9.78 effective bits, an SFDR of
+69.1, 67.0 and 68.0 dBc and a THD of -68.3, -67.2 and -67.0 dBc from the 64
+transistor conversions, whose codes differ from the model's in 14, 15 and 13
 places by 1 LSB. No co-simulated deck lost an output edge (`cosim_reruns` 0 in
 every bench). The planted faults (the start-up sink's gate, the preamplifier's
 loads wired as diodes, the sampling switch's bulk on vss, a unit of the drawn
-array on a neighbouring track, and bit 0 of the data inverted) were each
-caught. One planted slip on the held sample, the preamplifier's gates joined
+array on a neighbouring track, a finger of the drawn preamplifier's input pair
+on the other side's gate, and bit 0 of the data inverted) were each caught.
+The two circuit faults on drawn blocks change the sheet and the drawing
+together. One planted slip on the held sample, the preamplifier's gates joined
 as the switches open, is not caught by any row and is listed in the pending
-list.
+list; its patch predates the drawn preamplifier and was not run.
 
 Each whole-converter deck printed its time on one ngspice thread, with every
-bench sharing the machine. At ss_cold `dc` took 2.96 minutes after 2.47
-minutes of held-sample decks (two at once), against 28.8 after 18.2 in the CI
-run of commit 0679a8d with the logic as kit cells, `wake` 1.83 minutes after
-1.03 minutes of full-scale measurement (21.9 after 7.7), and `model` 56.4
-minutes of deck time in all (31.2), of which 51.0 minutes are the four decks
-of the transistor sine. `agreement` took 6.42 minutes with the logic as kit
-cells and 2.49 minutes co-simulated. The sine and `agreement` are the new work
-that the co-simulation pays for, and they are what keeps CI over its aim:
-most of the 168 CPU-minutes are the twelve sine decks, which ran side by side
-with `power` and `agreement` at about twice their time alone.
+bench sharing the machine. At ss_cold `dc` took 3.10 minutes after 2.65
+minutes of held-sample decks (two at once), `wake` 1.99 minutes after 1.02
+minutes of full-scale measurement, `model` 51.9 minutes of deck time in all,
+of which 46.0 minutes are the four decks of the transistor sine, and
+`agreement` 8.05 minutes with the logic as kit cells and 1.68 minutes
+co-simulated. The sine and `agreement` are what keeps CI over its aim: most
+of the 192 CPU-minutes are the twelve sine decks, which ran side by side with
+`power`, `agreement` and the 30 offset samples at about twice their time
+alone.
 
 The crossing corners are recorded in `crossings/results.md`, from the design
 before the preamplifier's tail was gated, the model's longer sweep in
 `sweep/results.md`, the model over the array's mismatch set in
-`sweep/mismatch.md` and the longer transistor sine in `sweep/sine.md`. The drawn array is shown in `doc/img/cdac_array.png`.
+`sweep/mismatch.md` and the longer transistor sine in `sweep/sine.md`. The drawn blocks are shown in `doc/img/cdac_array.png`, `doc/img/bootstrap_switch.png`, `doc/img/preamp.png` and `doc/img/strongarm_latch.png`.
 
 ## Ports
 
