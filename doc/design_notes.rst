@@ -1467,3 +1467,15 @@ Symbols that reordered the ports
    which xschem then refused against the sheet ("schematic pin: bot_p[9] not
    in symbol"). The symbols now come from the netlisted subckts with indexed
    pins kept apart, and a test holds each symbol's pins to its subckt's order.
+
+CI time with the front end drawn
+   The CI run of commit 6842601 took 1707 s and 192 CPU-minutes, and a second
+   run of the same code (commit dcdb4e2, documents only changed) 2000 s and 225
+   CPU-minutes, with nothing else on the machine in either. The same decks
+   therefore cost 17 % more in one run than in the other, and the second run
+   went over the 200 CPU-minute ceiling of CI as well as the 120 aimed at. The
+   transistor sine's decks took 43 to 46 minutes a corner with every core busy
+   against 22 minutes at tt with half of them idle (``signoff sim``,
+   2026-12-26), so most of the CPU time is the sine run side by side with
+   ``power``, ``agreement`` and the offset samples. Cheaper sine decks remain
+   the next cut, and ``ci_time`` stays listed.
