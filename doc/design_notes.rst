@@ -1474,8 +1474,9 @@ CI time with the front end drawn
    CPU-minutes, with nothing else on the machine in either. The same decks
    therefore cost 17 % more in one run than in the other, and the second run
    went over the 200 CPU-minute ceiling of CI as well as the 120 aimed at. The
-   transistor sine's decks took 43 to 46 minutes a corner with every core busy
-   against 22 minutes at tt with half of them idle (``signoff sim``,
-   2026-12-26), so most of the CPU time is the sine run side by side with
-   ``power``, ``agreement`` and the offset samples. Cheaper sine decks remain
+   transistor sine's decks took 43 to 46 minutes a corner in the first run,
+   with more runs than cores, against 22 minutes at tt in a ``signoff sim`` run
+   whose load average stayed near 6 on the 8 cores (2026-12-26), so most of the
+   CPU time is the sine run side by side with ``power``, ``agreement`` and the
+   offset samples. Cheaper sine decks remain
    the next cut, and ``ci_time`` stays listed.
