@@ -19,7 +19,7 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-# symbols are written by xschem from each leaf's pins and from the macro's subckt
+# xschem symbols of the leaves and the macro, written by xschem's own generator
 XSCHEM_SHARE ?= $(dir $(shell command -v xschem))../share/xschem
 SYMBOLS := $(LEAVES:%=xschem/%.sym) xschem/sar_adc.sym
 

@@ -105,7 +105,7 @@ def with_logic(corner, text, logic):
 def simulate(corner, name, body, names, logic=TRANSISTORS):
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
-    # device probes go to the devices that the netlist has, since a drawn block's lose their names
+    # device probes go to the devices that the netlist has, since a drawn block's devices lose their names
     from probes import resolve
     levels = "\n".join(without_includes(path) for path in LEVELS)
     body = resolve(body, corner.netlist.read_text(), levels)

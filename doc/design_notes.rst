@@ -1480,3 +1480,16 @@ CI time with the front end drawn
    CPU time is the sine run side by side with ``power``, ``agreement`` and the
    offset samples. Cheaper sine decks remain
    the next cut, and ``ci_time`` stays listed.
+
+New benches on broken copies
+   Each new or changed bench was run once on a copy with a fault that it must
+   see (``signoff sim`` at tt, 2026-12-26, on the final code): ``switch_ron``
+   read 9.1e6 ohm with ``sample_b`` held high, ``latch_delay_alone`` 1e9 ns
+   with the latch's inputs swapped, and ``preamp_gain_alone`` 2.80 with the
+   cross-coupled loads wired as diodes in the sheet and the drawing.
+   ``comparator_offset`` printed neither offset, and so fails both rows, with
+   30 mV added to one input, beyond its first interval. With the gate of M15,
+   which pulls the switch's well to vss at ``rejoin``, tied to vss in the
+   extracted switch, the held-sample decks read the release at 1 s more than
+   the window, which fails ``sampling_well_to_vss``. ``bootstrap_well_low``
+   and ``preamp_gain`` see the two planted circuit faults in every CI run.
