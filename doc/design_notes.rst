@@ -1471,9 +1471,11 @@ Symbols that reordered the ports
 CI time with the front end drawn
    The CI run of commit 6842601 took 1707 s and 192 CPU-minutes, and a second
    run of the same code (commit dcdb4e2, documents only changed) 2000 s and 225
-   CPU-minutes, with nothing else on the machine in either. The same decks
-   therefore cost 17 % more in one run than in the other, and the second run
-   went over the 200 CPU-minute ceiling of CI as well as the 120 aimed at. The
+   CPU-minutes, and a third (commit 7f36eab, comments and documents changed)
+   1930 s and 215 CPU-minutes, with nothing else on the machine in any. The
+   same decks therefore cost up to 17 % more in one run than in another, and
+   the last two runs went over the 200 CPU-minute ceiling of CI as well as the
+   120 aimed at. The
    transistor sine's decks took 43 to 46 minutes a corner in the first run,
    with more runs than cores, against 22 minutes at tt in a ``signoff sim`` run
    whose load average stayed near 6 on the 8 cores (2026-12-26), so most of the

@@ -70,8 +70,10 @@ failure, `bootstrap_junction`, is on the pending list). The later commits change
 took 1707 s of wall time and 192 CPU-minutes of user time, over the 20 minutes
 and 120 CPU-minutes that this design aims at. A second CI run, of commit
 dcdb4e2 with the same code and the same conditions, passed too (same verdicts)
-but took 2000 s and 225 CPU-minutes, over the 200 CPU-minute ceiling of CI;
-its figures were not compared with the tables line by line. `ci_time` stays on
+but took 2000 s and 225 CPU-minutes, and a third, of commit 7f36eab (comments
+and documents changed), 1930 s and 215 CPU-minutes, both over the 200
+CPU-minute ceiling of CI; their figures were not compared with the tables line
+by line. `ci_time` stays on
 the pending list with the reasons given below the tables. The Source column says what was
 simulated: *extracted* is the array, the sampling switches, the preamplifier
 and the latch as Magic extracts their drawings, with the drivers, the bias
