@@ -273,19 +273,23 @@ where the block is drawn.
      -
      -
      - transistors
-     - ``power``, 1 MS/s
+     - ``power``, 1 MS/s, the logic as the kit's cell netlists, which carry
+       no junction areas or wiring capacitance, so the logic draws more
    * - Power-down current
      -
      -
      - 0.31 uA
      - transistors
      - ``powerdown``, analog supply and reference
-   * - Bias start-up after pd falls
+   * - Bias start-up from a 0.2 us supply ramp, timed from its start
      - 0.25 us
      - 0.27 us
      - 0.22 us
      - block
-     - ``bias_startup``, to 1 % of the final current
+     - ``bias_startup``, to 1 % of the final current, ``pd`` low through
+       the ramp; the bench gives the later of this case and the release
+       after ``pd`` falls, which is this case at every corner (the release
+       alone is ``bias_release``, under Wake-up)
 
 Linearity and spectrum
 ----------------------
@@ -409,11 +413,13 @@ Power and power-down
 
 The analog blocks draw 0.107 mW from the analog supply and the reference at
 1 MS/s and tt, and the logic 0.015 mW (``power``, the whole converter on
-transistors over two conversions). The preamplifier's tail conducts only from
+transistors over two conversions). The logic there is built from the kit's
+cell netlists, which carry no junction areas or wiring capacitance, so the
+logic draws more than this figure. The preamplifier's tail conducts only from
 edge 5 to edge 15 of each conversion, 10 of its 16 cycles, and is off while
 the switches track, while idle and in power-down. The bias generator runs
-whenever ``pd`` is low, between conversions too, because it takes 60 to 94 ns
-to start. With ``pd`` high the analog blocks draw 0.31 uA at ff_hot, the worst
+whenever ``pd`` is low, between conversions too, because it takes 51 to 94 ns
+to start (``bias_release``). With ``pd`` high the analog blocks draw 0.31 uA at ff_hot, the worst
 case for leakage (``powerdown``). The clock can be stopped in power-down.
 
 Wake-up

@@ -148,7 +148,7 @@ short block runs at one corner each and calculations from their curves.
      - ``bias_startup`` was loaded by a 2/1 um diode, not by the preamplifier's mirror.
      - minor
      - The preamplifier's mirror as the load.
-     - ``bias_startup``. Passes: start-up 0.22 to 0.27 us, current 7.56 to 13.6 uA.
+     - ``bias_startup``. Passes: start-up from a 0.2 us supply ramp 0.22 to 0.27 us from the ramp's start, current 7.56 to 13.6 uA.
    * - 21
      - DC inputs rising in equal steps let memory of the previous conversion hide in the line fit as an offset.
      - minor

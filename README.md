@@ -93,10 +93,10 @@ Rows of the specification:
 | dc_typical | `dc` | extracted | 0.310 LSB |  |  | at most 1 LSB | met |
 | dc_linearity | `dc` | extracted | 0.310 LSB | 0.417 LSB | 0.310 LSB | at most 2 LSB | met |
 | wake | `wake` | extracted | 0 LSB | 0 LSB | 0 LSB | at most 2 LSB | met |
-| bias_startup | `bias_startup`, loaded by the preamplifier's mirror | schematic | 0.245 us | 0.274 us | 0.222 us | at most 1 us | met |
+| bias_startup | `bias_startup`, loaded by the preamplifier's mirror: to 1 % of the final current from the start of a 0.2 us supply ramp with pd low, the later of that case and the release after pd falls (the release alone is `bias_release`) | schematic | 0.245 us | 0.274 us | 0.222 us | at most 1 us | met |
 | powerdown_current | `powerdown` | extracted |  |  | 0.306 uA | at most 2 uA | met |
 | active_power | `power` | extracted | 0.107 mW |  |  | at most 0.8 mW | met |
-| logic_power | `power` | extracted | 0.015 mW |  |  | reported | reported |
+| logic_power | `power`, the logic as the kit's cell netlists, which carry no junction areas or wiring capacitance, so the logic draws more than this | extracted | 0.015 mW |  |  | reported | reported |
 | sndr | `model`, 499.5 kHz at -1 dBFS, 2048 samples | model | 60.43 dB | 60.51 dB | 59.99 dB | at least 57 dB (stretch 59 dB) | met, stretch met |
 | model_agreement | `dc`, model with its noise off, from an 8-input held record | model and extracted | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | met |
 | logic_bench, logic_bench_checked | `logic_bench` (cocotb, Icarus) | RTL and model | 0 failures, 3262 checked |  |  | 0 failures, at least 1000 | met |
